@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before design work by three reviewers who were given only the requirements and the plan. A second review of the plan, by reading alone, added cases 16 to 19. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Magic's met1 coupling depends on spacing alone (44 aF/um over S + 0.25 um), so Cw1 - Cw0 is zero for Cc and Fs(W) is 0/0; the fit stops on NaN.
+     - high
+     - A part whose width spread is under 1% of Cw0 at every spacing of a subregion is stored width-independent, and the model file says so.
+     - ``tests/test_fit.py`` (equal Cw0 and Cw1), the met1 build and the sign-off row ``met1_holdout_worst``
+   * - 2
+     - The fault width_nm_for_um cannot fail while the solver and ngspice read the same deck.
+     - high
+     - A reference line that rcline does not build, 1000 um of minimum met1 from a hand calculation.
+     - not built yet (release 0.2)
+   * - 3
+     - The small design cannot be mapped by ABC onto the six-cell set, which has no inverter.
+     - high
+     - dfflibmap, ``abc -g NAND,XOR`` and a techmap to the written cells.
+     - not built yet (release 0.3)
+   * - 4
+     - hdll's slew_derate_from_library is 0.75 and hd's 1.0; raw 20-80% times let hdll xor2_1 reach 38% more load.
+     - high
+     - One conversion function, ``parload.units.library_transition``.
+     - not built yet (release 0.2)
+   * - 5
+     - Vias from li1 have their own current limits, and on met3 one via binds long before the wire.
+     - high
+     - The EM path is the via stack plus the wire, and the least limit binds.
+     - not built yet (release 0.3)
+   * - 6
+     - dfrtp_2 removal has no CLK to Q delay on its passing side, so a push-out bisection ends at a bracket end.
+     - medium
+     - Removal by a pass or fail result.
+     - not built yet (release 0.3)
+   * - 7
+     - ebufn_2 disable into a settled output carries only leakage.
+     - medium
+     - Disable timed with Z pulled toward the other rail through 10 kohm.
+     - not built yet (release 0.3)
+   * - 8
+     - The full build was about 50,000 runs, over its budget.
+     - high
+     - Slowest side state only, bisections stopped at 1 ps, budgets in runs.
+     - not built yet (releases 0.2 and 0.3); the wire stage prints its Magic and ngspice run counts
+   * - 9
+     - The CI sample of the plan took 97 min on two cores.
+     - high
+     - A sample of at most 5,000 runs.
+     - not built yet (release 0.3)
+   * - 10
+     - The first segment's current misses half a segment's capacitance and reads up to 25% low at N = 2.
+     - high
+     - The EM current is the current into the line at the driver node, with at least 8 segments.
+     - not built yet (release 0.2)
+   * - 11
+     - A 50 um line moves a strong cell's delay too little for a 5% bound on delay to see a 21% capacitance error.
+     - medium
+     - xor2_1 drives a 1 mm line, and the delay difference is judged against the wire's share of the delay.
+     - sign-off bench ``wire``, row ``met1_playback_delay_worst``; ``tests/test_playback.py``
+   * - 12
+     - An 8-point axis split four ways leaves 2 or 3 points a subregion.
+     - low
+     - 13 points per axis; order capped at points less two and recorded.
+     - ``tests/test_fit.py`` (a two-point subregion fails, orders recorded)
+   * - 13
+     - The LEF's current limits hold at Tj = 90 C, below the ff corner's 100 C.
+     - low
+     - EM figures above 90 C are marked as beyond the data's temperature.
+     - not built yet (release 0.3)
+   * - 14
+     - A Newton step at the driver node changes the matrix each iteration.
+     - low
+     - Bordering with a scalar Newton iteration on the driver.
+     - not built yet (release 0.2)
+   * - 15
+     - A corner outside -40 to 125 C has no kit Liberty.
+     - low
+     - The header of the nearest kit corner of the same process, marked extrapolated.
+     - not built yet (release 0.3)
+   * - 16
+     - EM limits taken from the slowest driver state understate the RMS current, so a fast input or side state may exceed the wire's RMS limit at the written max_capacitance.
+     - high
+     - Driver tables of the fastest arc and side state at the smallest input slew for EM, beside the slowest-state tables for slew.
+     - not built yet (release 0.2); row ``plan:0.2:driver_em_fastest``
+   * - 17
+     - The five-line structures give no isolated line, and Cge alone is 46% low for one (Magic, minimum met1, 50 um: 4.249 fF isolated against 2.313 fF edge).
+     - high
+     - Single-line structures are extracted at every width and fitted as a fourth part, ciso, whose second-grid error counts in ``met1_holdout_worst``.
+     - the met1 build and the sign-off row ``met1_holdout_worst``
+   * - 18
+     - One CLK pulse width lets a short low phase pass timing.
+     - medium
+     - min_pulse_width_high and min_pulse_width_low for CLK, and setup and hold for both D edges.
+     - not built yet (release 0.3); rows ``plan:0.3:min_pulse_width`` and ``plan:0.3:constraints_both_edges``
+   * - 19
+     - When the held-out grid picks the split, its worst error passes by construction.
+     - high
+     - The split is chosen by leave-one-out cross-validation on the fit grid alone, frozen, and only then judged on the second grid.
+     - ``tests/test_fit.py`` (the selection takes the fit grid only) and the sign-off row ``met1_holdout_worst``

@@ -1,0 +1,5 @@
+import sys
+
+from parload.cli import main
+
+sys.exit(main())

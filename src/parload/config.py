@@ -1,0 +1,80 @@
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from parload import kitfiles
+
+ROOT = Path(__file__).resolve().parents[2]
+CONFIG_DIR = ROOT / "config"
+
+
+@dataclass(frozen=True)
+class Layer:
+    name: str
+    gds: tuple[int, int]
+    label: tuple[int, int]
+    width_um: tuple[float, float]
+    spacing_um: tuple[float, float]
+    rsq_ohm: float
+    source: str
+
+
+def load_wire_config(path: Path | None = None) -> dict:
+    path = path or CONFIG_DIR / "wire.toml"
+    with open(path, "rb") as handle:
+        config = tomllib.load(handle)
+    for section in ("grid", "fit", "layer"):
+        if section not in config:
+            raise ValueError(f"{path}: section [{section}] is missing")
+    return config
+
+
+def layer(config: dict, name: str) -> Layer:
+    entry = next((entry for entry in config["layer"] if entry["name"] == name), None)
+    if entry is None:
+        known = ", ".join(entry["name"] for entry in config["layer"])
+        raise ValueError(f"layer {name!r} is not in the wire configuration (known: {known})")
+
+    lef = kitfiles.lef_layer(name)
+    for key in ("WIDTH", "SPACING"):
+        if key not in lef:
+            raise kitfiles.KitFileError(f"technology LEF: LAYER {name} has no {key} entry")
+    gds = kitfiles.magic_gds_layer(entry["magic_layer"])
+    sheet = kitfiles.magic_resistance(entry["magic_type"])
+    upper = float(entry["upper_um"])
+    return Layer(
+        name=name,
+        gds=gds.drawing,
+        label=gds.label,
+        width_um=(lef["WIDTH"].value, upper),
+        spacing_um=(lef["SPACING"].value, upper),
+        rsq_ohm=sheet.value,
+        source="; ".join([
+            f"minimum width {lef['WIDTH'].cite()}",
+            f"minimum spacing {lef['SPACING'].cite()}",
+            f"GDS layers {gds.cite()}",
+            f"sheet resistance {sheet.cite()}",
+            f"upper bound: {entry['upper_reason']}",
+        ]),
+    )
+
+
+def snap(value_um: float, grid_um: float) -> float:
+    return round(round(value_um / grid_um) * grid_um, 6)
+
+
+def log_grid(low_um: float, high_um: float, points: int, grid_um: float) -> list[float]:
+    ratio = math.log(high_um / low_um)
+    values = [snap(low_um * math.exp(ratio * index / (points - 1)), grid_um) for index in range(points)]
+    if len(set(values)) != points:
+        raise ValueError(f"grid {low_um}..{high_um} um in {points} points collapses on the {grid_um} um grid")
+    return values
+
+
+def midpoints(values: list[float], grid_um: float) -> list[float]:
+    mids = [snap(math.sqrt(low * high), grid_um) for low, high in zip(values, values[1:])]
+    for mid, low, high in zip(mids, values, values[1:]):
+        if not low < mid < high:
+            raise ValueError(f"log-midpoint {mid} um does not lie between {low} and {high} um")
+    return mids

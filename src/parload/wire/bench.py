@@ -1,0 +1,114 @@
+import json
+import os
+import sys
+from pathlib import Path
+
+from parload.config import layer as config_layer
+from parload.config import load_wire_config
+from parload.wire import report
+from parload.wire.deck import Structure, structure_key
+from parload.wire.extract import tool_versions
+from parload.wire.grid import layer_grids, structures, tables
+from parload.wire.model import WireModel
+from parload.wire.playback import playback
+from parload.wire.store import Store
+
+PLAYBACK_LENGTH_UM = 1000.0
+HOLDOUT_QUANTITIES = ("inner_total", "edge_total", "ciso")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment() -> dict:
+    needed = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_CORNER")
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"the sign-off environment lacks {', '.join(missing)}")
+    return {name: os.environ[name] for name in needed}
+
+
+def stored_caps(store: Store, wanted: list[Structure]) -> dict[Structure, dict]:
+    versions = tool_versions()
+    caps = {}
+    missing = []
+    for structure in wanted:
+        entry = store.get(structure_key(structure.deck(), versions["magic"], versions["tech_sha256"]))
+        if entry is None:
+            missing.append(structure.cell_name())
+        else:
+            caps[structure] = entry["caps_ff"]
+    if missing:
+        raise BenchError(f"{len(missing)} structures are not in the store, first {missing[0]}; run parload run")
+    return caps
+
+
+def holdout_figures(model: WireModel, grids, truth: dict) -> dict:
+    errors = report.holdout_errors(model, grids.held_spacings_um, grids.held_widths_um, truth)
+    figures = {}
+    for quantity in HOLDOUT_QUANTITIES:
+        figures[quantity] = abs(report.worst(errors[quantity]))
+    figures["worst"] = max(figures[quantity] for quantity in HOLDOUT_QUANTITIES)
+    figures["median_inner"] = report.median(errors["inner_total"])
+    figures["median_edge"] = report.median(errors["edge_total"])
+    return figures
+
+
+def playback_points(model: WireModel, grids, truth: dict) -> list[dict]:
+    points = []
+    for index, (spacing, width) in enumerate(zip(grids.held_spacings_um, grids.held_widths_um)):
+        points.append({
+            "width_um": width,
+            "spacing_um": spacing,
+            "extracted_af_per_um": float(truth["inner_total"][index, index]),
+            "model_af_per_um": model.inner_total(spacing, width),
+        })
+    return points
+
+
+def run_layer(build: Path, config: dict, name: str, env: dict, store: Store) -> dict:
+    layer = config_layer(config, name)
+    grids = layer_grids(layer, config["grid"])
+    model = WireModel.load(build / "wire" / f"sky130_{name}.json")
+
+    held = [structure for structure in structures(layer, grids)
+            if (structure.lines == 5 and structure.spacing_um in grids.held_spacings_um
+                and structure.width_um in grids.held_widths_um)
+            or (structure.lines == 1 and structure.width_um in grids.held_widths_um)]
+    measured = tables(layer, grids, stored_caps(store, held), held=True)
+    truth = {quantity: measured[quantity] for quantity in HOLDOUT_QUANTITIES}
+
+    figures = holdout_figures(model, grids, truth)
+    run_dir = Path(env["SIGNOFF_DIR"]) / f"playback_{name}"
+    result = playback(Path(env["SIGNOFF_NETLIST"]), Path(env["SIGNOFF_HEADER"]), float(env["SIGNOFF_VDD"]),
+                      playback_points(model, grids, truth), layer.rsq_ohm, PLAYBACK_LENGTH_UM, run_dir)
+    (run_dir / "playback.json").write_text(json.dumps(result, indent=1, default=str))
+    figures["playback"] = abs(result["worst_pct"])
+    figures["segments"] = result["segments"]
+    return figures
+
+
+def main(build: Path) -> int:
+    try:
+        env = environment()
+        config = load_wire_config()
+        store_path = build / "store" / "parasitics.sqlite"
+        if not store_path.is_file():
+            raise BenchError(f"{store_path} is missing; run parload run")
+        with Store(store_path) as store:
+            for entry in config["layer"]:
+                name = entry["name"]
+                figures = run_layer(build, config, name, env, store)
+                print(f"{name}_holdout_worst_pct = {figures['worst']:.4f}")
+                print(f"{name}_holdout_inner_worst_pct = {figures['inner_total']:.4f}")
+                print(f"{name}_holdout_edge_worst_pct = {figures['edge_total']:.4f}")
+                print(f"{name}_holdout_isolated_worst_pct = {figures['ciso']:.4f}")
+                print(f"{name}_holdout_inner_median_pct = {figures['median_inner']:.4f}")
+                print(f"{name}_holdout_edge_median_pct = {figures['median_edge']:.4f}")
+                print(f"{name}_playback_delay_worst_pct = {figures['playback']:.4f}")
+                print(f"{name}_playback_segments = {figures['segments']}")
+    except Exception as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0

@@ -1,0 +1,104 @@
+import datetime
+import json
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+from parload.config import CONFIG_DIR, ROOT, load_wire_config
+from parload.config import layer as config_layer
+from parload.wire import report
+from parload.wire.deck import Structure, structure_key
+from parload.wire.extract import extract_all, tool_versions
+from parload.wire.fit import FitSettings, fit_layer, write_model
+from parload.wire.grid import layer_grids, structures, tables
+from parload.wire.store import Store
+
+
+def git_commit() -> str:
+    result = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    return result.stdout.strip() if result.returncode == 0 else "no commit"
+
+
+def core_seconds() -> float:
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def build_layer(build: Path, config: dict, name: str, store: Store, fit_only: bool) -> dict:
+    layer = config_layer(config, name)
+    grids = layer_grids(layer, config["grid"])
+    wanted = structures(layer, grids)
+    versions = tool_versions()
+
+    def key_of(structure: Structure) -> str:
+        return structure_key(structure.deck(), versions["magic"], versions["tech_sha256"])
+
+    if fit_only:
+        missing = [structure.cell_name() for structure in wanted if key_of(structure) not in store]
+        if missing:
+            raise RuntimeError(f"{len(missing)} {name} structures are not in the store, first {missing[0]}")
+
+    start = core_seconds()
+    caps = extract_all(wanted, store, build / "wire" / "runs" / name, int(config["grid"]["batch_size"]))
+    extract_seconds = core_seconds() - start
+    print(f"{name}: {len(wanted)} structures, {caps.store_hits} from the store, "
+          f"{caps.extracted} extracted in {caps.magic_runs} Magic runs")
+
+    start = core_seconds()
+    fit_tables = tables(layer, grids, caps, held=False)
+    parts = {part: fit_tables[part] for part in ("cg", "cc", "cge", "ciso")}
+    settings = FitSettings.from_toml(CONFIG_DIR / "wire.toml")
+    document = fit_layer(name, grids.spacings_um, grids.widths_um, parts, settings)
+    document["source"] = layer.source
+
+    lengths = (grids.short_um, grids.long_um)
+    deck_keys = [[[key_of(Structure(name, width, spacing, length, 5)) for length in lengths]
+                  for width in grids.widths_um] for spacing in grids.spacings_um]
+    isolated_keys = [[key_of(Structure(name, width, 0.0, length, 1)) for length in lengths]
+                     for width in grids.widths_um]
+    run = {
+        "command": "parload " + " ".join(sys.argv[1:]) if sys.argv[1:] else "parload run",
+        "date": datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds"),
+        "commit": git_commit(),
+        "tools": versions,
+        "magic_runs": caps.magic_runs,
+        "structures_extracted": caps.extracted,
+        "store_hits": caps.store_hits,
+    }
+    model_path = build / "wire" / f"sky130_{name}.json"
+    model = write_model(model_path, document, deck_keys, run, isolated_keys)
+    fit_seconds = core_seconds() - start
+
+    held = tables(layer, grids, caps, held=True)
+    errors = report.holdout_errors(model, grids.held_spacings_um, grids.held_widths_um,
+                                   {part: held[part] for part in ("cg", "cc", "cge", "ciso", "inner_total", "edge_total")})
+    report.write_report(build / "wire" / "report", name, model, errors)
+
+    split = document["split"]
+    chosen = next(score for score in document["cross_validation"]["scores"] if score["chosen"])
+    summary = {
+        "layer": name,
+        "split": f"{split['spacing_parts']}x{split['width_parts']}",
+        "cv_worst_pct": chosen["worst_pct"],
+        "holdout_worst_pct": {quantity: report.worst(errors[quantity]) for quantity in ("inner_total", "edge_total", "ciso")},
+        "holdout_median_pct": {quantity: report.median(errors[quantity]) for quantity in ("inner_total", "edge_total", "ciso")},
+        "magic_runs": caps.magic_runs,
+        "structures": len(wanted),
+        "structures_extracted": caps.extracted,
+        "core_seconds": {"extract": round(extract_seconds, 2), "fit": round(fit_seconds, 2)},
+    }
+    (build / "wire" / "report" / f"{name}_summary.json").write_text(json.dumps(summary, indent=1) + "\n")
+    print(f"{name}: split {chosen['split'][0]}x{chosen['split'][1]} (leave-one-out worst {chosen['worst_pct']:.2f}%), "
+          f"second-grid worst inner {summary['holdout_worst_pct']['inner_total']:.2f}%, "
+          f"edge {summary['holdout_worst_pct']['edge_total']:.2f}%, isolated {summary['holdout_worst_pct']['ciso']:.2f}%")
+    return summary
+
+
+def run(build: Path, layers: list[str] | None, fit_only: bool = False) -> list[dict]:
+    config = load_wire_config()
+    names = layers or [entry["name"] for entry in config["layer"]]
+    (build / "store").mkdir(parents=True, exist_ok=True)
+    with Store(build / "store" / "parasitics.sqlite") as store:
+        return [build_layer(build, config, name, store, fit_only) for name in names]

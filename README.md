@@ -1,0 +1,35 @@
+# parload
+
+Parload characterises load limits of standard cells. For each output pin of six sky130_fd_sc_hdll cells (a21oi_4, mux2_8, ebufn_2, xor2_1, nand2_8, dfrtp_2), shown beside their sky130_fd_sc_hd twins, it states how much wire and fanout the pin may drive before output slew or electromigration sets the limit, and it writes Liberty, Verilog, SPEF, SDF and datasheets. Every number comes from the project's own Magic and ngspice runs on the kit's layouts and netlists.
+
+Release 0.1 is the wire model: the parametrised capacitance method of "Integrated interconnect circuit modeling for VLSI design" (sections 4, 6 and 7), fitted to Magic extractions of five-line and single-line structures over the substrate. It is built for met1 so far. The method, the figures and the runs that made them are described in `doc/wire_model.rst`.
+
+## Set-up and use
+
+The machine needs Python 3.11, Magic, ngspice, the sky130A kit under `$PDK_ROOT` and the sign-off command `signoff`. Everything else is installed from PyPI into `.venv` in the checkout.
+
+The main job builds the wire model of every configured layer, its report and the result store under `build/`:
+
+    python3 -m venv .venv && .venv/bin/pip install -q -e '.[test]' && .venv/bin/parload run
+
+The tests:
+
+    python3 -m venv .venv && .venv/bin/pip install -q -e '.[test]' && .venv/bin/python -m pytest -q
+
+CI runs `.ci/run`, which does both, prints `signoff/pending`, and runs the sign-off.
+
+## Sign-off
+
+The project is judged by `signoff`, a tool the project needs and does not contain. `signoff run signoff/parload.toml` reads the configuration, which includes the locked limits in `signoff/parload.limits.toml`, and runs the sign-off bench `wire` at the tt, ss and ff corners. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that all stand on `signoff/pending`, the one list of unmet figures and unbuilt parts.
+
+## Layout
+
+| path | contents |
+|---|---|
+| `src/parload/` | the package (`parload.wire` for release 0.1) |
+| `decks/wire/` | structure deck template, KLayout and Magic scripts, playback deck |
+| `config/` | grids and fit settings |
+| `signoff/` | sign-off configuration, locked limits, pending list |
+| `tests/` | pytest suite; `tests/cases/` inputs written here, `tests/faults/` deliberate-bug patches |
+| `doc/` | reference manual and the design review table |
+| `scripts/` | benchmark |
