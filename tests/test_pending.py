@@ -37,3 +37,11 @@ def test_missing_file_fails(tmp_path):
 def test_garbled_rows_fail(tmp_path, text):
     with pytest.raises(PendingError):
         read_pending(write(tmp_path, text))
+
+
+def test_printing_fails_on_an_accuracy_row(tmp_path, capsys):
+    from parload.cli import main
+
+    assert main(["pending", "--path", str(write(tmp_path, "plan:0.2:solver  not built\n"))]) == 0
+    assert main(["pending", "--path", str(write(tmp_path, "parload:spec:met1_holdout_worst  missed\n"))]) == 1
+    assert "accuracy row" in capsys.readouterr().err

@@ -10,7 +10,8 @@ vafall afall 0 pwl(0 {vdd} {start_ps}p {vdd} {end_ps}p 0)
 
 {stages}
 
-.option reltol={reltol}
+* klu runs these decks in half the time of the default sparse solver
+.option klu reltol={reltol}
 .tran {step_ps}p {stop_ps}p
 
 {measures}

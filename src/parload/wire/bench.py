@@ -15,6 +15,7 @@ from parload.wire.store import Store
 
 PLAYBACK_LENGTH_UM = 1000.0
 HOLDOUT_QUANTITIES = ("inner_total", "edge_total", "ciso")
+TRUTH_QUANTITIES = ("cg", "cc", "cge", "ciso", "inner_total", "edge_total")
 
 
 class BenchError(RuntimeError):
@@ -77,7 +78,7 @@ def run_layer(build: Path, config: dict, name: str, env: dict, store: Store) -> 
                 and structure.width_um in grids.held_widths_um)
             or (structure.lines == 1 and structure.width_um in grids.held_widths_um)]
     measured = tables(layer, grids, stored_caps(store, held), held=True)
-    truth = {quantity: measured[quantity] for quantity in HOLDOUT_QUANTITIES}
+    truth = {quantity: measured[quantity] for quantity in TRUTH_QUANTITIES}
 
     figures = holdout_figures(model, grids, truth)
     run_dir = Path(env["SIGNOFF_DIR"]) / f"playback_{name}"
@@ -86,6 +87,7 @@ def run_layer(build: Path, config: dict, name: str, env: dict, store: Store) -> 
     (run_dir / "playback.json").write_text(json.dumps(result, indent=1, default=str))
     figures["playback"] = abs(result["worst_pct"])
     figures["segments"] = result["segments"]
+    figures["ngspice_runs"] = len(result["runs"])
     return figures
 
 
@@ -108,6 +110,7 @@ def main(build: Path) -> int:
                 print(f"{name}_holdout_edge_median_pct = {figures['median_edge']:.4f}")
                 print(f"{name}_playback_delay_worst_pct = {figures['playback']:.4f}")
                 print(f"{name}_playback_segments = {figures['segments']}")
+                print(f"{name}_playback_ngspice_runs = {figures['ngspice_runs']}")
     except Exception as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

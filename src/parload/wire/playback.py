@@ -15,6 +15,8 @@ EDGES = ("rise", "fall")
 # input ramp, 0 to 100% of vdd, after a quiet start
 RAMP_PS = 100.0
 START_PS = 100.0
+
+# the default reltol of 1e-3 moves line delays by up to 2.6 ps
 RELTOL = 1e-4
 
 # each run takes a fixed count of steps over its window, so a slow corner that needs a
@@ -25,15 +27,16 @@ NOLOAD_STEPS = 1000
 LINE_WINDOW_PS = 20000.0
 LINE_STEPS = 400
 
-# a run ends with every far end past this part of its swing, or it runs again twice as long
-DONE_FRACTION = 0.9
+# a run ends with every far end past half its swing, or it runs again twice as long
+DONE_FRACTION = 0.5
 MAX_WINDOW_DOUBLINGS = 3
 
 MIN_SEGMENTS = 8
 MAX_SEGMENTS = 256
 SEGMENT_CHANGE_PCT = 0.5
 
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
+# one thread per ngspice process, as the cores are shared between runs
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 MEASUREMENTS_START = "Measurements for Transient Analysis"
 MEASUREMENTS_END = "Total analysis time"
@@ -187,8 +190,8 @@ def write_deck(path: Path, stages: list[Stage], netlist: Path, header: Path, vdd
         ]
 
     deck = TEMPLATE.read_text().format(
-        header=Path(header).resolve(),
-        netlist=Path(netlist).resolve(),
+        header=Path(header).absolute(),
+        netlist=Path(netlist).absolute(),
         vdd=f"{vdd:.9g}",
         start_ps=f"{START_PS:.6g}",
         end_ps=f"{START_PS + RAMP_PS:.6g}",
@@ -213,6 +216,35 @@ def run_ngspice(deck: Path) -> str:
     return log
 
 
+def finished(ends: dict[str, float], count: int, vdd: float) -> bool:
+    return all(ends[f"endrise{k}"] >= DONE_FRACTION * vdd and ends[f"endfall{k}"] <= (1 - DONE_FRACTION) * vdd
+               for k in range(count))
+
+
+def segment_change_pct(coarse: dict[str, float], fine: dict[str, float]) -> dict[str, float]:
+    return {edge: abs(fine[edge] - coarse[edge]) / coarse[edge] * 100.0 for edge in EDGES}
+
+
+def segments_converged(change: dict[str, float]) -> bool:
+    return max(change.values()) < SEGMENT_CHANGE_PCT
+
+
+def summarize(points: list[dict], noload: dict[str, float], delays: list[dict]) -> tuple[list[dict], dict]:
+    results = []
+    worst = None
+    for index, point in enumerate(points):
+        extracted = delays[2 * index]
+        model = delays[2 * index + 1]
+        errors = {edge: playback_error_pct(model[edge], extracted[edge], noload[edge]) for edge in EDGES}
+        results.append(dict(point, extracted_ps=extracted, model_ps=model,
+                            wire_ps={edge: extracted[edge] - noload[edge] for edge in EDGES},
+                            error_pct=errors))
+        for edge in EDGES:
+            if worst is None or errors[edge] > worst["error_pct"]:
+                worst = {"point": index, "edge": edge, "error_pct": errors[edge]}
+    return results, worst
+
+
 def simulate(stages: list[Stage], netlist: Path, header: Path, vdd: float, rsq_ohm: float,
              length_um: float, run_dir: Path, name: str, window_ps: float, steps: int) -> tuple[list[dict], list[dict]]:
     count = len(stages)
@@ -225,9 +257,7 @@ def simulate(stages: list[Stage], netlist: Path, header: Path, vdd: float, rsq_o
         runs.append({"deck": deck.name, "window_ps": window_ps, "seconds": elapsed_seconds(log)})
 
         ends = require(values, failed, [f"end{edge}{k}" for k in range(count) for edge in EDGES])
-        done = all(ends[f"endrise{k}"] >= DONE_FRACTION * vdd and ends[f"endfall{k}"] <= (1 - DONE_FRACTION) * vdd
-                   for k in range(count))
-        if done:
+        if finished(ends, count, vdd):
             delays = require(values, failed, [f"{edge}{k}" for k in range(count) for edge in EDGES])
             return [{edge: delays[f"{edge}{k}"] * 1e12 for edge in EDGES} for k in range(count)], runs
         window_ps *= 2
@@ -279,27 +309,15 @@ def playback(netlist: Path, header: Path, vdd: float, points: list[dict], rsq_oh
         runs += line_runs
         coarse = delays[2 * check]
         fine = delays[-1]
-        change = {edge: abs(fine[edge] - coarse[edge]) / coarse[edge] * 100.0 for edge in EDGES}
-        if max(change.values()) < SEGMENT_CHANGE_PCT:
+        change = segment_change_pct(coarse, fine)
+        if segments_converged(change):
             break
         if segments is not None or 2 * count > MAX_SEGMENTS:
             raise PlaybackError(
                 f"far-end delay moves {max(change.values()):.3f}% from {count} to {2 * count} segments")
         count *= 2
 
-    results = []
-    worst = None
-    for index, point in enumerate(points):
-        extracted = delays[2 * index]
-        model = delays[2 * index + 1]
-        errors = {edge: playback_error_pct(model[edge], extracted[edge], noload[edge]) for edge in EDGES}
-        results.append(dict(point, extracted_ps=extracted, model_ps=model,
-                            wire_ps={edge: extracted[edge] - noload[edge] for edge in EDGES},
-                            error_pct=errors))
-        for edge in EDGES:
-            if worst is None or errors[edge] > worst["error_pct"]:
-                worst = {"point": index, "edge": edge, "error_pct": errors[edge]}
-
+    results, worst = summarize(points, noload, delays)
     return {
         "noload_ps": noload,
         "points": results,

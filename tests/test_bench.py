@@ -1,0 +1,102 @@
+import numpy as np
+import pytest
+
+from parload.config import load_wire_config
+from parload.config import layer as config_layer
+from parload.wire import bench
+from parload.wire.grid import layer_grids
+
+
+class ScaledModel:
+    """Returns the truth scaled by a factor per quantity, so every error is known."""
+
+    layer = "met1"
+    part_names = ("cg", "cc", "cge", "ciso")
+
+    def __init__(self, truth, spacings, widths, scale):
+        self.truth = truth
+        self.spacings = list(spacings)
+        self.widths = list(widths)
+        self.scale = scale
+
+    def _at(self, name, spacing, width):
+        column = self.widths.index(width)
+        if name == "ciso":
+            return self.truth[name][column] * self.scale.get(name, 1.0)
+        return self.truth[name][self.spacings.index(spacing), column] * self.scale.get(name, 1.0)
+
+    def part(self, name, spacing_um, width_um):
+        return self._at(name, spacing_um, width_um)
+
+    def inner_total(self, spacing_um, width_um):
+        return self._at("inner_total", spacing_um, width_um)
+
+    def edge_total(self, spacing_um, width_um):
+        return self._at("edge_total", spacing_um, width_um)
+
+
+def grids():
+    config = load_wire_config()
+    return layer_grids(config_layer(config, "met1"), config["grid"])
+
+
+def truth_tables(grid):
+    rows, columns = len(grid.held_spacings_um), len(grid.held_widths_um)
+    values = np.arange(1.0, rows * columns + 1.0).reshape(rows, columns)
+    return {
+        "cg": values, "cc": values + 1.0, "cge": values + 2.0,
+        "inner_total": 3.0 * values + 2.0, "edge_total": 2.0 * values + 3.0,
+        "ciso": np.linspace(80.0, 90.0, columns),
+    }
+
+
+@pytest.mark.parametrize("scale, worst", [
+    ({"inner_total": 1.03, "edge_total": 0.98}, 3.0),
+    ({"inner_total": 0.98, "edge_total": 1.03}, 3.0),
+    ({"inner_total": 1.01, "ciso": 0.96}, 4.0),
+])
+def test_worst_of_the_totals_in_either_order(scale, worst):
+    grid = grids()
+    truth = truth_tables(grid)
+    model = ScaledModel(truth, grid.held_spacings_um, grid.held_widths_um, scale)
+    figures = bench.holdout_figures(model, grid, truth)
+    assert figures["worst"] == pytest.approx(worst, abs=1e-9)
+
+
+def test_holdout_figure_against_a_hand_value():
+    # 150 aF/um extracted, 157.5 modelled: 100 * 7.5 / 150 = 5.0 %
+    grid = grids()
+    truth = truth_tables(grid)
+    truth["inner_total"] = np.full_like(truth["inner_total"], 150.0)
+    model = ScaledModel(truth, grid.held_spacings_um, grid.held_widths_um, {"inner_total": 157.5 / 150.0})
+    figures = bench.holdout_figures(model, grid, truth)
+    assert figures["inner_total"] == pytest.approx(5.0, abs=1e-9)
+    assert figures["median_inner"] == pytest.approx(5.0, abs=1e-9)
+
+
+def test_playback_points_on_the_diagonal():
+    grid = grids()
+    truth = truth_tables(grid)
+    model = ScaledModel(truth, grid.held_spacings_um, grid.held_widths_um, {"inner_total": 1.02})
+    points = bench.playback_points(model, grid, truth)
+    assert len(points) == 12
+    assert [point["spacing_um"] for point in points] == grid.held_spacings_um
+    assert [point["width_um"] for point in points] == grid.held_widths_um
+    assert points[5]["extracted_af_per_um"] == truth["inner_total"][5, 5]
+    assert points[5]["model_af_per_um"] == pytest.approx(1.02 * truth["inner_total"][5, 5])
+
+
+def test_bench_without_the_signoff_environment_fails(monkeypatch, tmp_path, capsys):
+    for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    assert bench.main(tmp_path) == 1
+    assert "SIGNOFF_NETLIST" in capsys.readouterr().err
+
+
+def test_bench_without_a_store_fails(monkeypatch, tmp_path, capsys):
+    for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR"):
+        monkeypatch.setenv(name, str(tmp_path / name.lower()))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    assert bench.main(tmp_path / "build") == 1
+    assert "parasitics.sqlite is missing" in capsys.readouterr().err
