@@ -96,7 +96,7 @@ The first fifteen cases were found in the plan before design work began. Cases 1
      - The five-line structures give no isolated line, and Cge alone is 46% low for one (Magic, minimum met1, 50 um: 4.249 fF isolated against 2.313 fF edge).
      - high
      - Single-line structures are extracted at every width and fitted as a fourth part, ciso, whose second-grid error counts in ``met1_holdout_worst``.
-     - the met1 build and the sign-off row ``met1_holdout_worst``
+     - sign-off rows ``met1_isolated_holdout_worst`` and ``met1_holdout_worst``; ``tests/test_magic_hand.py`` (the isolated line against the tech file's coefficients)
    * - 18
      - One CLK pulse width lets a short low phase pass timing.
      - medium
@@ -106,4 +106,4 @@ The first fifteen cases were found in the plan before design work began. Cases 1
      - When the held-out grid picks the split, its worst error passes by construction.
      - high
      - The split is chosen by leave-one-out cross-validation on the fit grid alone, frozen, and only then judged on the second grid.
-     - ``tests/test_fit.py`` (the selection takes the fit grid only) and the sign-off row ``met1_holdout_worst``
+     - ``tests/test_fit.py`` (the selection takes the fit grid only), sign-off rows ``met1_split_cv_worst`` and ``met1_holdout_worst``

@@ -7,7 +7,7 @@ import pytest
 from parload import kitfiles
 from parload.wire.deck import Structure
 from parload.wire.extract import extract_batch
-from parload.wire.parts import five_line_parts
+from parload.wire.parts import five_line_parts, isolated_part
 
 # Magic's fringe shielding (extract/ExtCouple.c, extRemoveSubcap): a neighbour at distance S
 # leaves 0.6366 atan(mult S) of an edge's substrate fringe, where mult is the area cap times
@@ -94,3 +94,16 @@ def test_magic_against_tech_file_coefficients(tmp_path):
     hand = hand_parts(*GEOMETRIES[0], tech)
     for first, second in itertools.combinations(hand.values(), 2):
         assert abs(first - second) > 0.1 * max(first, second)
+
+
+def test_isolated_line_against_tech_file_coefficients(tmp_path):
+    # with no neighbour both fringes reach the substrate: Ciso = Ca W + 2 Cf per um
+    tech = ngspice_metal1()
+    width = 0.5
+    short, long = (Structure("met1", width, 0.0, length, 1) for length in (SHORT_UM, LONG_UM))
+    caps = extract_batch([short, long], tmp_path)
+    isolated = isolated_part(caps[short], caps[long], SHORT_UM, LONG_UM)
+
+    assert isolated == pytest.approx(tech["area"] * width + 2 * tech["perimeter"], rel=0.02)
+    edge = hand_parts(width, 0.14, tech)["cge"]
+    assert isolated > 1.3 * edge

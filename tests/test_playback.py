@@ -23,7 +23,7 @@ def point(extracted: float, model: float) -> dict:
     return {"width_um": 0.14, "spacing_um": 0.14, "extracted_af_per_um": extracted, "model_af_per_um": model}
 
 
-# figure by hand
+# hand calculation
 
 def test_error_pct_hand_values():
     assert playback_error_pct(110.0, 100.0, 50.0) == pytest.approx(20.0)

@@ -85,6 +85,10 @@ def run_layer(build: Path, config: dict, name: str, env: dict, store: Store) -> 
     result = playback(Path(env["SIGNOFF_NETLIST"]), Path(env["SIGNOFF_HEADER"]), float(env["SIGNOFF_VDD"]),
                       playback_points(model, grids, truth), layer.rsq_ohm, PLAYBACK_LENGTH_UM, run_dir)
     (run_dir / "playback.json").write_text(json.dumps(result, indent=1, default=str))
+    chosen = [score for score in model.cv_scores if tuple(score["split"]) == model.split]
+    if len(chosen) != 1:
+        raise BenchError(f"{name}: the model's split {model.split} has no single leave-one-out score")
+    figures["split_cv"] = abs(chosen[0]["worst_pct"])
     figures["playback"] = abs(result["worst_pct"])
     figures["segments"] = result["segments"]
     figures["ngspice_runs"] = len(result["runs"])
@@ -108,6 +112,7 @@ def main(build: Path) -> int:
                 print(f"{name}_holdout_isolated_worst_pct = {figures['ciso']:.4f}")
                 print(f"{name}_holdout_inner_median_pct = {figures['median_inner']:.4f}")
                 print(f"{name}_holdout_edge_median_pct = {figures['median_edge']:.4f}")
+                print(f"{name}_split_cv_worst_pct = {figures['split_cv']:.4f}")
                 print(f"{name}_playback_delay_worst_pct = {figures['playback']:.4f}")
                 print(f"{name}_playback_segments = {figures['segments']}")
                 print(f"{name}_playback_ngspice_runs = {figures['ngspice_runs']}")
