@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first fifteen cases were found in the plan before design work began. Cases 16 to 19 come from a second reading of the plan and the specification, made without simulation. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
+The first fifteen cases were found in the plan before design work began. Cases 16 to 19 come from a second reading of the plan and the specification, made without simulation. Cases 20 to 27 come from one reader who was given only the requirements, the plan and the wire model as built (``doc/wire_model.rst``), after the isolated line and the cross-validated split had changed the plan. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,43 @@ The first fifteen cases were found in the plan before design work began. Cases 1
      - high
      - The split is chosen by leave-one-out cross-validation on the fit grid alone, frozen, and only then judged on the second grid.
      - ``tests/test_fit.py`` (the selection takes the fit grid only), sign-off rows ``met1_split_cv_worst`` and ``met1_holdout_worst``
+   * - 20
+     - Limits and wire length tables built on the isolated line allow about 2.4 times the length of a line between two neighbours at the met1 pitch (84.7 against about 204 aF/um at minimum width).
+     - high
+     - Every limit and length table states its neighbour case; the default is two quiet neighbours at the routing pitch, and the isolated line is extra information.
+     - not built yet (release 0.3); row ``plan:0.3:neighbour_case``
+   * - 21
+     - Magic's isolated line is exactly linear in W, so the Ciso row cannot fail on the fit, and nothing shows that a later stage uses Ciso where it should.
+     - medium
+     - The fault ``isolated_from_edge`` reads the isolated line from the edge part and must fail the Ciso row; rcline's three neighbour cases are to be tested against Ciso, Cge + Cc and Cg + 2Cc.
+     - the fault ``isolated_from_edge`` (caught at 17.4%); the rcline test is not built yet (row ``plan:0.2:rcline``)
+   * - 22
+     - When no split meets 5% in cross-validation the build has no rule.
+     - medium
+     - The split with the least score is written and marked, and the row ``met1_split_cv_worst`` and the second-grid rows then judge it.
+     - ``tests/test_fit.py`` (no split meets the bound), sign-off row ``met1_split_cv_worst``
+   * - 23
+     - The split depended on the order of the configured list, so splits of equal score could be picked by editing it.
+     - medium
+     - Splits are ranked in code by the number of subregions, then by spacing parts.
+     - ``tests/test_fit.py`` (the choice ignores the order of the list)
+   * - 24
+     - A refit in the cross-validation keeps the written model's order, so a four-point subregion is refitted through three points.
+     - low
+     - None. The refit judges the model class that is written, which a lower order would not; the rule is stated in ``doc/wire_model.rst``.
+     - ``tests/test_fit.py`` (orders capped and recorded)
+   * - 25
+     - Subregion corners and the sides of the range were judged by nothing, and the model steps at a subregion boundary.
+     - low
+     - Corners are scored by the full fit's error there; the log-midpoints along the four sides of the range are extracted into the comparison; the largest step at a boundary is reported, and a point on a boundary takes the lower subregion.
+     - ``tests/test_fit.py`` (a bad corner is scored), ``tests/test_bench.py`` (range sides count in the worst), ``tests/test_report.py`` (boundary step against a hand value), sign-off row ``met1_holdout_worst``
+   * - 26
+     - Cc alone is 4.8% off at S = 2.64 um and is not gated, while SPEF may write coupling capacitors.
+     - low
+     - SPEF that writes coupling capacitors needs its own gate on Cc.
+     - not built yet (release 0.3); row ``plan:0.3:coupling_gate``
+   * - 27
+     - The plan's structure count and proof rows no longer match the build.
+     - low
+     - ``doc/wire_model.rst`` gives the counts and figures of the build; the per-split study and the 100 um check stay on the pending list.
+     - rows ``plan:0.1:subregion_study`` and ``plan:0.1:length_check``

@@ -48,14 +48,16 @@ Magic's sidewall coupling depends on spacing alone (44 aF/um divided by S + 0.25
 Choice of the split
 -------------------
 
-The split is chosen on the fit grid alone. For each split from 1x1 to 4x3 every fit point is left out in turn, its subregion is fitted again without it, and the point is predicted. The corners of a subregion are not scored, because left out they can be reached only by extrapolation, which no query of the model does. The score of a split is the worst error of the inner total, the edge total and Ciso, with the reference taken as the sum of the point's own parts. The written model uses the first split in ``config/wire.toml`` whose score meets 5%.
+The split is chosen on the fit grid alone. For each split from 1x1 to 4x3 every fit point is left out in turn, its subregion is fitted again without it, and the point is predicted. A refit keeps the orders of the written model, so that the score judges the model that is written, and lowers an order only where fewer points remain than it needs. A corner of a subregion, which left out could be reached only by extrapolation, is scored by the full fit's own error there. The score of a split is the worst error of the inner total, the edge total and Ciso, with the reference taken as the sum of the point's own parts. Splits are ranked by their number of subregions and then by their spacing parts, and the written model uses the first that meets 5%. If none does, the split with the least score is written, the model file says that it missed, and the sign-off row ``met1_split_cv_worst`` fails.
 
-Only then are the 12 by 12 log-midpoints of the fit grid extracted into the comparison. Neither the fit nor the choice of the split reads them. Their reference totals are summed from Magic's netlists directly, not from the parts, so that an error in the model's sum cannot cancel.
+Only then are the second-grid points extracted into the comparison: the 12 by 12 log-midpoints of the fit grid, and the log-midpoints along the four sides of the range (minimum and maximum spacing at the 12 midpoint widths, minimum and maximum width at the 12 midpoint spacings), which the inner points never reach. Neither the fit nor the choice of the split reads them. Their reference totals are summed from Magic's netlists directly, not from the parts, so that an error in the model's sum cannot cancel.
+
+A query that falls exactly on an inner subregion boundary takes the lower subregion. The model is not continuous there, and the largest step is reported.
 
 Results for met1
 ----------------
 
-The figures below were made by ``parload run`` (model file ``build/wire/sky130_met1.json``, whose run field gives the commit, Magic 8.3.629 and the tech file's hash) and ``signoff run signoff/parload.toml``.
+The figures below were made by ``parload run`` (model file ``build/wire/sky130_met1.json``, whose run field gives the commit, Magic 8.3.629 and the tech file's hash; the summary is ``build/wire/report/met1_summary.json``) and ``signoff run signoff/parload.toml``.
 
 .. list-table:: Leave-one-out score per split, fit grid only
    :header-rows: 1
@@ -88,11 +90,17 @@ The width axis needs no split, because Magic's capacitance is linear in W (the f
    * - Ciso (12 widths)
      - -0.0004
      - 0.0001
+   * - Cg alone
+     - +0.09
+     - 0.001
    * - Cc alone
      - +4.76
      - 0.41
+   * - Cge alone
+     - +0.02
+     - 0.0005
 
-Cc alone is not gated. The totals carry the bound.
+Along the four sides of the range the worst error of the totals is 1.78%, which is the figure of the sign-off row ``met1_holdout_worst``. The largest step at the spacing boundary of 0.65 um is 0.84% for Cc and 0.71% for the inner total. Cc alone is not gated. The totals and Ciso carry the bound, so a view that writes coupling capacitors needs a gate of its own.
 
 Playback
 --------
@@ -120,4 +128,4 @@ The worst lies at the widest point (W = S = 2.64 um) on the rising edge at every
 Counts
 ------
 
-A met1 build extracts 676 structures (169 fit and 144 second-grid geometries at two lengths, and 25 single lines at two lengths) in one Magic process, and fits 12 splits. The playback takes two ngspice processes per corner, one for the cell with no load and one for all 24 lines with a 16-segment copy of the most resistive line. ``scripts/benchmark.py`` prints the runs and core-seconds of each stage.
+A met1 build extracts 772 structures (169 fit geometries, 144 inner and 48 side geometries of the second grid, each at two lengths, and 25 single lines at two lengths) in one Magic process, and fits 12 splits. The first build takes about 17 core-seconds of extraction and 12 of fitting, and a build whose structures are all in the store extracts nothing. The playback takes two ngspice processes per corner, one for the cell with no load and one for all 24 lines with a 16-segment copy of the most resistive line. ``scripts/benchmark.py`` prints the runs and core-seconds of each stage.

@@ -100,3 +100,56 @@ def test_bench_without_a_store_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     assert bench.main(tmp_path / "build") == 1
     assert "parasitics.sqlite is missing" in capsys.readouterr().err
+
+
+class FunctionModel:
+    """Truth from a closed form; the model's totals are off by a set factor at chosen points."""
+
+    layer = "met1"
+    part_names = ("cg", "cc", "cge", "ciso")
+
+    def __init__(self, factors):
+        self.factors = factors
+
+    @staticmethod
+    def exact(name, spacing, width):
+        if name == "ciso":
+            return 85.0 + 25.0 * width
+        return {"cg": 10.0 + width, "cc": 40.0 / (spacing + 0.25), "cge": 50.0 + width}[name]
+
+    def part(self, name, spacing_um, width_um):
+        return self.exact(name, spacing_um, width_um)
+
+    def _scaled(self, value, spacing_um, width_um):
+        return value * self.factors.get((spacing_um, width_um), 1.0)
+
+    def inner_total(self, spacing_um, width_um):
+        value = self.exact("cg", spacing_um, width_um) + 2 * self.exact("cc", spacing_um, width_um)
+        return self._scaled(value, spacing_um, width_um)
+
+    def edge_total(self, spacing_um, width_um):
+        value = self.exact("cge", spacing_um, width_um) + self.exact("cc", spacing_um, width_um)
+        return self._scaled(value, spacing_um, width_um)
+
+
+def exact_tables(spacings, widths):
+    tables = {name: np.array([[FunctionModel.exact(name, s, w) for w in widths] for s in spacings])
+              for name in ("cg", "cc", "cge")}
+    tables["inner_total"] = tables["cg"] + 2 * tables["cc"]
+    tables["edge_total"] = tables["cge"] + tables["cc"]
+    tables["ciso"] = np.array([FunctionModel.exact("ciso", 0.0, w) for w in widths])
+    return tables
+
+
+@pytest.mark.parametrize("inner_factor, edge_factor, worst, edges", [
+    (1.01, 1.04, 4.0, 4.0),
+    (1.04, 1.01, 4.0, 1.0),
+])
+def test_range_edges_count_in_the_worst(inner_factor, edge_factor, worst, edges):
+    grid = grids()
+    model = FunctionModel({(grid.held_spacings_um[3], grid.held_widths_um[3]): inner_factor,
+                           (grid.spacings_um[-1], grid.held_widths_um[3]): edge_factor})
+    edge_sets = [(name, spacings, widths, exact_tables(spacings, widths)) for name, spacings, widths in grid.edges()]
+    figures = bench.holdout_figures(model, grid, exact_tables(grid.held_spacings_um, grid.held_widths_um), edge_sets)
+    assert figures["edges"] == pytest.approx(edges, abs=1e-9)
+    assert figures["worst"] == pytest.approx(worst, abs=1e-9)

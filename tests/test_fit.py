@@ -207,6 +207,17 @@ def test_choose_split():
         fit.choose_split([], 5.0)
 
 
+def test_choose_split_ignores_the_order_of_the_list():
+    table = {(1, 1): 9.0, (2, 1): 4.2, (1, 2): 9.0, (2, 2): 4.2, (3, 1): 1.2, (2, 3): 4.2, (4, 3): 1.4}
+    orders = [sorted(table), sorted(table, reverse=True), [(2, 3), (4, 3), (2, 2), (3, 1), (1, 2), (2, 1), (1, 1)]]
+    for order in orders:
+        scores = [{"split": list(split), "worst_pct": table[split]} for split in order]
+        assert fit.choose_split(scores, 5.0) == ((2, 1), True)
+    tied = [{"split": [2, 2], "worst_pct": 7.0}, {"split": [2, 1], "worst_pct": 7.0}]
+    assert fit.choose_split(tied, 5.0) == ((2, 1), False)
+    assert fit.choose_split(tied[::-1], 5.0) == ((2, 1), False)
+
+
 def test_leave_one_out_exact_form_picks_first_split():
     settings = replace(SETTINGS, splits=((1, 1), (4, 3)))
     scores = fit.cross_validate("met1", GRID, GRID, closed_parts(GRID, GRID), settings)
@@ -226,6 +237,14 @@ def test_leave_one_out_sees_a_bad_point():
     score = fit.cross_validate("met1", GRID, GRID, parts, settings)[0]
     assert score["worst_pct"] > 5.0
     assert score["worst_location"]["inner_total"]["point_index"] == [6, 5]
+
+
+def test_a_bad_corner_is_scored_by_the_full_fit():
+    parts = closed_parts(GRID, GRID)
+    parts["cc"][0, 0] *= 1.2
+    score = fit.cross_validate("met1", GRID, GRID, parts, replace(SETTINGS, splits=((1, 1),)))[0]
+    assert score["worst_pct"] > 5.0
+    assert score["worst_location"]["inner_total"]["point_index"] == [0, 0]
 
 
 def test_no_split_meets_bound_is_recorded(tmp_path):

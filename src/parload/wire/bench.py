@@ -8,7 +8,7 @@ from parload.config import load_wire_config
 from parload.wire import report
 from parload.wire.deck import Structure, structure_key
 from parload.wire.extract import tool_versions
-from parload.wire.grid import layer_grids, structures, tables
+from parload.wire.grid import edge_tables, layer_grids, structures, tables
 from parload.wire.model import WireModel
 from parload.wire.playback import playback
 from parload.wire.store import Store
@@ -45,14 +45,21 @@ def stored_caps(store: Store, wanted: list[Structure]) -> dict[Structure, dict]:
     return caps
 
 
-def holdout_figures(model: WireModel, grids, truth: dict) -> dict:
+def holdout_figures(model: WireModel, grids, truth: dict, edges=()) -> dict:
     errors = report.holdout_errors(model, grids.held_spacings_um, grids.held_widths_um, truth)
     figures = {}
     for quantity in HOLDOUT_QUANTITIES:
         figures[quantity] = abs(report.worst(errors[quantity]))
-    figures["worst"] = max(figures[quantity] for quantity in HOLDOUT_QUANTITIES)
     figures["median_inner"] = report.median(errors["inner_total"])
     figures["median_edge"] = report.median(errors["edge_total"])
+
+    figures["edges"] = 0.0
+    for name, spacings, widths, edge_truth in edges:
+        edge_errors = report.holdout_errors(model, spacings, widths, edge_truth)
+        # Ciso at the two width ends is a fit point, so only the totals count here
+        for quantity in ("inner_total", "edge_total"):
+            figures["edges"] = max(figures["edges"], abs(report.worst(edge_errors[quantity])))
+    figures["worst"] = max(figures[quantity] for quantity in HOLDOUT_QUANTITIES + ("edges",))
     return figures
 
 
@@ -73,14 +80,12 @@ def run_layer(build: Path, config: dict, name: str, env: dict, store: Store) -> 
     grids = layer_grids(layer, config["grid"])
     model = WireModel.load(build / "wire" / f"sky130_{name}.json")
 
-    held = [structure for structure in structures(layer, grids)
-            if (structure.lines == 5 and structure.spacing_um in grids.held_spacings_um
-                and structure.width_um in grids.held_widths_um)
-            or (structure.lines == 1 and structure.width_um in grids.held_widths_um)]
-    measured = tables(layer, grids, stored_caps(store, held), held=True)
+    caps = stored_caps(store, structures(layer, grids))
+    measured = tables(layer, grids, caps, held=True)
     truth = {quantity: measured[quantity] for quantity in TRUTH_QUANTITIES}
+    edges = edge_tables(layer, grids, caps)
 
-    figures = holdout_figures(model, grids, truth)
+    figures = holdout_figures(model, grids, truth, edges)
     run_dir = Path(env["SIGNOFF_DIR"]) / f"playback_{name}"
     result = playback(Path(env["SIGNOFF_NETLIST"]), Path(env["SIGNOFF_HEADER"]), float(env["SIGNOFF_VDD"]),
                       playback_points(model, grids, truth), layer.rsq_ohm, PLAYBACK_LENGTH_UM, run_dir)
@@ -110,6 +115,7 @@ def main(build: Path) -> int:
                 print(f"{name}_holdout_inner_worst_pct = {figures['inner_total']:.4f}")
                 print(f"{name}_holdout_edge_worst_pct = {figures['edge_total']:.4f}")
                 print(f"{name}_holdout_isolated_worst_pct = {figures['ciso']:.4f}")
+                print(f"{name}_holdout_range_edges_worst_pct = {figures['edges']:.4f}")
                 print(f"{name}_holdout_inner_median_pct = {figures['median_inner']:.4f}")
                 print(f"{name}_holdout_edge_median_pct = {figures['median_edge']:.4f}")
                 print(f"{name}_split_cv_worst_pct = {figures['split_cv']:.4f}")

@@ -11,7 +11,8 @@ from parload.wire import report
 from parload.wire.deck import Structure, structure_key
 from parload.wire.extract import extract_all, tool_versions
 from parload.wire.fit import FitSettings, fit_layer, write_model
-from parload.wire.grid import layer_grids, structures, tables
+from parload.wire.bench import TRUTH_QUANTITIES, holdout_figures
+from parload.wire.grid import edge_tables, layer_grids, structures, tables
 from parload.wire.store import Store
 
 
@@ -72,27 +73,32 @@ def build_layer(build: Path, config: dict, name: str, store: Store, fit_only: bo
     fit_seconds = core_seconds() - start
 
     held = tables(layer, grids, caps, held=True)
-    errors = report.holdout_errors(model, grids.held_spacings_um, grids.held_widths_um,
-                                   {part: held[part] for part in ("cg", "cc", "cge", "ciso", "inner_total", "edge_total")})
+    truth = {part: held[part] for part in TRUTH_QUANTITIES}
+    errors = report.holdout_errors(model, grids.held_spacings_um, grids.held_widths_um, truth)
     report.write_report(build / "wire" / "report", name, model, errors)
+    figures = holdout_figures(model, grids, truth, edge_tables(layer, grids, caps))
+    steps = report.boundary_steps(model, grids.spacings_um, grids.widths_um)
 
-    split = document["split"]
     chosen = next(score for score in document["cross_validation"]["scores"] if score["chosen"])
+    quantities = ("inner_total", "edge_total", "ciso", "cg", "cc", "cge")
     summary = {
         "layer": name,
-        "split": f"{split['spacing_parts']}x{split['width_parts']}",
+        "split": f"{model.split[0]}x{model.split[1]}",
         "cv_worst_pct": chosen["worst_pct"],
-        "holdout_worst_pct": {quantity: report.worst(errors[quantity]) for quantity in ("inner_total", "edge_total", "ciso")},
-        "holdout_median_pct": {quantity: report.median(errors[quantity]) for quantity in ("inner_total", "edge_total", "ciso")},
+        "holdout_worst_pct": {quantity: report.worst(errors[quantity]) for quantity in quantities},
+        "holdout_median_pct": {quantity: report.median(errors[quantity]) for quantity in quantities},
+        "range_edges_worst_pct": figures["edges"],
+        "boundary_step_pct": steps,
         "magic_runs": caps.magic_runs,
         "structures": len(wanted),
         "structures_extracted": caps.extracted,
         "core_seconds": {"extract": round(extract_seconds, 2), "fit": round(fit_seconds, 2)},
     }
     (build / "wire" / "report" / f"{name}_summary.json").write_text(json.dumps(summary, indent=1) + "\n")
-    print(f"{name}: split {chosen['split'][0]}x{chosen['split'][1]} (leave-one-out worst {chosen['worst_pct']:.2f}%), "
-          f"second-grid worst inner {summary['holdout_worst_pct']['inner_total']:.2f}%, "
-          f"edge {summary['holdout_worst_pct']['edge_total']:.2f}%, isolated {summary['holdout_worst_pct']['ciso']:.2f}%")
+    worst = summary["holdout_worst_pct"]
+    print(f"{name}: split {summary['split']} (leave-one-out worst {chosen['worst_pct']:.2f}%), second-grid worst "
+          f"inner {worst['inner_total']:.2f}%, edge {worst['edge_total']:.2f}%, isolated {worst['ciso']:.2f}%, "
+          f"range edges {figures['edges']:.2f}%, largest step at a subregion boundary {max(steps.values()):.2f}%")
     return summary
 
 

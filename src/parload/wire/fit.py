@@ -237,6 +237,15 @@ class _Block:
                     predictions[(i, j)] = low + power.polyval(self.x[j], fs) * (high - low)
         return predictions
 
+    def in_sample(self, i, j):
+        if self.isolated:
+            low, high = self.values[0], self.values[-1]
+        else:
+            low, high = float(self.cw0(self.spacings[i])), float(self.cw1(self.spacings[i]))
+        if self.width_independent:
+            return float(low)
+        return float(low + power.polyval(self.x[j], self.fs) * (high - low))
+
     def _leave_one_out_isolated(self):
         n_w = self.widths.size
         low, high = self.values[0], self.values[-1]
@@ -311,9 +320,10 @@ def _split_score(blocks, tables, split):
             last_width = block.widths.size - 1
             for (i, j), value in block.leave_one_out().items():
                 # left out, a corner of the subregion (an end of the isolated line's width
-                # range) is predicted by extrapolation, which no query of the model does
+                # range) is predicted by extrapolation, which no query of the model does,
+                # so it is scored by the full fit's own error there
                 if j in (0, last_width) and (block.isolated or i in (0, last_spacing)):
-                    continue
+                    value = block.in_sample(i, j)
                 point = (block.origin[0] + i, block.origin[1] + j)
                 by_point.setdefault(point, {})[block.position] = value
         predictions[name] = by_point
@@ -360,17 +370,27 @@ def cross_validate(layer, spacings_um, widths_um, parts, settings):
     return scores
 
 
+def split_size(split):
+    spacing_parts, width_parts = split
+    return (spacing_parts * width_parts, spacing_parts, width_parts)
+
+
 def choose_split(scores, bound_pct):
-    """First split whose score meets the bound, else the one with the least score."""
+    """Smallest split whose score meets the bound, else the one with the least score.
+
+    Splits are ranked by their number of subregions, then by spacing parts, so the
+    order of the configured list never decides.
+    """
     if not scores:
         raise ValueError("no split scores to choose from")
     for score in scores:
         if not math.isfinite(score["worst_pct"]):
             raise ValueError(f"split {score['split']} has a non-finite score")
-    for score in scores:
+    ranked = sorted(scores, key=lambda score: split_size(tuple(score["split"])))
+    for score in ranked:
         if score["worst_pct"] <= bound_pct:
             return tuple(score["split"]), True
-    least = min(scores, key=lambda score: score["worst_pct"])
+    least = min(ranked, key=lambda score: score["worst_pct"])
     return tuple(least["split"]), False
 
 
@@ -421,11 +441,12 @@ def fit_layer(layer, spacings_um, widths_um, parts, settings):
         score["chosen"] = tuple(score["split"]) == split
     document = fit_split(layer, spacings_um, widths_um, parts, settings, split)
     document["split"]["met_bound"] = met
-    document["split"]["selection"] = ("first configured split whose leave-one-out worst meets "
-                                      "holdout_bound_pct, else the least worst")
+    document["split"]["selection"] = ("smallest split (fewest subregions, then fewest spacing parts) whose "
+                                      "leave-one-out worst meets holdout_bound_pct, else the least worst")
     document["cross_validation"] = {
         "method": ("leave-one-out on the fit grid, each point predicted by every subregion that holds it;"
-                   " the corners of a subregion, which only extrapolation reaches, are not scored"),
+                   " a corner of a subregion, which left out only extrapolation reaches, is scored"
+                   " by the full fit's error there"),
         "measure": "worst absolute percent error of inner_total (cg + 2 cc), edge_total (cge + cc) and ciso",
         "reference": "sum of the left-out point's own parts",
         "bound_pct": settings.holdout_bound_pct,

@@ -6,6 +6,8 @@ from parload.config import Layer, log_grid, midpoints
 from parload.wire.deck import Structure
 from parload.wire.parts import five_line_parts, isolated_part
 
+FIVE_LINE_QUANTITIES = ("cg", "cc", "cge", "inner_total", "edge_total")
+
 
 @dataclass(frozen=True)
 class Grids:
@@ -15,6 +17,18 @@ class Grids:
     held_widths_um: list[float]
     short_um: float
     long_um: float
+
+    def edges(self) -> list[tuple[str, list[float], list[float]]]:
+        # the log-midpoints along the four sides of the fitted range, which the
+        # inner 12 by 12 points never reach
+        low_spacing, high_spacing = self.spacings_um[0], self.spacings_um[-1]
+        low_width, high_width = self.widths_um[0], self.widths_um[-1]
+        return [
+            ("least spacing", [low_spacing], self.held_widths_um),
+            ("greatest spacing", [high_spacing], self.held_widths_um),
+            ("least width", self.held_spacings_um, [low_width]),
+            ("greatest width", self.held_spacings_um, [high_width]),
+        ]
 
 
 def layer_grids(layer: Layer, grid_config: dict) -> Grids:
@@ -28,29 +42,32 @@ def layer_grids(layer: Layer, grid_config: dict) -> Grids:
 
 def structures(layer: Layer, grids: Grids) -> list[Structure]:
     lengths = (grids.short_um, grids.long_um)
+    sets = [(grids.spacings_um, grids.widths_um), (grids.held_spacings_um, grids.held_widths_um)]
+    sets += [(spacings, widths) for _, spacings, widths in grids.edges()]
     found = []
-    for spacings, widths in ((grids.spacings_um, grids.widths_um), (grids.held_spacings_um, grids.held_widths_um)):
+    for spacings, widths in sets:
         for spacing in spacings:
             for width in widths:
                 found += [Structure(layer.name, width, spacing, length, 5) for length in lengths]
-        for width in widths:
-            found += [Structure(layer.name, width, 0.0, length, 1) for length in lengths]
-    return found
+    for width in grids.widths_um + grids.held_widths_um:
+        found += [Structure(layer.name, width, 0.0, length, 1) for length in lengths]
+    return list(dict.fromkeys(found))
 
 
-def tables(layer: Layer, grids: Grids, caps: dict, held: bool) -> dict[str, np.ndarray]:
-    spacings = grids.held_spacings_um if held else grids.spacings_um
-    widths = grids.held_widths_um if held else grids.widths_um
-    names = ("cg", "cc", "cge", "inner_total", "edge_total")
-    result = {name: np.zeros((len(spacings), len(widths))) for name in names}
+def five_line_tables(layer: Layer, grids: Grids, caps: dict, spacings, widths) -> dict[str, np.ndarray]:
+    result = {name: np.zeros((len(spacings), len(widths))) for name in FIVE_LINE_QUANTITIES}
     for row, spacing in enumerate(spacings):
         for column, width in enumerate(widths):
             short = caps[Structure(layer.name, width, spacing, grids.short_um, 5)]
             long = caps[Structure(layer.name, width, spacing, grids.long_um, 5)]
             parts = five_line_parts(short, long, grids.short_um, grids.long_um)
-            for name in names:
+            for name in FIVE_LINE_QUANTITIES:
                 result[name][row, column] = getattr(parts, name)
-    result["ciso"] = np.array([
+    return result
+
+
+def isolated_table(layer: Layer, grids: Grids, caps: dict, widths) -> np.ndarray:
+    return np.array([
         isolated_part(
             caps[Structure(layer.name, width, 0.0, grids.short_um, 1)],
             caps[Structure(layer.name, width, 0.0, grids.long_um, 1)],
@@ -59,11 +76,20 @@ def tables(layer: Layer, grids: Grids, caps: dict, held: bool) -> dict[str, np.n
         )
         for width in widths
     ])
+
+
+def tables(layer: Layer, grids: Grids, caps: dict, held: bool) -> dict[str, np.ndarray]:
+    spacings = grids.held_spacings_um if held else grids.spacings_um
+    widths = grids.held_widths_um if held else grids.widths_um
+    result = five_line_tables(layer, grids, caps, spacings, widths)
+    result["ciso"] = isolated_table(layer, grids, caps, widths)
     return result
 
 
-def store_keys(layer: Layer, grids: Grids, key_of) -> list[list[str]]:
-    return [
-        [key_of(Structure(layer.name, width, spacing, grids.long_um, 5)) for width in grids.widths_um]
-        for spacing in grids.spacings_um
-    ]
+def edge_tables(layer: Layer, grids: Grids, caps: dict) -> list[tuple[str, list[float], list[float], dict]]:
+    found = []
+    for name, spacings, widths in grids.edges():
+        result = five_line_tables(layer, grids, caps, spacings, widths)
+        result["ciso"] = isolated_table(layer, grids, caps, widths)
+        found.append((name, spacings, widths, result))
+    return found

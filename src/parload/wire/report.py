@@ -153,3 +153,39 @@ def write_report(directory, layer, model, errors):
                 score.get("chosen", ""),
             ])
     return {"summary": summary, "histogram": histogram, "cv_scores": scores}
+
+
+def boundary_steps(model, spacings_um, widths_um):
+    """Largest step of each part and total across an inner subregion boundary, in percent of the lower side."""
+    from parload.wire.model import subregion_value
+
+    spacing_parts, width_parts = model.split
+
+    def values(name, i, j, s, w):
+        if name == "inner_total":
+            return subregion_value(model, "cg", i, j, s, w) + 2.0 * subregion_value(model, "cc", i, j, s, w)
+        if name == "edge_total":
+            return subregion_value(model, "cge", i, j, s, w) + subregion_value(model, "cc", i, j, s, w)
+        return subregion_value(model, name, i, j, s, w)
+
+    steps = {}
+    for name in TOTALS + FIVE_LINE_PARTS + tuple(n for n in model.part_names if n == ISOLATED_PART):
+        largest = 0.0
+        crossings = []
+        if name != ISOLATED_PART:
+            for i in range(spacing_parts - 1):
+                boundary = model.spacing_boundaries_um[i + 1]
+                for width in widths_um:
+                    j = model._index(model.width_boundaries_um, width)
+                    crossings.append(((i, j, boundary, width), (i + 1, j, boundary, width)))
+        for j in range(width_parts - 1):
+            boundary = model.width_boundaries_um[j + 1]
+            for spacing in ([0.0] if name == ISOLATED_PART else spacings_um):
+                i = 0 if name == ISOLATED_PART else model._index(model.spacing_boundaries_um, spacing)
+                crossings.append(((i, j, spacing, boundary), (i, j + 1, spacing, boundary)))
+        for (i0, j0, s, w), (i1, j1, _, _) in crossings:
+            lower = values(name, i0, j0, s, w)
+            upper = values(name, i1, j1, s, w)
+            largest = max(largest, abs(upper - lower) / abs(lower) * 100.0)
+        steps[name] = largest
+    return steps
