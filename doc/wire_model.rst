@@ -128,4 +128,4 @@ The worst lies at the widest point (W = S = 2.64 um) on the rising edge at every
 Counts
 ------
 
-A met1 build extracts 772 structures (169 fit geometries, 144 inner and 48 side geometries of the second grid, each at two lengths, and 25 single lines at two lengths) in one Magic process, and fits 12 splits. The first build takes about 17 core-seconds of extraction and 12 of fitting, and a build whose structures are all in the store extracts nothing. The playback takes two ngspice processes per corner, one for the cell with no load and one for all 24 lines with a 16-segment copy of the most resistive line. ``scripts/benchmark.py`` prints the runs and core-seconds of each stage.
+A met1 build extracts 772 structures (169 fit geometries, 144 inner and 48 side geometries of the second grid, each at two lengths, and 25 single lines at two lengths) in one Magic process, and fits 12 splits. On this machine the first build took 24 core-seconds of extraction and 13 of fitting (``scripts/benchmark.py``), and a build whose structures are all in the store extracts nothing. The playback takes two ngspice processes per corner, one for the cell with no load and one for all 24 lines with a 16-segment copy of the most resistive line, and took 19 core-seconds at tt.
