@@ -3,7 +3,7 @@ import pytest
 
 from parload.config import load_wire_config
 from parload.config import layer as config_layer
-from parload.wire import bench
+from parload.wire import bench, report
 from parload.wire.grid import layer_grids
 
 
@@ -59,7 +59,7 @@ def test_worst_of_the_totals_in_either_order(scale, worst):
     grid = grids()
     truth = truth_tables(grid)
     model = ScaledModel(truth, grid.held_spacings_um, grid.held_widths_um, scale)
-    figures = bench.holdout_figures(model, grid, truth)
+    figures, _ = report.holdout_figures(model, grid, truth)
     assert figures["worst"] == pytest.approx(worst, abs=1e-9)
 
 
@@ -69,7 +69,7 @@ def test_holdout_figure_against_a_hand_value():
     truth = truth_tables(grid)
     truth["inner_total"] = np.full_like(truth["inner_total"], 150.0)
     model = ScaledModel(truth, grid.held_spacings_um, grid.held_widths_um, {"inner_total": 157.5 / 150.0})
-    figures = bench.holdout_figures(model, grid, truth)
+    figures, _ = report.holdout_figures(model, grid, truth)
     assert figures["inner_total"] == pytest.approx(5.0, abs=1e-9)
     assert figures["median_inner"] == pytest.approx(5.0, abs=1e-9)
 
@@ -150,6 +150,6 @@ def test_range_edges_count_in_the_worst(inner_factor, edge_factor, worst, edges)
     model = FunctionModel({(grid.held_spacings_um[3], grid.held_widths_um[3]): inner_factor,
                            (grid.spacings_um[-1], grid.held_widths_um[3]): edge_factor})
     edge_sets = [(name, spacings, widths, exact_tables(spacings, widths)) for name, spacings, widths in grid.edges()]
-    figures = bench.holdout_figures(model, grid, exact_tables(grid.held_spacings_um, grid.held_widths_um), edge_sets)
+    figures, _ = report.holdout_figures(model, grid, exact_tables(grid.held_spacings_um, grid.held_widths_um), edge_sets)
     assert figures["edges"] == pytest.approx(edges, abs=1e-9)
     assert figures["worst"] == pytest.approx(worst, abs=1e-9)

@@ -14,8 +14,6 @@ from parload.wire.playback import playback
 from parload.wire.store import Store
 
 PLAYBACK_LENGTH_UM = 1000.0
-HOLDOUT_QUANTITIES = ("inner_total", "edge_total", "ciso")
-TRUTH_QUANTITIES = ("cg", "cc", "cge", "ciso", "inner_total", "edge_total")
 
 
 class BenchError(RuntimeError):
@@ -45,24 +43,6 @@ def stored_caps(store: Store, wanted: list[Structure]) -> dict[Structure, dict]:
     return caps
 
 
-def holdout_figures(model: WireModel, grids, truth: dict, edges=()) -> dict:
-    errors = report.holdout_errors(model, grids.held_spacings_um, grids.held_widths_um, truth)
-    figures = {}
-    for quantity in HOLDOUT_QUANTITIES:
-        figures[quantity] = abs(report.worst(errors[quantity]))
-    figures["median_inner"] = report.median(errors["inner_total"])
-    figures["median_edge"] = report.median(errors["edge_total"])
-
-    figures["edges"] = 0.0
-    for name, spacings, widths, edge_truth in edges:
-        edge_errors = report.holdout_errors(model, spacings, widths, edge_truth)
-        # Ciso at the two width ends is a fit point, so only the totals count here
-        for quantity in ("inner_total", "edge_total"):
-            figures["edges"] = max(figures["edges"], abs(report.worst(edge_errors[quantity])))
-    figures["worst"] = max(figures[quantity] for quantity in HOLDOUT_QUANTITIES + ("edges",))
-    return figures
-
-
 def playback_points(model: WireModel, grids, truth: dict) -> list[dict]:
     points = []
     for index, (spacing, width) in enumerate(zip(grids.held_spacings_um, grids.held_widths_um)):
@@ -82,10 +62,10 @@ def run_layer(build: Path, config: dict, name: str, env: dict, store: Store) -> 
 
     caps = stored_caps(store, structures(layer, grids))
     measured = tables(layer, grids, caps, held=True)
-    truth = {quantity: measured[quantity] for quantity in TRUTH_QUANTITIES}
+    truth = {quantity: measured[quantity] for quantity in report.TRUTH_QUANTITIES}
     edges = edge_tables(layer, grids, caps)
 
-    figures = holdout_figures(model, grids, truth, edges)
+    figures, _ = report.holdout_figures(model, grids, truth, edges)
     run_dir = Path(env["SIGNOFF_DIR"]) / f"playback_{name}"
     result = playback(Path(env["SIGNOFF_NETLIST"]), Path(env["SIGNOFF_HEADER"]), float(env["SIGNOFF_VDD"]),
                       playback_points(model, grids, truth), layer.rsq_ohm, PLAYBACK_LENGTH_UM, run_dir)

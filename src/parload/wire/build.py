@@ -11,7 +11,6 @@ from parload.wire import report
 from parload.wire.deck import Structure, structure_key
 from parload.wire.extract import extract_all, tool_versions
 from parload.wire.fit import FitSettings, fit_layer, write_model
-from parload.wire.bench import TRUTH_QUANTITIES, holdout_figures
 from parload.wire.grid import edge_tables, layer_grids, structures, tables
 from parload.wire.store import Store
 
@@ -73,10 +72,9 @@ def build_layer(build: Path, config: dict, name: str, store: Store, fit_only: bo
     fit_seconds = core_seconds() - start
 
     held = tables(layer, grids, caps, held=True)
-    truth = {part: held[part] for part in TRUTH_QUANTITIES}
-    errors = report.holdout_errors(model, grids.held_spacings_um, grids.held_widths_um, truth)
+    truth = {part: held[part] for part in report.TRUTH_QUANTITIES}
+    figures, errors = report.holdout_figures(model, grids, truth, edge_tables(layer, grids, caps))
     report.write_report(build / "wire" / "report", name, model, errors)
-    figures = holdout_figures(model, grids, truth, edge_tables(layer, grids, caps))
     steps = report.boundary_steps(model, grids.spacings_um, grids.widths_um)
 
     chosen = next(score for score in document["cross_validation"]["scores"] if score["chosen"])

@@ -269,10 +269,13 @@ class WireModel:
     def edge_total(self, spacing_um, width_um):
         return self.part("cge", spacing_um, width_um) + self.part("cc", spacing_um, width_um)
 
+    def subregion_index(self, axis, value):
+        boundaries = self.spacing_boundaries_um if axis == "spacing" else self.width_boundaries_um
+        return self._index(boundaries, value)
 
-def subregion_value(model: WireModel, name: str, spacing_index: int, width_index: int,
-                    spacing_um: float, width_um: float) -> float:
-    part = model._lookup(name)
-    if part.isolated:
-        return part.grid[0][width_index].value(0.0, width_um)
-    return part.grid[spacing_index][width_index].value(spacing_um, width_um)
+    def subregion_value(self, name, spacing_index, width_index, spacing_um, width_um):
+        # one subregion's own polynomials, also on its bounds, where part() may take the other side
+        part = self._lookup(name)
+        if part.isolated:
+            return part.grid[0][width_index].value(0.0, width_um)
+        return part.grid[spacing_index][width_index].value(spacing_um, width_um)

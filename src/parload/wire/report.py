@@ -9,6 +9,8 @@ from matplotlib.figure import Figure
 from parload.wire.model import FIVE_LINE_PARTS, ISOLATED_PART
 
 TOTALS = ("inner_total", "edge_total")
+HOLDOUT_QUANTITIES = TOTALS + (ISOLATED_PART,)
+TRUTH_QUANTITIES = FIVE_LINE_PARTS + (ISOLATED_PART,) + TOTALS
 
 
 def _truth_table(truth, name, shape):
@@ -157,16 +159,14 @@ def write_report(directory, layer, model, errors):
 
 def boundary_steps(model, spacings_um, widths_um):
     """Largest step of each part and total across an inner subregion boundary, in percent of the lower side."""
-    from parload.wire.model import subregion_value
-
     spacing_parts, width_parts = model.split
 
     def values(name, i, j, s, w):
         if name == "inner_total":
-            return subregion_value(model, "cg", i, j, s, w) + 2.0 * subregion_value(model, "cc", i, j, s, w)
+            return model.subregion_value("cg", i, j, s, w) + 2.0 * model.subregion_value("cc", i, j, s, w)
         if name == "edge_total":
-            return subregion_value(model, "cge", i, j, s, w) + subregion_value(model, "cc", i, j, s, w)
-        return subregion_value(model, name, i, j, s, w)
+            return model.subregion_value("cge", i, j, s, w) + model.subregion_value("cc", i, j, s, w)
+        return model.subregion_value(name, i, j, s, w)
 
     steps = {}
     for name in TOTALS + FIVE_LINE_PARTS + tuple(n for n in model.part_names if n == ISOLATED_PART):
@@ -176,12 +176,12 @@ def boundary_steps(model, spacings_um, widths_um):
             for i in range(spacing_parts - 1):
                 boundary = model.spacing_boundaries_um[i + 1]
                 for width in widths_um:
-                    j = model._index(model.width_boundaries_um, width)
+                    j = model.subregion_index("width", width)
                     crossings.append(((i, j, boundary, width), (i + 1, j, boundary, width)))
         for j in range(width_parts - 1):
             boundary = model.width_boundaries_um[j + 1]
             for spacing in ([0.0] if name == ISOLATED_PART else spacings_um):
-                i = 0 if name == ISOLATED_PART else model._index(model.spacing_boundaries_um, spacing)
+                i = 0 if name == ISOLATED_PART else model.subregion_index("spacing", spacing)
                 crossings.append(((i, j, spacing, boundary), (i, j + 1, spacing, boundary)))
         for (i0, j0, s, w), (i1, j1, _, _) in crossings:
             lower = values(name, i0, j0, s, w)
@@ -189,3 +189,20 @@ def boundary_steps(model, spacings_um, widths_um):
             largest = max(largest, abs(upper - lower) / abs(lower) * 100.0)
         steps[name] = largest
     return steps
+
+
+def holdout_figures(model, grids, truth, edges=()):
+    """Worst absolute errors of the totals and Ciso on the second grid, and the per-point errors behind them."""
+    errors = holdout_errors(model, grids.held_spacings_um, grids.held_widths_um, truth)
+    figures = {quantity: abs(worst(errors[quantity])) for quantity in HOLDOUT_QUANTITIES}
+    figures["median_inner"] = median(errors["inner_total"])
+    figures["median_edge"] = median(errors["edge_total"])
+
+    figures["edges"] = 0.0
+    for _, spacings, widths, edge_truth in edges:
+        edge_errors = holdout_errors(model, spacings, widths, edge_truth)
+        # Ciso at the two width ends is a fit point, so only the totals count here
+        for quantity in TOTALS:
+            figures["edges"] = max(figures["edges"], abs(worst(edge_errors[quantity])))
+    figures["worst"] = max(figures[quantity] for quantity in HOLDOUT_QUANTITIES + ("edges",))
+    return figures, errors
