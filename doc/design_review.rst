@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first fifteen cases were found in the plan before design work began. Cases 16 to 19 come from a second reading of the plan and the specification, made without simulation. Cases 20 to 27 come from one reader who was given only the requirements, the plan and the wire model as built (``doc/wire_model.rst``), after the isolated line and the cross-validated split had changed the plan. Cases 28 to 37 come from a second such reader, given the requirements of met2, met3 and the release's proof, the plan and the manual of the three layers. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
+The first fifteen cases were found in the plan before design work began. Cases 16 to 19 come from a second reading of the plan and the specification, made without simulation. Cases 20 to 27 come from one reader who was given only the requirements, the plan and the wire model as built (``doc/wire_model.rst``), after the isolated line and the cross-validated split had changed the plan. Cases 28 to 37 come from a second such reader, given the requirements of met2, met3 and the release's proof, the plan and the manual of the three layers. Cases 38 to 47 come from a third, given the requirements of the solver, the plan and the manual of the solver and RC lines (``doc/solver.rst``). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -20,8 +20,8 @@ The first fifteen cases were found in the plan before design work began. Cases 1
    * - 2
      - The fault width_nm_for_um cannot fail while the solver and ngspice read the same deck.
      - high
-     - A reference line that rcline does not build, 1000 um of minimum met1 from a hand calculation.
-     - not built yet (release 0.2)
+     - A reference line that rcline does not build, 1000 um of minimum met1 from a hand calculation with C from the stored single-line extraction, 50 segments, driven through 1 kohm by a 20 ps ramp in ngspice.
+     - ``tests/test_reference_line.py``, named by the sign-off fault ``width_nm_for_um`` (far-end delay 59.0 ps against 88.8 ps with the patch)
    * - 3
      - The small design cannot be mapped by ABC onto the six-cell set, which has no inverter.
      - high
@@ -30,8 +30,8 @@ The first fifteen cases were found in the plan before design work began. Cases 1
    * - 4
      - hdll's slew_derate_from_library is 0.75 and hd's 1.0; raw 20-80% times let hdll xor2_1 reach 38% more load.
      - high
-     - One conversion function, ``parload.units.library_transition``.
-     - not built yet (release 0.2)
+     - One conversion function, ``parload.units.library_transition``, and its inverse for input ramps.
+     - ``tests/test_units.py`` (hdll 75 ps gives 100 ps and hd is unchanged, with each header's derate read from the kit's tt Liberty)
    * - 5
      - Vias from li1 have their own current limits, and on met3 one via binds long before the wire.
      - high
@@ -60,8 +60,8 @@ The first fifteen cases were found in the plan before design work began. Cases 1
    * - 10
      - The first segment's current misses half a segment's capacitance and reads up to 25% low at N = 2.
      - high
-     - The EM current is the current into the line at the driver node, with at least 8 segments.
-     - not built yet (release 0.2)
+     - The EM current is the current of a 0 V source at the driver node, with at least 8 segments.
+     - ``tests/test_rcline.py`` (average current against 2CV over the window within 2%, and the first segment at 0.75 of it at N = 2)
    * - 11
      - A 50 um line moves a strong cell's delay too little for a 5% bound on delay to see a 21% capacitance error.
      - medium
@@ -81,7 +81,7 @@ The first fifteen cases were found in the plan before design work began. Cases 1
      - A Newton step at the driver node changes the matrix each iteration.
      - low
      - Bordering with a scalar Newton iteration on the driver.
-     - not built yet (release 0.2)
+     - ``tests/test_solver.py`` (a diode discharging a capacitor against its closed form in both modes, and the Newton limit)
    * - 15
      - A corner outside -40 to 125 C has no kit Liberty.
      - low
@@ -197,3 +197,53 @@ The first fifteen cases were found in the plan before design work began. Cases 1
      - low
      - The choice is kept (case 4 of the first issue's review) and stated in the manual. Every section names its run, the faults have a section, and the ratios are given from unrounded values.
      - ``doc/wire_model.rst``
+   * - 38
+     - The current window is the whole simulated span and needs only one rising and one falling far-end crossing, so a run that stops while an edge still moves charge reads its average and RMS low, and both tools share the error.
+     - high
+     - Both ends of the window must find the far end within 1% of VDD of a rail, or the measurement fails.
+     - ``tests/test_measure.py`` (18 mV passes, 18.1 mV fails, at either end), ``tests/test_compare.py`` (a run stopped at 1.2 ns fails)
+   * - 39
+     - Under the deck's 1 ps cap the adaptive mode runs on nearly ngspice's grid, so a broken error estimate would still pass the comparison.
+     - high
+     - The comparison also runs the adaptive mode with a 1 ns maximum step, and the fault ``no_step_error`` leaves the estimate at zero. An estimate a hundred times too small still passes every deck, because the trapezoidal rule is accurate well inside the bounds here.
+     - ``tests/test_comparison.py`` (uncapped), sign-off fault ``no_step_error``
+   * - 40
+     - Nothing outside rcline checks the one-side and two-side cases or the met2 and met3 sheet resistance, so a wrong sum of parts or swapped Rsq would pass.
+     - high
+     - Reference lines on met2 (two sides) and met3 (one side) beside the met1 isolated line, C from the stored five-line extractions.
+     - ``tests/test_reference_line.py``
+   * - 41
+     - The reference line's bound on total delay is three times looser on the wire's resistance, and Rsq could come from the same accessor as rcline's.
+     - high
+     - The bound is 5% of the wire's share (delay less that of the same line with a thousandth of its R), and the test reads Rsq from the tech file itself.
+     - ``tests/test_reference_line.py``, sign-off fault ``width_nm_for_um`` (-100% of the share)
+   * - 42
+     - The bordered node has plain Newton, no corners of its own and no stated operating point, which a tabulated driver will need.
+     - medium
+     - A Newton step that raises the residual is halved; the source may list corners; the operating point settles the node. The driver table itself comes with the driver issue.
+     - ``tests/test_solver.py`` (a kinked current against its closed form, a source non-zero at t = 0 with its corners); ``plan:0.2:driver`` on ``signoff/pending``
+   * - 43
+     - N is converged on delay alone, for one drive.
+     - medium
+     - The criterion also holds the far-end slew and the RMS and peak of the line's current. N holds for the drive it was found with, so the driver stage must converge with its own tables.
+     - ``tests/test_rcline.py`` (segment doubling); ``plan:0.2:driver`` on ``signoff/pending``
+   * - 44
+     - A card on the first line of an included file could be dropped as a title.
+     - medium
+     - None needed: only the top-level deck has a title line, as in ngspice. The manual now says so.
+     - ``tests/test_reader.py`` (an include whose first line is a card)
+   * - 45
+     - The end fringe is left out, so lines just above the refused length carry up to 5% too little capacitance, and the refusal is not in the plan.
+     - medium
+     - The bias is stated in the manual. The end fringe is measured at four points a layer only, which is no model to add it from. A missing layer summary fails.
+     - ``tests/test_rcline.py`` (just under and just over the shortest length, missing summary)
+   * - 46
+     - The benchmark set an uncapped solver against a capped ngspice.
+     - medium
+     - ngspice is also run uncapped, and the manual states what each core-second figure covers.
+     - ``scripts/benchmark.py --stage solver``, table in ``doc/solver.rst``
+   * - 47
+     - ``library_transition`` assumes 20-80% thresholds and does not check the header's.
+     - low
+     - None in this release; the kit header reader must check the header's slew thresholds against the measurement.
+     - ``plan:0.3:kitlib`` on ``signoff/pending``

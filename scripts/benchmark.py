@@ -15,10 +15,7 @@ def child_seconds() -> float:
     return usage.ru_utime + usage.ru_stime
 
 
-def main() -> int:
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default="tt")
-    arguments = parser.parse_args()
+def wire_stage(corner: str) -> int:
     rows = []
 
     with tempfile.TemporaryDirectory(prefix="parload-bench-") as scratch:
@@ -38,7 +35,7 @@ def main() -> int:
 
     # the playback runs against the build in the checkout, as the sign-off does
     before = child_seconds()
-    result = subprocess.run(["signoff", "sim", "signoff/parload.toml", "wire", "--corner", arguments.corner],
+    result = subprocess.run(["signoff", "sim", "signoff/parload.toml", "wire", "--corner", corner],
                             cwd=ROOT, capture_output=True, text=True)
     seconds = child_seconds() - before
     if result.returncode != 0:
@@ -46,11 +43,56 @@ def main() -> int:
         return 1
     runs = re.findall(r"(\w+)_playback_ngspice_runs\s*=\s*(\d+)", result.stdout)
     count = ", ".join(f"{layer} {number} ngspice runs" for layer, number in runs) or "ngspice run count not printed"
-    rows.append((f"playback at {arguments.corner} (signoff sim)", count, seconds))
+    rows.append((f"playback at {corner} (signoff sim)", count, seconds))
 
     width = max(len(row[0]) for row in rows)
     for stage, count, seconds in rows:
         print(f"{stage:<{width}}  {seconds:8.1f} core-s  {count}")
+    return 0
+
+
+def solver_stage() -> int:
+    from parload import rcline, spice
+    from parload.solver import read_deck, simulate
+
+    # 2 mm of minimum met1 between quiet neighbours, behind 100 ohm
+    layer = rcline.load_layer("met1")
+    drive = rcline.Drive(1.8, 20e-12, 100.0, 0.0, 20e-12, 3e-9, 6.1e-9, 1e-12)
+    print(f"{'line':<14} {'run':<24} {'steps':>8} {'factorizations':>15} {'core-s':>8} {'steps / ngspice':>16} "
+          f"{'core-s / ngspice':>17}")
+    with tempfile.TemporaryDirectory(prefix="parload-bench-") as scratch:
+        for segments in (100, 1000):
+            wire = rcline.line(layer, 2000.0, 0.14, "two_sides", 0.14, segments)
+            bench = rcline.write_bench(Path(scratch) / f"n{segments}", wire, drive)
+            label = f"{segments} segments"
+
+            # the deck caps every step at 1 ps for both tools; the second pair of runs
+            # lifts it to a fiftieth of the span, where each tool's own error control sets the step
+            free = bench.with_name("bench_free.sp")
+            free.write_text(bench.read_text().replace(f" 0 {drive.step_s:.6e}\n", f" 0 {drive.stop_s / 50.0:.6e}\n"))
+            pairs = [(bench, "", None), (free, ", no cap", None)]
+            for path, cap, max_step in pairs:
+                reference = spice.run_deck(path, path.parent / f"ngspice{cap.replace(', no cap', '_free')}",
+                                           ["far"], ["vsense"])
+                print(f"{label:<14} {'ngspice' + cap:<24} {reference.timepoints:>8} {'':>15} "
+                      f"{reference.core_seconds:>8.2f}")
+                for mode in ("fixed", "adaptive") if not cap else ("adaptive",):
+                    result = simulate(read_deck(path), mode=mode, max_step_s=max_step, save=["far"])
+                    print(f"{label:<14} {'solver, ' + mode + cap:<24} {result.steps:>8} {result.factorizations:>15} "
+                          f"{result.core_seconds:>8.2f} {result.steps / reference.timepoints:>16.2f} "
+                          f"{result.core_seconds / reference.core_seconds:>17.2f}")
+    return 0
+
+
+def main() -> int:
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--stage", choices=("wire", "solver", "all"), default="all")
+    arguments = parser.parse_args()
+    if arguments.stage in ("wire", "all") and wire_stage(arguments.corner):
+        return 1
+    if arguments.stage in ("solver", "all"):
+        return solver_stage()
     return 0
 
 

@@ -5,6 +5,8 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from parload import rcline
+
 PROJECT_ROOT = Path(__file__).resolve().parents[3]
 TEMPLATE = PROJECT_ROOT / "decks" / "wire" / "playback.sp"
 
@@ -160,15 +162,10 @@ def stage_text(index: int, stage: Stage, rsq_ohm: float, length_um: float) -> tu
         if stage.segments == 0:
             continue
 
-        # pi sections: half a segment's capacitance at each line end, a whole one at inner nodes
-        piece_um = length_um / stage.segments
-        resistance = rsq_ohm * piece_um / stage.width_um
-        capacitance = stage.af_per_um * 1e-18 * piece_um
-        for segment in range(1, stage.segments + 1):
-            lines.append(f"r{node}_{segment} {node}_{segment - 1} {node}_{segment} {resistance:.9e}")
-        for segment in range(stage.segments + 1):
-            share = 0.5 if segment in (0, stage.segments) else 1.0
-            lines.append(f"c{node}_{segment} {node}_{segment} 0 {share * capacitance:.9e}")
+        wire = rcline.Line(stage.label, length_um, stage.width_um, None, "two_sides", rsq_ohm, stage.af_per_um,
+                           stage.segments)
+        lines += rcline.pi_sections(f"{node}_", f"{node}_0", f"{node}_{stage.segments}", stage.segments,
+                                    wire.segment_ohm, wire.segment_f)
     return "\n".join(lines), far
 
 

@@ -1,0 +1,6 @@
+control block
+V1 in 0 1
+R1 in 0 1k
+.control
+run
+.endc

@@ -1,0 +1,3 @@
+value out of range
+V1 in 0 1
+R1 in 0 1e999

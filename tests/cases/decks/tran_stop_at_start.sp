@@ -1,0 +1,4 @@
+transient that stops where it starts
+V1 in 0 1
+R1 in 0 1k
+.tran 1p 1n 1n

@@ -1,0 +1,6 @@
+rc section with a title that is not a comment
+vin in 0 pwl(0 0 1n 0 1.01n 1.8)
+rdrv in drv 1k
+c1 drv 0 1p
+.tran 1p 5n
+.end

@@ -4,6 +4,8 @@ Parload characterises load limits of standard cells. For each output pin of six 
 
 Release 0.1 is the wire model: the parametrised capacitance method of "Integrated interconnect circuit modeling for VLSI design" (sections 4, 6 and 7), fitted to Magic extractions of five-line and single-line structures over the substrate on met1, met2 and met3, and compared with OpenRCX's rule tables and the technology LEF of the kit. The method, the figures and the runs that made them are described in `doc/wire_model.rst`.
 
+Release 0.2 begins with the solver: a small MNA transient solver (trapezoidal, fixed and adaptive step, a bordered node for one nonlinear source), a reader of the SPICE subset that the RC decks use, and a builder of distributed RC lines from the wire model. The solver is compared with ngspice on a fixed set of RC decks. `doc/solver.rst` describes them. The cell drivers are not built yet.
+
 ## Set-up and use
 
 The machine needs Python 3.11, Magic, ngspice, the sky130A kit under `$PDK_ROOT` and the sign-off command `signoff`. Everything else is installed from PyPI into `.venv` in the checkout.
@@ -26,10 +28,11 @@ The project is judged by `signoff`, a tool the project needs and does not contai
 
 | path | contents |
 |---|---|
-| `src/parload/` | the package (`parload.wire` for release 0.1) |
+| `src/parload/` | the package (`parload.wire` for release 0.1; `parload.solver`, `parload.rcline`, `parload.measure`, `parload.units` and `parload.spice` for release 0.2) |
 | `decks/wire/` | structure deck template, KLayout and Magic scripts, playback deck |
+| `decks/rcline/` | RC line and testbench templates, run by the solver and by ngspice |
 | `config/` | grids and fit settings |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | pytest suite; `tests/cases/` inputs written here, `tests/fixtures/` files taken from the kit, `tests/faults/` deliberate-bug patches |
 | `doc/` | reference manual and the design review table |
-| `scripts/` | benchmark |
+| `scripts/` | benchmark of the wire stage and the solver |
