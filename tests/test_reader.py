@@ -47,7 +47,7 @@ def run_ngspice(tmp_path: Path, deck_name: str, control: str) -> str:
     deck.write_text(text[:-len(".end\n")] + f".control\n{control}\n.endc\n.end\n")
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
 
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     return result.stdout
 

@@ -3,7 +3,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from parload import config
+from parload import config, kitfiles
 from parload.measure import delay_s, line_current, slew_s, window_s
 from parload.solver import read_deck, simulate
 from parload.wire.model import WireModel
@@ -74,7 +74,8 @@ class Drive:
 
 def load_layer(name, build=ROOT / "build"):
     build = Path(build)
-    layer = config.layer(config.load_wire_config(), name)
+    wire = config.load_wire_config()
+    layer = config.layer(wire, name)
     model_path = build / "wire" / f"sky130_{name}.json"
     summary_path = build / "wire" / "report" / f"{name}_summary.json"
     for path in (model_path, summary_path):
@@ -85,8 +86,9 @@ def load_layer(name, build=ROOT / "build"):
         shortest = float(summary["length_check"]["shortest_length_5pct_um_largest"])
     except (KeyError, TypeError, ValueError) as error:
         raise LineError(f"{summary_path}: no length_check.shortest_length_5pct_um_largest") from error
-    sheet = next(part for part in layer.source.split("; ") if part.startswith("sheet resistance"))
-    return WireLayer(name, WireModel.load(model_path), layer.rsq_ohm, sheet, shortest)
+    entry = next(entry for entry in wire["layer"] if entry["name"] == name)
+    sheet = kitfiles.magic_resistance(entry["magic_type"])
+    return WireLayer(name, WireModel.load(model_path), sheet.value, f"sheet resistance {sheet.cite()}", shortest)
 
 
 def capacitance_af_per_um(model, neighbours, width_um, spacing_um=None):

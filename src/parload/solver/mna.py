@@ -25,6 +25,9 @@ GROW_MARGIN = 16.0
 # dc only, so that a node tied to the rest by capacitors alone still has a solution
 GMIN_S = 1e-12
 
+# an initial voltage holds its node through this conductance at the operating point only
+CLAMP_S = 1e6
+
 # a step that would end this close before a corner is stretched onto it
 SLIVER = 0.01
 
@@ -161,10 +164,12 @@ class _Factors:
             self.cache[alpha] = self._factor(matrix, f"the step of {2 * alpha:.4g} s")
         return self.cache[alpha]
 
-    def dc(self):
+    def dc(self, clamped=()):
+        """G with gmin at every node, and a stiff conductance at each clamped row."""
         count = len(self.network.nodes)
-        leak = sparse.diags(np.r_[np.full(count, GMIN_S), np.zeros(self.network.size - count)], format="csc")
-        return self._factor((self.network.g + leak).tocsc(), "the dc operating point")
+        leak = np.r_[np.full(count, GMIN_S), np.zeros(self.network.size - count)]
+        leak[list(clamped)] += CLAMP_S
+        return self._factor((self.network.g + sparse.diags(leak)).tocsc(), "the dc operating point")
 
     def _factor(self, matrix, what):
         try:
@@ -259,20 +264,12 @@ def simulate(deck, mode="fixed", step_s=None, stop_s=None, max_step_s=None, tole
 
     # operating point
     b = network.rhs(0.0)
-    if initial_v:
-        clamp = np.zeros(network.size)
-        for node, volts in initial_v.items():
-            if node not in network.index:
-                raise SolverError(f"{deck.path}: initial voltage on '{node}', which is not in the deck")
-            clamp[network.index[node]] = 1.0
-        matrix = network.g + sparse.diags(clamp * 1e6 + np.r_[np.full(len(network.nodes), GMIN_S),
-                                                              np.zeros(network.size - len(network.nodes))])
-        dc = factors._factor(matrix.tocsc(), "the operating point")
-        for node, volts in initial_v.items():
-            b[network.index[node]] += 1e6 * volts
-    else:
-        dc = factors.dc()
-    x = settle(dc, b, 0.0, 0.0)
+    initial_v = initial_v or {}
+    for node, volts in initial_v.items():
+        if node not in network.index:
+            raise SolverError(f"{deck.path}: initial voltage on '{node}', which is not in the deck")
+        b[network.index[node]] += CLAMP_S * volts
+    x = settle(factors.dc(network.index[node] for node in initial_v), b, 0.0, 0.0)
 
     saved = save if save is not None else network.nodes
     missing = [node for node in saved if node not in network.index and node != "0"]
