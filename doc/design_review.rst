@@ -205,7 +205,7 @@ The first fifteen cases were found in the plan before design work began. Cases 1
    * - 39
      - Under the deck's 1 ps cap the adaptive mode runs on nearly ngspice's grid, so a broken error estimate would still pass the comparison.
      - high
-     - The comparison also runs the adaptive mode with a 1 ns maximum step, and the fault ``no_step_error`` leaves the estimate at zero. An estimate a hundred times too small still passes every deck, because the trapezoidal rule is accurate well inside the bounds here.
+     - The comparison also runs the adaptive mode with a 1 ns maximum step, and the fault ``no_step_error`` leaves the estimate at zero. An estimate a hundred times too small still passed the eight decks it was tried on, because the trapezoidal rule is accurate well inside the bounds here.
      - ``tests/test_comparison.py`` (uncapped), sign-off fault ``no_step_error``
    * - 40
      - Nothing outside rcline checks the one-side and two-side cases or the met2 and met3 sheet resistance, so a wrong sum of parts or swapped Rsq would pass.

@@ -50,7 +50,7 @@ The two modes differ in how the step is chosen:
 
 One nonlinear current source can sit at one node (the driver node of a later release). It is solved by bordering. For each point the factored network is solved for the right-hand side alone, which gives the node's open-circuit voltage v0, and the factors' response z to a unit current at that node is kept with them. The node voltage then satisfies v = v0 + z i(t, v), which a scalar Newton iteration settles, and the whole solution is the open-circuit one plus z times the current. The matrix is never refactored inside Newton. A Newton step that would raise the residual is halved until it does not (at most 30 times, then an error), so that a kink in a tabulated current cannot make the iteration cycle. The operating point settles the node in the same way. The source may list times of its own (``corners_s``), which are treated as PWL corners.
 
-The bordered node is tested against closed forms in both modes: a diode-like exponential discharging 100 fF from 1 V, and a current whose slope jumps twentyfold at 0.5 V (``tests/test_solver.py``). Both stay within 1%.
+The bordered node is tested against closed forms in both modes: a diode-like exponential discharging 100 fF from 1 V, and a current whose slope jumps twentyfold at 0.5 V (``tests/test_solver.py``). The first stays within 1% of the closed form at every point, the second within 1% of the 1 V start.
 
 SPICE subset
 ------------
@@ -195,7 +195,7 @@ The worst errors, as ``python -m pytest -s tests/test_comparison.py`` printed th
      - -0.22%
      - -0.22%
 
-Under the 1 ps cap the solver's grid is nearly the one ngspice takes (within 1% of its count of points), so the capped runs say little about the error estimate. The uncapped runs take 175 to 321 steps where the capped ones take 1,220 to 8,153, and the fault ``no_step_error`` (the estimate left at zero, so that every step doubles) fails them on five decks, by up to 7.6% on slew. An estimate a hundred times too small still passes every deck (worst 21% of the bound), because the trapezoidal rule on these RC decks is accurate well inside the bounds.
+Under the 1 ps cap the solver takes within 8% of ngspice's count of points, on nearly the same grid, so the capped runs say little about the error estimate. The uncapped runs take 175 to 321 steps where the capped ones take 1,220 to 8,153, and the fault ``no_step_error`` (the estimate left at zero, so that every step doubles) fails them on five decks, by up to 7.6% on slew. An estimate a hundred times too small still passed the eight decks it was tried on (worst 21% of the bound), because the trapezoidal rule on these RC decks is accurate well inside the bounds.
 
 The sharp corner is the hard case, because its first node settles in 0.75 ps against a 1 ps step. Before the backward-Euler step after a corner was shortened to a tenth and the steps doubled back, both modes missed there (RMS +8.7% and peak -5.4% on the driver resistor). On met1_long the uncapped adaptive mode takes 262 steps with a worst error of 1.2% of the bound, where the fixed mode at 10 ps takes 1,445 steps and reaches 4.2% of it (``test_adaptive_takes_fewer_steps_at_equal_accuracy``).
 
@@ -307,4 +307,4 @@ Benchmark
      - 0.15
      - 1.98
 
-At the same step the solver is slower than ngspice on 100 segments, where Python's cost per step dominates, and faster on 1000, where the sparse solve does. With each tool's own error control ngspice takes 3.4 to 3.9 times fewer steps. The solver's tolerance of 1e-4 V per step was not tuned for speed, and a hundredfold looser estimate still meets every bound of the comparison.
+At the same step the solver is slower than ngspice on 100 segments, where Python's cost per step dominates, and faster on 1000, where the sparse solve does. With each tool's own error control ngspice takes 3.4 to 3.9 times fewer steps. The solver's tolerance of 1e-4 V per step was not tuned for speed, and a hundredfold looser estimate still met every bound on the eight decks it was tried on.
