@@ -84,15 +84,42 @@ def solver_stage() -> int:
     return 0
 
 
+def driver_stage(sample: bool) -> int:
+    # a fresh build folder, so that no table comes from the cache; the wire model is the checkout's
+    wire = ROOT / "build" / "wire"
+    if not (wire / "sky130_met1.json").is_file():
+        print(f"{wire} holds no wire model; run parload run --stage wire first", file=sys.stderr)
+        return 1
+    with tempfile.TemporaryDirectory(prefix="parload-bench-") as scratch:
+        build = Path(scratch) / "build"
+        build.mkdir()
+        (build / "wire").symlink_to(wire)
+        command = [sys.executable, "-m", "parload", "run", "--stage", "driver", "--build", str(build)]
+        before = child_seconds()
+        subprocess.run(command + (["--sample"] if sample else []), cwd=ROOT, check=True)
+        total = child_seconds() - before
+        summary = json.loads((build / "driver" / "summary.json").read_text())
+    print(f"{'corner':<8} {'ngspice runs':>12} {'transients':>11} {'processes':>10} {'ngspice core-s':>15}")
+    for corner, entry in summary["corners"].items():
+        count = entry["count"]
+        print(f"{corner:<8} {count['runs']:>12} {count['transients']:>11} {count['processes']:>10} "
+              f"{count['core_seconds']:>15.1f}")
+    print(f"whole driver stage, {'sample' if sample else 'full build'}: {total:.1f} core-s with the kit parse")
+    return 0
+
+
 def main() -> int:
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--stage", choices=("wire", "solver", "all"), default="all")
+    parser.add_argument("--stage", choices=("wire", "solver", "driver", "all"), default="all")
+    parser.add_argument("--sample", action="store_true", help="the driver stage of the CI sample")
     arguments = parser.parse_args()
     if arguments.stage in ("wire", "all") and wire_stage(arguments.corner):
         return 1
-    if arguments.stage in ("solver", "all"):
-        return solver_stage()
+    if arguments.stage in ("solver", "all") and solver_stage():
+        return 1
+    if arguments.stage in ("driver", "all"):
+        return driver_stage(arguments.sample)
     return 0
 
 

@@ -3,6 +3,7 @@ from pathlib import Path
 import pytest
 
 from parload import kitfiles
+from parload.spice import RunCount
 from parload.wire import playback as pb
 from parload.wire.playback import PlaybackError, playback, playback_error_pct
 
@@ -205,3 +206,19 @@ def test_twenty_percent_capacitance_error_at_tt(tmp_path):
         assert errors[edge] == pytest.approx(20.0, abs=2.0)
         assert result["points"][0]["wire_ps"][edge] > 2 * result["noload_ps"][edge]
     assert result["worst_pct"] == max(errors.values())
+
+    # one process for the cell alone and one for two lines and the doubled check line, two edges each
+    assert result["count"]["processes"] == len(result["runs"]) == 2
+    assert result["count"]["core_seconds"] == pytest.approx(sum(run["core_seconds"] for run in result["runs"]))
+    assert result["count_line"].startswith("playback header_tt: 8 runs in 2 transients, 2 ngspice processes, ")
+
+
+def test_short_window_doubles(tmp_path):
+    # the no-load fall delay of about 184 ps ends past a 50 ps and a 100 ps window
+    count = RunCount("playback", "tt")
+    (noload,), runs = pb.simulate([pb.Stage("no load")], NETLIST, tt_header(tmp_path), 1.8, 1.0, 1.0, tmp_path,
+                                  "short", 50.0, 100, count)
+    assert [run["window_ps"] for run in runs] == [50.0, 100.0, 200.0]
+    assert "failed!" in (tmp_path / "short_0.log").read_text()
+    assert noload["rise"] > 0 and noload["fall"] > noload["rise"]
+    assert count.line().startswith("playback tt: 6 runs in 3 transients, 3 ngspice processes, ")

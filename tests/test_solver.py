@@ -202,3 +202,18 @@ def test_nonlinear_source_at_the_operating_point_and_its_corners(tmp_path):
     for corner in source.corners_s:
         assert corner in wave.time_s
     assert wave.voltage("a")[-1] == pytest.approx(math.exp(-(1e-9 - 100.55e-12) / 100e-12), abs=1e-3)
+
+
+@pytest.mark.parametrize("mode", MODES)
+@pytest.mark.parametrize("offset_s", [1e-20, -1e-20])
+def test_corners_a_rounding_apart_land_once(tmp_path, mode, offset_s):
+    # a pwl corner read from the deck and a source corner computed in python differ in the last bits
+    circuit = deck(tmp_path, "* near corners\nv1 src 0 pwl(0 0 100p 0 120p 1)\nr1 src a 1k\nc1 a 0 100f\n"
+                             ".tran 1p 1n\n.end\n")
+    corner = circuit.element("v1").pwl[1][0]
+    source = Step("a", 0.0, -1e-4, corner + offset_s, 30e-12)
+    assert source.corners_s[0] != corner
+    wave = simulate(circuit, mode=mode, nonlinear=source, max_step_s=50e-12).waveform
+    near = np.abs(wave.time_s - corner) <= 2 * abs(offset_s)
+    assert np.count_nonzero(near) == 1
+    assert source.corners_s[1] in wave.time_s

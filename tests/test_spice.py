@@ -1,14 +1,22 @@
 import math
+import os
+import re
+import shutil
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from parload import kitfiles, spice
+from parload.config import Corner
 from parload.measure import crossing_s, line_current
-from parload.spice import SpiceError, read_data, run_deck
+from parload.spice import RunCount, SpiceError, model_header, read_data, run_all, run_deck, run_ngspice
 
 CASES = Path(__file__).parent / "cases" / "spice"
 RC_LINE = CASES / "rc_line.sp"
+SMALL_LIBRARY = CASES / "combined" / "sky130.lib.spice"
 
 # rc_line.sp by hand: 1.8 V ramp of 10 ps from 1 ns into 1 kohm + 1 kohm and 1 pF
 VDD = 1.8
@@ -177,3 +185,330 @@ def test_empty_and_missing_output(tmp_path):
         read_data(data_file(tmp_path, " 0 0 0\n"), ["a"], [])
     with pytest.raises(SpiceError, match="no output file"):
         read_data(tmp_path / "none.data", ["a"], [])
+
+
+# corner models
+
+TT = Corner("tt", "tt", 1.8, 25.0, "tt_025C_1v80")
+
+# section .lib tt of the combined sky130A library, read by hand
+TT_PARAMS = [
+    ".param MC_MM_SWITCH=0",
+    ".param MC_PR_SWITCH=0",
+    ".param corner_factor=1",
+    ".param process_mc_factor=1",
+    ".param mismatch_factor=1",
+]
+TT_INCLUDES = [
+    "continuous/parameters_fet_tt.spice",
+    "continuous/parameters_res_nom.spice",
+    "continuous/parameters_cap_nom.spice",
+    "continuous/models_global.spice",
+    "continuous/models_fet.spice",
+    "continuous/models_bjt.spice",
+    "continuous/models_diodes.spice",
+    "continuous/models_resistors.spice",
+    "continuous/models_capacitors.spice",
+    "corners/tt.spice",
+    "corners/tt/specialized_cells.spice",
+    "rescap/res_typical__cap_typical.spice",
+    "rescap/res_typical__cap_typical__lin.spice",
+]
+
+NFET_DECK = """* nfet pull-down into 10 kohm at the tt corner
+.include "{header}"
+vdd vdd 0 {{vdd}}
+vgate g 0 pwl(0 0 1n 0 1.1n {{vdd}})
+rload vdd d 10k
+xn d g 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.tran 10p 3n
+.end
+"""
+
+
+def small_corner(process: str) -> Corner:
+    return Corner(process, process, 1.8, 25.0, process)
+
+
+def library_line(card: str, after: str) -> int:
+    lines = SMALL_LIBRARY.read_text().splitlines()
+    start = lines.index(after)
+    return lines.index(card, start) + 1
+
+
+def test_tt_header_against_section():
+    combined = kitfiles.pdk_root() / "sky130A/libs.tech/combined"
+    lines = model_header(TT).splitlines()
+    assert lines[0].startswith("*")
+    assert [line for line in lines if line.startswith(".param")][:-1] == TT_PARAMS
+    assert [line for line in lines if line.startswith(".include")] == [
+        f'.include "{combined / name}"' for name in TT_INCLUDES]
+    assert lines[-2:] == [".temp 25", ".param vdd=1.8"]
+    assert len(lines) == 1 + len(TT_PARAMS) + len(TT_INCLUDES) + 2
+
+
+def test_header_of_other_corner():
+    lines = model_header(Corner("ss", "ss", 1.44, -40.0, "ss_n40C_1v44")).splitlines()
+    assert '/corners/ss.spice"' in "\n".join(lines)
+    assert lines[-2:] == [".temp -40", ".param vdd=1.44"]
+
+
+def test_tt_header_runs_in_ngspice(tmp_path):
+    header = tmp_path / "models_tt.spice"
+    header.write_text(model_header(TT))
+    deck = tmp_path / "nfet.sp"
+    deck.write_text(NFET_DECK.format(header=header))
+    run = run_deck(deck, tmp_path / "run", ["d", "g"], ["vdd"], what="nfet pull-down tt")
+    waveform = run.waveform
+    assert waveform.voltage("g")[-1] == pytest.approx(1.8)
+    # the drain sits at vdd with the gate off and is pulled below half of vdd with the gate on
+    assert waveform.voltage("d")[0] == pytest.approx(1.8, abs=1e-3)
+    assert waveform.voltage("d")[-1] < 0.9
+    assert waveform.current("vdd")[-1] < 0
+
+
+def test_small_library_section():
+    combined = SMALL_LIBRARY.parent
+    assert model_header(small_corner("good"), SMALL_LIBRARY).splitlines()[1:] == [
+        ".param alpha=1",
+        ".param beta=2",
+        f'.include "{combined / "models/first.spice"}"',
+        f'.include "{combined / "models/second.spice"}"',
+        ".temp 25",
+        ".param vdd=1.8",
+    ]
+
+
+def test_missing_section():
+    with pytest.raises(SpiceError, match=r"sky130\.lib\.spice: no section \.lib nokit"):
+        model_header(small_corner("nokit"), SMALL_LIBRARY)
+
+
+def test_unknown_card_in_section():
+    number = library_line(".option seed=1", ".lib unknown")
+    with pytest.raises(SpiceError, match=rf"sky130\.lib\.spice line {number}: card '\.option seed=1'"):
+        model_header(small_corner("unknown"), SMALL_LIBRARY)
+
+
+def test_missing_included_file():
+    number = library_line(".include models/third.spice", ".lib lost")
+    with pytest.raises(SpiceError, match=rf"sky130\.lib\.spice line {number}: included file .*third\.spice is missing"):
+        model_header(small_corner("lost"), SMALL_LIBRARY)
+
+
+def test_section_closed_by_another_name():
+    number = library_line(".endl good", ".lib crossed")
+    with pytest.raises(SpiceError, match=rf"line {number}: '\.endl good' closes section \.lib crossed"):
+        model_header(small_corner("crossed"), SMALL_LIBRARY)
+
+
+def test_section_without_end():
+    number = library_line(".lib open", ".lib open")
+    with pytest.raises(SpiceError, match=rf"line {number}: section \.lib open has no \.endl"):
+        model_header(small_corner("open"), SMALL_LIBRARY)
+
+
+def test_missing_library_under_pdk_root(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(SpiceError, match=r"combined/sky130\.lib\.spice: the model library is missing"):
+        model_header(TT)
+
+
+def test_library_under_pdk_root(tmp_path, monkeypatch):
+    combined = tmp_path / "sky130A" / "libs.tech"
+    combined.mkdir(parents=True)
+    shutil.copytree(SMALL_LIBRARY.parent, combined / "combined")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert f'.include "{combined / "combined/models/first.spice"}"' in model_header(small_corner("good"))
+
+
+@pytest.mark.parametrize("vdd, temp", [(0.0, 25.0), (float("nan"), 25.0), (1.8, float("inf"))])
+def test_garbled_corner(vdd, temp):
+    with pytest.raises(ValueError, match="corner tt"):
+        model_header(Corner("tt", "tt", vdd, temp, "tt_025C_1v80"), SMALL_LIBRARY)
+
+
+# one ngspice process
+
+WHAT = "sky130_fd_sc_hdll__nand2_8 A->Y rise tt"
+
+
+def deck_copy(tmp_path: Path, name: str) -> Path:
+    deck = tmp_path / name
+    shutil.copy(CASES / name, deck)
+    return deck
+
+
+def fake_ngspice(tmp_path: Path, monkeypatch, script: str) -> None:
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    program = folder / "ngspice"
+    program.write_text("#!/bin/sh\n" + script)
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+
+def test_clean_deck(tmp_path):
+    deck = deck_copy(tmp_path, "rc_measure.sp")
+    run = run_ngspice(deck, WHAT)
+    assert run.log_path == tmp_path / "rc_measure.log"
+    assert run.log == run.log_path.read_text()
+    settled = re.search(r"^settled\s*=\s*(\S+)", run.log, re.MULTILINE)
+    # rc_measure.sp by hand: tau = 1 ns, the 10 ps ramp ends at 1.01 ns
+    ramp_factor = 1e-9 / 10e-12 * math.expm1(10e-12 / 1e-9)
+    assert float(settled.group(1)) == pytest.approx(1.8 * (1 - ramp_factor * math.exp(-4.0)), rel=1e-3)
+    assert run.core_seconds > 0
+    assert (tmp_path / ".spiceinit").read_text() == "set num_threads=1\n"
+
+
+def test_deck_with_error(tmp_path):
+    deck = deck_copy(tmp_path, "rejected.sp")
+    with pytest.raises(SpiceError) as caught:
+        run_ngspice(deck, WHAT)
+    message = str(caught.value)
+    assert message.startswith(f"{WHAT}: ")
+    assert str(deck) in message
+    assert str(tmp_path / "rejected.log") in message
+    assert "'Error on line 4 or its substitute: q1 drv in 0 nomodel'" in message
+
+
+def test_failed_measurement_handled_by_caller(tmp_path):
+    deck = deck_copy(tmp_path, "late_measure.sp")
+    with pytest.raises(SpiceError, match=r"Error: measure\s+late"):
+        run_ngspice(deck, WHAT)
+    run = run_ngspice(deck, WHAT, handled=re.compile(r"^Error: measure\s"))
+    assert "late" in run.log
+
+
+def test_exit_status_without_log_line(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo all fine\nexit 3\n")
+    deck = deck_copy(tmp_path, "rc_line.sp")
+    with pytest.raises(SpiceError, match=rf"^{re.escape(WHAT)}: .*rc_line\.sp: exit status 3 \(log .*rc_line\.log\)"):
+        run_ngspice(deck, WHAT)
+
+
+def test_batch_mode_environment(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, 'echo "threads $OMP_NUM_THREADS in $(pwd)"\necho "arguments $*"\ncat\n')
+    deck = deck_copy(tmp_path, "rc_line.sp")
+    run = run_ngspice(deck, WHAT)
+    assert run.log.splitlines() == [f"threads 1 in {tmp_path}", "arguments -b rc_line.sp"]
+
+
+def test_missing_deck_and_ngspice(tmp_path, monkeypatch):
+    with pytest.raises(SpiceError, match=rf"^{re.escape(WHAT)}: .*nodeck\.sp: the deck is missing"):
+        run_ngspice(tmp_path / "nodeck.sp", WHAT)
+    deck = deck_copy(tmp_path, "rc_line.sp")
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(SpiceError, match=rf"^{re.escape(WHAT)}: .*not on PATH"):
+        run_ngspice(deck, WHAT)
+
+
+# pool
+
+def test_workers_follow_affinity():
+    assert spice.workers() == len(os.sched_getaffinity(0))
+
+
+def test_results_in_job_order():
+    finished = []
+
+    def job(index: int, delay_s: float):
+        def run():
+            time.sleep(delay_s)
+            finished.append(index)
+            return index * 10
+        return run
+
+    assert run_all([job(0, 0.3), job(1, 0.2), job(2, 0.1), job(3, 0.0)], workers=4) == [0, 10, 20, 30]
+    assert finished == [3, 2, 1, 0]
+
+
+def test_ngspice_jobs_in_own_folders(tmp_path):
+    decks = []
+    for index in range(3):
+        (tmp_path / str(index)).mkdir()
+        decks.append(deck_copy(tmp_path / str(index), "rc_measure.sp"))
+    runs = run_all([lambda deck=deck: run_ngspice(deck, f"rc line {deck.parent.name}") for deck in decks], workers=3)
+    assert [run.log_path for run in runs] == [deck.with_suffix(".log") for deck in decks]
+    assert all(run.core_seconds > 0 for run in runs)
+
+
+def test_failing_job_raises_after_running_ones_end():
+    ended = []
+    started = []
+
+    def slow():
+        time.sleep(0.3)
+        ended.append("slow")
+        return 1
+
+    def failing():
+        time.sleep(0.05)
+        raise SpiceError("nand2_8 A->Y rise tt: exit status 1")
+
+    def later():
+        started.append("later")
+        return 3
+
+    with pytest.raises(SpiceError, match="nand2_8 A->Y rise tt"):
+        run_all([slow, failing, later, later], workers=2)
+    assert ended == ["slow"]
+    assert started == []
+
+
+@pytest.mark.parametrize("first, second, raised", [(0.05, 0.3, "first"), (0.3, 0.05, "second")])
+def test_earliest_failure_raised(first, second, raised):
+    def failing(name: str, delay_s: float):
+        def run():
+            time.sleep(delay_s)
+            raise RuntimeError(f"{name} failed")
+        return run
+
+    with pytest.raises(RuntimeError, match=f"^{raised} failed$"):
+        run_all([failing("first", first), failing("second", second)], workers=2)
+
+
+@pytest.mark.parametrize("workers", [0, -1, 1.5])
+def test_bad_worker_count(workers):
+    with pytest.raises(ValueError, match="workers"):
+        run_all([lambda: 1], workers=workers)
+
+
+def test_no_jobs():
+    assert run_all([], workers=2) == []
+
+
+# run counts
+
+def test_count_line():
+    count = RunCount("driver", "tt")
+    count.add(processes=24, transients=168, runs=2184, core_seconds=310.5)
+    assert count.line() == "driver tt: 2184 runs in 168 transients, 24 ngspice processes, 310.5 core-s"
+
+
+def test_count_from_threads():
+    count = RunCount("playback", "ss")
+    barrier = threading.Barrier(8)
+
+    def add():
+        barrier.wait()
+        for _ in range(1000):
+            count.add(processes=1, transients=2, runs=6, core_seconds=0.25)
+
+    threads = [threading.Thread(target=add) for _ in range(8)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert count.as_dict() == {"stage": "playback", "corner": "ss", "processes": 8000, "transients": 16000,
+                               "runs": 48000, "core_seconds": 2000.0}
+    assert count.line() == "playback ss: 48000 runs in 16000 transients, 8000 ngspice processes, 2000.0 core-s"
+
+
+@pytest.mark.parametrize("arguments", [{"processes": -1}, {"runs": 1.0}, {"core_seconds": -0.1},
+                                       {"core_seconds": float("nan")}])
+def test_bad_count(arguments):
+    count = RunCount("driver", "tt")
+    with pytest.raises(ValueError):
+        count.add(**arguments)
+    assert count.line() == "driver tt: 0 runs in 0 transients, 0 ngspice processes, 0.0 core-s"

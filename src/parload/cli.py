@@ -9,14 +9,17 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="parload")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    run = commands.add_parser("run", help="build the wire model and its report")
-    run.add_argument("--sample", action="store_true", help="the CI sample (for release 0.1 the same as the full build)")
+    run = commands.add_parser("run", help="build the wire model, the driver tables and their reports")
+    run.add_argument("--sample", action="store_true",
+                     help="the CI sample: the wire model, and the driver tables that the cellwire bench reads")
+    run.add_argument("--stage", choices=["wire", "driver", "all"], default="all")
     run.add_argument("--layer", action="append", help="layer to build (default: every layer of config/wire.toml)")
     run.add_argument("--fit-only", action="store_true", help="refit from the store; a structure missing from it is an error")
     run.add_argument("--build", type=Path, default=ROOT / "build")
 
     bench = commands.add_parser("bench", help="a sign-off bench command")
-    bench.add_argument("name", choices=["wire"])
+    bench.add_argument("name", choices=["wire", "cellwire"])
+    bench.add_argument("--cell", help="the cell of the cellwire bench")
     bench.add_argument("--build", type=Path, default=ROOT / "build")
 
     pending = commands.add_parser("pending", help="print signoff/pending and fail on an accuracy row")
@@ -25,11 +28,22 @@ def main(argv: list[str] | None = None) -> int:
     arguments = parser.parse_args(argv)
 
     if arguments.command == "run":
-        from parload.wire import build
-        build.run(arguments.build, arguments.layer, fit_only=arguments.fit_only)
+        if arguments.stage in ("wire", "all"):
+            from parload.wire import build
+            build.run(arguments.build, arguments.layer, fit_only=arguments.fit_only)
+        if arguments.stage in ("driver", "all"):
+            from parload.driver import build as driver_build
+            summary = driver_build.run(arguments.build, sample=arguments.sample)
+            if summary.get("left_out"):
+                return 1
         return 0
 
     if arguments.command == "bench":
+        if arguments.name == "cellwire":
+            if not arguments.cell:
+                parser.error("bench cellwire needs --cell")
+            from parload import cellwire
+            return cellwire.bench(arguments.cell, arguments.build)
         from parload.wire import bench as wire_bench
         return wire_bench.main(arguments.build)
 

@@ -78,3 +78,65 @@ def midpoints(values: list[float], grid_um: float) -> list[float]:
         if not low < mid < high:
             raise ValueError(f"log-midpoint {mid} um does not lie between {low} and {high} um")
     return mids
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    kit_corner: str
+
+
+@dataclass(frozen=True)
+class CellConfig:
+    cells: tuple[str, ...]
+    driver_cells: tuple[str, ...]
+    libraries: dict[str, str]
+    corners: dict[str, Corner]
+
+    def full_names(self, cells: tuple[str, ...] | None = None) -> list[str]:
+        return [f"{library}__{cell}" for library in self.libraries for cell in (cells or self.cells)]
+
+    def corner(self, name: str) -> Corner:
+        if name not in self.corners:
+            raise ValueError(f"corner {name!r} is not in the cell configuration (known: {', '.join(self.corners)})")
+        return self.corners[name]
+
+    def liberty_path(self, library: str, corner: str) -> Path:
+        if library not in self.libraries:
+            raise ValueError(f"library {library!r} is not in the cell configuration (known: {', '.join(self.libraries)})")
+        text = self.libraries[library].replace("{kit_corner}", self.corner(corner).kit_corner)
+        return Path(text.replace("$PDK_ROOT", str(kitfiles.pdk_root())))
+
+
+def split_cell(full_name: str) -> tuple[str, str]:
+    library, separator, cell = full_name.partition("__")
+    if not separator or not library or not cell:
+        raise ValueError(f"cell name {full_name!r} is not LIBRARY__CELL")
+    return library, cell
+
+
+def load_cell_config(path: Path | None = None) -> CellConfig:
+    path = path or CONFIG_DIR / "cells.toml"
+    with open(path, "rb") as handle:
+        config = tomllib.load(handle)
+    for key in ("cells", "driver_cells", "library", "corner"):
+        if key not in config:
+            raise ValueError(f"{path}: {key} is missing")
+    unknown = [cell for cell in config["driver_cells"] if cell not in config["cells"]]
+    if unknown:
+        raise ValueError(f"{path}: driver cells {', '.join(unknown)} are not in the cell set")
+    corners = {}
+    for entry in config["corner"]:
+        corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]), entry["kit_corner"])
+        if corner.name in corners:
+            raise ValueError(f"{path}: corner {corner.name} is given twice")
+        corners[corner.name] = corner
+    return CellConfig(
+        cells=tuple(config["cells"]),
+        driver_cells=tuple(config["driver_cells"]),
+        libraries={entry["name"]: entry["liberty"] for entry in config["library"]},
+        corners=corners,
+    )

@@ -67,6 +67,7 @@ def lef_layer(name: str, path: Path | None = None) -> dict[str, Cited]:
             "EDGECAPACITANCE": rf"^EDGECAPACITANCE\s+{number}\s*;",
             "DCCURRENTDENSITY": rf"^DCCURRENTDENSITY\s+AVERAGE\s+{number}\s*;",
             "ACCURRENTDENSITY": rf"^ACCURRENTDENSITY\s+RMS\s+{number}\s*;",
+            "PITCH": rf"^PITCH\s+{number}\s*;",
         }
         for key, pattern in patterns.items():
             match = re.match(pattern, text)

@@ -1,13 +1,17 @@
 import math
 import os
 import re
-import resource
 import subprocess
+import threading
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
+from typing import Callable, TypeVar
 
 import numpy as np
 
+from parload import kitfiles
+from parload.config import Corner
 from parload.measure import Waveform
 
 RUN_DECK = "run.sp"
@@ -22,6 +26,10 @@ RELTOL = 1e-4
 LOG_FAILURES = re.compile(r"\berror\b|warning.*(singular|ignored)|timestep too small|aborted", re.IGNORECASE)
 ACCEPTED = re.compile(r"^\s*Accepted timepoints\s*=\s*(\d+)\s*$")
 
+COMBINED_LIBRARY = Path("sky130A/libs.tech/combined/sky130.lib.spice")
+
+Result = TypeVar("Result")
+
 
 class SpiceError(RuntimeError):
     pass
@@ -35,20 +43,201 @@ class SpiceRun:
     timepoints: int
 
 
-def run_deck(deck: Path, run_dir: Path, nodes: list[str], sources: list[str]) -> SpiceRun:
+@dataclass(frozen=True)
+class NgspiceRun:
+    log_path: Path
+    log: str
+    core_seconds: float
+
+
+# corner models
+
+def model_header(corner: Corner, library: Path | None = None) -> str:
+    library = Path(library) if library else kitfiles.pdk_root() / COMBINED_LIBRARY
+    for name, value in (("vdd", corner.vdd), ("temp", corner.temp)):
+        if not math.isfinite(value):
+            raise ValueError(f"corner {corner.name}: {name} {value!r} is not a finite number")
+    if corner.vdd <= 0:
+        raise ValueError(f"corner {corner.name}: vdd {corner.vdd!r} is not positive")
+    if not library.is_file():
+        raise SpiceError(f"{library}: the model library is missing")
+    lines = library.read_text(errors="replace").splitlines()
+
+    # section
+    starts = [number for number, line in enumerate(lines, start=1)
+              if [word.lower() for word in line.split()] == [".lib", corner.process.lower()]]
+    if not starts:
+        raise SpiceError(f"{library}: no section .lib {corner.process}")
+    if len(starts) > 1:
+        raise SpiceError(f"{library} lines {', '.join(map(str, starts))}: section .lib {corner.process} is given twice")
+    start = starts[0]
+    end = next((number for number, line in enumerate(lines[start:], start=start + 1)
+                if line.split()[:1] and line.split()[0].lower() == ".endl"), None)
+    if end is None:
+        raise SpiceError(f"{library} line {start}: section .lib {corner.process} has no .endl")
+    closing = lines[end - 1].split()[1:]
+    if closing and closing[0].lower() != corner.process.lower():
+        raise SpiceError(f"{library} line {end}: {lines[end - 1].strip()!r} closes section .lib {corner.process}")
+
+    # cards
+    header = [f"* sky130A models, process {corner.process}, {corner.temp:g} C, vdd {corner.vdd:.9g} V"]
+    for number in range(start + 1, end):
+        line = lines[number - 1].strip()
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        card = words[0].lower()
+        if card == ".param":
+            header.append(line)
+        elif card in (".include", ".inc"):
+            if len(words) != 2:
+                raise SpiceError(f"{library} line {number}: {line!r} does not name exactly one file")
+            included = library.parent / words[1].strip("\"'")
+            if not included.is_file():
+                raise SpiceError(f"{library} line {number}: included file {included} is missing")
+            header.append(f'.include "{os.path.abspath(included)}"')
+        else:
+            raise SpiceError(f"{library} line {number}: card {line!r} in section .lib {corner.process} "
+                             "is neither .param nor .include")
+    header += [f".temp {corner.temp:g}", f".param vdd={corner.vdd:.9g}"]
+    return "\n".join(header) + "\n"
+
+
+# one ngspice process
+
+def run_ngspice(deck: Path, what: str, handled: re.Pattern | None = None) -> NgspiceRun:
+    deck = Path(deck).resolve()
+    log_path = deck.with_suffix(".log")
+
+    def fail(reason: str) -> SpiceError:
+        return SpiceError(f"{what}: ngspice on {deck}: {reason} (log {log_path})")
+
+    if not deck.is_file():
+        raise SpiceError(f"{what}: ngspice on {deck}: the deck is missing")
+    (deck.parent / ".spiceinit").write_text(SPICEINIT)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+
+    # wait4 gives the rusage of this child alone, as other threads run ngspice at the same time
+    try:
+        with open(log_path, "w") as log:
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, env=environment,
+                                       stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
+            try:
+                _, status, usage = os.wait4(process.pid, 0)
+            except BaseException:
+                process.kill()
+                process.wait()
+                raise
+            process.returncode = os.waitstatus_to_exitcode(status)
+    except FileNotFoundError:
+        raise fail("ngspice is not on PATH") from None
+    core_seconds = usage.ru_utime + usage.ru_stime
+
+    text = log_path.read_text(errors="replace")
+    lines = text.splitlines()
+    for number, line in enumerate(lines, start=1):
+        if LOG_FAILURES.search(line) and not (handled and handled.search(line)):
+            # ngspice gives the card that failed on the line after a colon
+            detail = lines[number].strip() if line.rstrip().endswith(":") and number < len(lines) else ""
+            raise fail(f"log line {number}: {(line.strip() + ' ' + detail).strip()!r}")
+    if process.returncode != 0:
+        raise fail(f"exit status {process.returncode}")
+    return NgspiceRun(log_path=log_path, log=text, core_seconds=core_seconds)
+
+
+# pool
+
+def workers() -> int:
+    return len(os.sched_getaffinity(0))
+
+
+# run_all has an argument of the same name
+affinity_workers = workers
+
+
+def run_all(jobs: list[Callable[[], Result]], workers: int | None = None) -> list[Result]:
+    jobs = list(jobs)
+    size = affinity_workers() if workers is None else workers
+    if not (isinstance(size, int) and size > 0):
+        raise ValueError(f"workers must be a positive integer, got {size!r}")
+
+    # after the first failure no job starts, and the running ones end before the error is raised
+    failures = []
+    lock = threading.Lock()
+
+    def guarded(job: Callable[[], Result]) -> Callable[[], Result | None]:
+        def run():
+            if failures:
+                return None
+            try:
+                return job()
+            except BaseException as error:
+                with lock:
+                    failures.append(error)
+                raise
+        return run
+
+    pool = ThreadPoolExecutor(max_workers=size)
+    try:
+        futures = [pool.submit(guarded(job)) for job in jobs]
+        wait(futures, return_when=FIRST_EXCEPTION)
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+    if failures:
+        raise failures[0]
+    return [future.result() for future in futures]
+
+
+# run counts
+
+class RunCount:
+    def __init__(self, stage: str, corner: str):
+        self.stage = stage
+        self.corner = corner
+        self.processes = 0
+        self.transients = 0
+        self.runs = 0
+        self.core_seconds = 0.0
+        self._lock = threading.Lock()
+
+    def add(self, processes: int = 0, transients: int = 0, runs: int = 0, core_seconds: float = 0.0) -> None:
+        for name, value in (("processes", processes), ("transients", transients), ("runs", runs)):
+            if not (isinstance(value, int) and value >= 0):
+                raise ValueError(f"{name} must be a whole number not below 0, got {value!r}")
+        if not (isinstance(core_seconds, (int, float)) and math.isfinite(core_seconds) and core_seconds >= 0):
+            raise ValueError(f"core_seconds must be a finite number not below 0, got {core_seconds!r}")
+        with self._lock:
+            self.processes += processes
+            self.transients += transients
+            self.runs += runs
+            self.core_seconds += core_seconds
+
+    def as_dict(self) -> dict:
+        with self._lock:
+            return {"stage": self.stage, "corner": self.corner, "processes": self.processes,
+                    "transients": self.transients, "runs": self.runs, "core_seconds": self.core_seconds}
+
+    def line(self) -> str:
+        count = self.as_dict()
+        return (f"{self.stage} {self.corner}: {count['runs']} runs in {count['transients']} transients, "
+                f"{count['processes']} ngspice processes, {count['core_seconds']:.1f} core-s")
+
+
+def run_deck(deck: Path, run_dir: Path, nodes: list[str], sources: list[str], what: str | None = None) -> SpiceRun:
     deck = Path(deck).resolve()
     run_dir = Path(run_dir)
     log_path = run_dir / RUN_LOG
+    what = what or deck.name
 
     def fail(reason: str) -> SpiceError:
-        return SpiceError(f"ngspice on {deck}: {reason} (log {log_path})")
+        return SpiceError(f"{what}: ngspice on {deck}: {reason} (log {log_path})")
 
     if not deck.is_file():
-        raise SpiceError(f"ngspice on {deck}: the deck is missing")
+        raise SpiceError(f"{what}: ngspice on {deck}: the deck is missing")
     # ngspice parses the first line of an included file as a card, not as a title
     first = deck.read_text().split("\n", 1)[0].strip()
     if first and not first.startswith("*"):
-        raise SpiceError(f"ngspice on {deck}: the title line {first!r} must begin with '*' to be included")
+        raise SpiceError(f"{what}: ngspice on {deck}: the title line {first!r} must begin with '*' to be included")
 
     nodes = [node.lower() for node in nodes]
     sources = [source.lower() for source in sources]
@@ -62,7 +251,6 @@ def run_deck(deck: Path, run_dir: Path, nodes: list[str], sources: list[str]) ->
     run_dir.mkdir(parents=True, exist_ok=True)
     data_path = run_dir / RUN_DATA
     data_path.unlink(missing_ok=True)
-    (run_dir / ".spiceinit").write_text(SPICEINIT)
     (run_dir / RUN_DECK).write_text(
         f"* parload ngspice run of {deck.name}\n"
         f'.include "{deck}"\n'
@@ -76,32 +264,10 @@ def run_deck(deck: Path, run_dir: Path, nodes: list[str], sources: list[str]) ->
         f"wrdata {RUN_DATA} {' '.join(vectors)}\n"
         ".endc\n"
         ".end\n")
-
-    # ngspice
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        with open(log_path, "w") as log:
-            result = subprocess.run(["ngspice", "-b", RUN_DECK], cwd=run_dir, env=environment,
-                                    stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
-    except FileNotFoundError:
-        raise fail("ngspice is not on PATH") from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    core_seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    run = run_ngspice(run_dir / RUN_DECK, what)
 
     # log
-    counts = []
-    lines = log_path.read_text(errors="replace").splitlines()
-    for number, line in enumerate(lines, start=1):
-        if LOG_FAILURES.search(line):
-            # ngspice gives the card that failed on the line after a colon
-            detail = lines[number].strip() if line.rstrip().endswith(":") and number < len(lines) else ""
-            raise fail(f"log line {number}: {line.strip()} {detail}".rstrip())
-        match = ACCEPTED.match(line)
-        if match:
-            counts.append(int(match.group(1)))
-    if result.returncode != 0:
-        raise fail(f"exit status {result.returncode}")
+    counts = [int(match.group(1)) for match in map(ACCEPTED.match, run.log.splitlines()) if match]
     if len(counts) != 1:
         raise fail(f"{len(counts)} counts of accepted time points in the log, not one")
 
@@ -109,7 +275,7 @@ def run_deck(deck: Path, run_dir: Path, nodes: list[str], sources: list[str]) ->
         waveform = read_data(data_path, nodes, sources)
     except SpiceError as error:
         raise fail(str(error)) from None
-    return SpiceRun(waveform=waveform, log_path=log_path, core_seconds=core_seconds, timepoints=counts[0])
+    return SpiceRun(waveform=waveform, log_path=run.log_path, core_seconds=run.core_seconds, timepoints=counts[0])
 
 
 def read_data(path: Path, nodes: list[str], sources: list[str]) -> Waveform:

@@ -35,6 +35,9 @@ SLIVER = 0.01
 # next corner, whichever is less, because its error is first order
 RESTART = 0.1
 
+# corners closer than this share of the stop time count as one
+CORNER_MERGE = 1e-9
+
 
 class SolverError(RuntimeError):
     pass
@@ -185,6 +188,19 @@ class _Factors:
         return lu, unit
 
 
+def _merged(corners, within_s):
+    """Corners closer than within_s to the one before are dropped; a corner read back from a deck and the same
+    time computed elsewhere differ in the last bits, and a step between them breaks the error estimate."""
+    kept = []
+    for corner in sorted(corners):
+        if kept and corner - kept[-1] <= within_s:
+            if corner == corners[-1] or corner == max(corners):
+                kept[-1] = corner
+            continue
+        kept.append(corner)
+    return kept
+
+
 def _divided_difference(times, values):
     table = list(values)
     for order in range(1, len(times)):
@@ -283,7 +299,7 @@ def simulate(deck, mode="fixed", step_s=None, stop_s=None, max_step_s=None, tole
     corners = network.corners(stop_s)
     if nonlinear is not None:
         corners = sorted(set(corners) | {float(t) for t in getattr(nonlinear, "corners_s", ()) if 0.0 < t < stop_s})
-    corners.append(stop_s)
+    corners = _merged(corners + [stop_s], CORNER_MERGE * stop_s)
     corner = 0
     t = 0.0
     f = np.zeros(network.size)

@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from parload.config import layer as config_layer
+from parload.spice import RunCount
 from parload.config import load_wire_config
 from parload.wire import report
 from parload.wire.deck import Structure, structure_key
@@ -69,7 +70,7 @@ def run_layer(build: Path, config: dict, name: str, env: dict, store: Store, nol
     run_dir = Path(env["SIGNOFF_DIR"]) / f"playback_{name}"
     result = playback(Path(env["SIGNOFF_NETLIST"]), Path(env["SIGNOFF_HEADER"]), float(env["SIGNOFF_VDD"]),
                       playback_points(model, grids, truth), layer.rsq_ohm, PLAYBACK_LENGTH_UM, run_dir,
-                      noload=noload)
+                      noload=noload, corner=env["SIGNOFF_CORNER"])
     (run_dir / "playback.json").write_text(json.dumps(result, indent=1, default=str))
     chosen = [score for score in model.cv_scores if tuple(score["split"]) == model.split]
     if len(chosen) != 1:
@@ -88,8 +89,10 @@ def main(build: Path) -> int:
         store_path = build / "store" / "parasitics.sqlite"
         if not store_path.is_file():
             raise BenchError(f"{store_path} is missing; run parload run")
+        noload_count = RunCount("playback", env["SIGNOFF_CORNER"])
         noload, runs = noload_delays(Path(env["SIGNOFF_NETLIST"]), Path(env["SIGNOFF_HEADER"]),
-                                     float(env["SIGNOFF_VDD"]), Path(env["SIGNOFF_DIR"]) / "playback_noload")
+                                     float(env["SIGNOFF_VDD"]), Path(env["SIGNOFF_DIR"]) / "playback_noload",
+                                     noload_count)
         print(f"playback_noload_rise_ps = {noload['rise']:.4f}")
         print(f"playback_noload_fall_ps = {noload['fall']:.4f}")
         print(f"playback_noload_ngspice_runs = {len(runs)}")

@@ -1,11 +1,10 @@
 import math
-import os
 import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 from parload import rcline
+from parload.spice import RunCount, run_ngspice
 
 PROJECT_ROOT = Path(__file__).resolve().parents[3]
 TEMPLATE = PROJECT_ROOT / "decks" / "wire" / "playback.sp"
@@ -36,9 +35,6 @@ MAX_WINDOW_DOUBLINGS = 3
 MIN_SEGMENTS = 8
 MAX_SEGMENTS = 256
 SEGMENT_CHANGE_PCT = 0.5
-
-# one thread per ngspice process, as the cores are shared between runs
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 MEASUREMENTS_START = "Measurements for Transient Analysis"
 MEASUREMENTS_END = "Total analysis time"
@@ -201,18 +197,6 @@ def write_deck(path: Path, stages: list[Stage], netlist: Path, header: Path, vdd
     path.write_text(deck)
 
 
-def run_ngspice(deck: Path) -> str:
-    (deck.parent / ".spiceinit").write_text(SPICEINIT)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=environment,
-                            capture_output=True, text=True)
-    log = result.stdout + "\n" + result.stderr
-    deck.with_suffix(".log").write_text(log)
-    if result.returncode != 0:
-        raise PlaybackError(f"ngspice on {deck} ended with status {result.returncode}; see {deck.with_suffix('.log')}")
-    return log
-
-
 def finished(ends: dict[str, float], count: int, vdd: float) -> bool:
     return all(ends[f"endrise{k}"] >= DONE_FRACTION * vdd and ends[f"endfall{k}"] <= (1 - DONE_FRACTION) * vdd
                for k in range(count))
@@ -242,16 +226,20 @@ def summarize(points: list[dict], noload: dict[str, float], delays: list[dict]) 
     return results, worst
 
 
-def simulate(stages: list[Stage], netlist: Path, header: Path, vdd: float, rsq_ohm: float,
-             length_um: float, run_dir: Path, name: str, window_ps: float, steps: int) -> tuple[list[dict], list[dict]]:
+def simulate(stages: list[Stage], netlist: Path, header: Path, vdd: float, rsq_ohm: float, length_um: float,
+             run_dir: Path, name: str, window_ps: float, steps: int,
+             run_count: RunCount) -> tuple[list[dict], list[dict]]:
     count = len(stages)
     runs = []
     for doubling in range(MAX_WINDOW_DOUBLINGS + 1):
         deck = run_dir / f"{name}_{doubling}.sp"
         write_deck(deck, stages, netlist, header, vdd, rsq_ohm, length_um, window_ps, window_ps / steps)
-        log = run_ngspice(deck)
-        values, failed = parse_measurements(log)
-        runs.append({"deck": deck.name, "window_ps": window_ps, "seconds": elapsed_seconds(log)})
+        # a measurement that fails in a short window is read from the log, and the window doubles
+        run = run_ngspice(deck, f"{CELL} playback {name}, {window_ps:g} ps window", handled=FAILED_MEASURE)
+        run_count.add(processes=1, transients=1, runs=len(EDGES) * count, core_seconds=run.core_seconds)
+        values, failed = parse_measurements(run.log)
+        runs.append({"deck": deck.name, "window_ps": window_ps, "seconds": elapsed_seconds(run.log),
+                     "core_seconds": run.core_seconds})
 
         ends = require(values, failed, [f"end{edge}{k}" for k in range(count) for edge in EDGES])
         if finished(ends, count, vdd):
@@ -279,27 +267,31 @@ def check_inputs(netlist, header, vdd, points, rsq_ohm, length_um, segments) -> 
     check_header(header, vdd)
 
 
-def noload_delays(netlist: Path, header: Path, vdd: float, run_dir: Path) -> tuple[dict, list[dict]]:
+def noload_delays(netlist: Path, header: Path, vdd: float, run_dir: Path,
+                  run_count: RunCount | None = None) -> tuple[dict, list[dict]]:
     """Delay of the cell with no line, which every layer's playback at one corner shares."""
     check_cell(netlist)
     check_header(header, vdd)
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
+    run_count = run_count or RunCount("playback", Path(header).stem)
     # a stage with no line reads neither the sheet resistance nor the length
     (noload,), runs = simulate([Stage("no load")], netlist, header, vdd, 1.0, 1.0, run_dir, "noload",
-                               NOLOAD_WINDOW_PS, NOLOAD_STEPS)
+                               NOLOAD_WINDOW_PS, NOLOAD_STEPS, run_count)
     return noload, runs
 
 
 def playback(netlist: Path, header: Path, vdd: float, points: list[dict], rsq_ohm: float,
-             length_um: float, run_dir: Path, segments: int | None = None, noload: dict | None = None) -> dict:
+             length_um: float, run_dir: Path, segments: int | None = None, noload: dict | None = None,
+             corner: str | None = None) -> dict:
     check_inputs(netlist, header, vdd, points, rsq_ohm, length_um, segments)
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
+    run_count = RunCount("playback", corner or Path(header).stem)
     arguments = (netlist, header, vdd, rsq_ohm, length_um, run_dir)
 
     if noload is None:
-        noload, runs = noload_delays(netlist, header, vdd, run_dir)
+        noload, runs = noload_delays(netlist, header, vdd, run_dir, run_count)
     else:
         if set(noload) != set(EDGES) or not all(isinstance(noload[edge], (int, float)) and math.isfinite(noload[edge])
                                                 and noload[edge] > 0 for edge in EDGES):
@@ -320,7 +312,7 @@ def playback(netlist: Path, header: Path, vdd: float, points: list[dict], rsq_oh
         stages.append(Stage(f"point {check} extracted, {2 * count} segments",
                             points[check]["width_um"], points[check]["extracted_af_per_um"], 2 * count))
 
-        delays, line_runs = simulate(stages, *arguments, f"lines_{count}", LINE_WINDOW_PS, LINE_STEPS)
+        delays, line_runs = simulate(stages, *arguments, f"lines_{count}", LINE_WINDOW_PS, LINE_STEPS, run_count)
         runs += line_runs
         coarse = delays[2 * check]
         fine = delays[-1]
@@ -343,4 +335,6 @@ def playback(netlist: Path, header: Path, vdd: float, points: list[dict], rsq_oh
                           "doubled_ps": fine, "change_pct": change},
         "ramp_ps": RAMP_PS,
         "runs": runs,
+        "count": run_count.as_dict(),
+        "count_line": run_count.line(),
     }

@@ -1,0 +1,90 @@
+Driver tables and cell plus wire
+================================
+
+Release 0.2 drives the RC lines of the solver with the cells themselves. For every output pin, arc, edge, input slew and corner, ``parload.driver`` records the current that the cell pushes into its output while the output is held at fixed voltages and the input switches. The table I(t, Vout) is a current-source driver in the manner of Liberty's CCS driver. The solver takes it as the nonlinear source of its bordered node, and the sign-off bench ``cellwire`` compares cell plus line in the solver with a full ngspice run of the extracted cell driving the same line.
+
+Netlists and models
+-------------------
+
+Every cell is simulated from the RC extraction of the kit's layout that ``signoff extract`` writes, which is the very netlist the sign-off simulates. ``signoff extract`` writes an RC netlist only for a cell listed with ``parasitics = "rc"`` in the configuration it is given, and a C-only one otherwise. The driver stage reads the cell's subcircuit and refuses it when it holds no resistor, naming the cell. The CI sample extracts its cells with ``signoff/parload.toml``, which lists every bench cell. The full build extracts all twelve cells with ``signoff/parload_full.toml``, a second configuration that includes the same locked limits.
+
+The device models of a corner are the cards of its section of ``libs.tech/combined/sky130.lib.spice``, written file by file into a header (``parload.spice.model_header``), followed by the corner's temperature and supply. A process loads them in about 0.4 core-s instead of about 8 through ``.lib``. Every ngspice process of every stage runs through ``parload.spice.run_ngspice``: one thread, its own run folder, and an error that names the cell, the item and the corner, the deck and its log for a failed run or a log line that reports an error. A pool of threads, one per core that the process may use, runs the processes. Each stage counts its processes, transients and runs, where a run is one transient of one edge of one copy of a cell.
+
+Kit headers
+-----------
+
+``parload.kitlib`` reads the kit's Liberty of each library and corner with liberty-parser (hd under ``libs.ref``, hdll as the gzipped files under ``$PDK_ROOT/sky130_fd_sc_hdll/nldm``). It takes the units, the delay and slew thresholds, slew_derate_from_library, the operating conditions and nom values, the voltage_map, default_max_transition, and for each cell of the cell set its pins (direction, function, capacitances, max_transition, max_capacitance) and its timing groups (related_pin, timing_sense, timing_type, ``when``, and the index and values of each table). The kit's table values are kept only for comparison. A file takes about 16 s to parse, so what is taken is kept under ``build/kitlib`` keyed by the file's sha256 and the cell list.
+
+A missing file, a line that liberty-parser cannot read, and a missing attribute are errors that name the file and the attribute. The slew thresholds must be 20% and 80% and the delay thresholds 50% for both edges, because ``parload.measure`` measures those; anything else is an error. Input ramps are built from a library transition by the inverse of ``parload.units.library_transition`` with the header's derate, so that 1.5 ns becomes a full-swing ramp of 1.875 ns in hdll (derate 0.75) and 2.5 ns in hd (derate 1.0).
+
+Side states and picks
+---------------------
+
+The side states of an arc are the levels of the other inputs under which the related pin switches the output, found from the pin's function. Each state has its own sense. The kit's ``when`` conditions do not narrow them, but a ``when`` that names no such state is an error. The states that the tables use are chosen by simulation. For each cell and corner, three ngspice processes, one for each of the smallest, the middle and the largest kit input slew (index points 1, 4 and 7 of 7), run every related pin, state and output edge into a lumped load at the middle and at the largest point of the kit's load index. Each copy gives its 50% delay, its 20-80% output time and the peak current into its load (the load times the steepest slope of the output). A copy that does not settle within 1% of its final rail doubles the window, at most three times, and a crossing that is not found is an error that names the cell, the arc and the corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 46 30
+
+   * - Table
+     - Chosen as
+     - Slews
+   * - slew and delay
+     - every state of each related pin and output edge that is the slowest, in delay or in output transition, at any of the six pick points
+     - the 7 index_1 values of the kit's tables of that pin
+   * - EM
+     - the fastest related pin and state of each output edge, the one with the largest peak current into the largest kit load at the smallest slew
+     - the smallest index_1 value
+
+When the EM pick is also a slow state, its table at the smallest slew is shared. Later stages take the slowest of the slow states' tables at each point.
+
+Driver tables
+-------------
+
+One ngspice process runs every slew of one related pin, state and output edge. Its deck (``decks/driver/table.sp``) holds 15 copies of the cell, each with its output held by a DC source: 13 voltages from 0 to VDD, and one a tenth of VDD past each rail, so that a node that rings slightly past a rail is interpolated and not extrapolated. The side inputs are tied to the rails, and the related pin of every copy is driven by one straight ramp that starts at 20 ps. A ``.control`` block sets the ramp of each slew with ``alterparam`` and ``reset`` and writes the currents of all 15 sources. The current into a holding source is the cell's output current, positive when the cell charges the node. The table's time runs from the start of the ramp.
+
+Each transient lasts the ramp and 1.5 ns more, with a maximum step of a fortieth of the ramp between 0.5 ps and 10 ps. A table whose currents still move by more than 0.5% of their peak over the last tenth of the window is run again with the settling time doubled, at most three times, after which it is an error. At half supply the current must pull against the edge before the ramp and with it at the end, or the table is an error, so a related pin that does not switch the output cannot give a flat table. Tables are kept under ``build/driver/CORNER/CELL`` keyed by the hash of the cell's subcircuit text, the header's model files, parameters, options (less a seed), temperature and supply, the corner, the deck template and every parameter of the run, and a table found there is not simulated again. The sample build and the sign-off bench therefore share their tables.
+
+The table holds the output at fixed voltages, so the current that charges the cell's own output capacitance is not in it. That capacitance is measured with the same netlist (``decks/driver/caps.sp``). With the inputs at the final levels of the edge, the held output is swept from 0 to VDD and back in 200 ps each way. At one voltage the two sweeps differ only in the sign of the capacitive current, so C = (I_down - I_up) / (2 dV/dt), averaged from 10% to 90% of VDD. On a made-up cell of a resistor and a 20 fF capacitor the method returns 20.00 fF (``tests/test_driver.py``). Input capacitance is charge over swing of one 200 ps ramp of the pin, rise and fall, with the side inputs in the state of the case and the output unloaded.
+
+In the solver
+-------------
+
+``DriverTable.current`` interpolates the table bilinearly in time and voltage. Before the first time point it holds the first row, after the last it holds the settled row, and past the outermost voltages it extends the slope of the last interval. ``DriverSource`` places one table per edge at the start of its input ramp, and the ramp's start and end are corners that the solver lands on. A table is the cell's answer to one edge from a settled state, so a table that would take over before the one before it has settled (every current within 0.5% of the peak of its final value) is an error. Edges closer than that, as at the highest toggle rates of the EM limits, are not modelled yet. The output capacitance is one linear capacitor at the driver node, the mean of the two edges' values, because the deck holds no element that changes with the edge. The solver treats the source with its bordered Newton iteration, and the factored network is not rebuilt inside it.
+
+A solver corner and the same time read back from a deck differ in the last bits of a double. Corners closer than 1e-9 of the stop time count as one, because a step between them made the error estimate divide by zero.
+
+``fit_thevenin`` fits a ramp behind a series resistance to a table as the hand check. The resistance is the effective resistance of the settled table from the rail that the output leaves to half supply, (1 / ln 2) times the integral of dV / I, so that it charges a lumped load to half swing in the time the settled cell takes. The ramp follows the cell's current at the rail that the output leaves, where the other network carries none: the source's share of its swing is that current over its settled value, and the ramp runs between the times at which the share crosses 20% and 80%. Into the kit's middle load plus the output capacitance, hdll xor2_1 (A to X with B low, tt, middle slew) gives a far-end delay within 4.5% of the table on the rising edge and 10.6% over it on the falling edge, whose pull-down turns on over about 145 ps. The falling case is a listed miss in ``tests/test_driver.py``.
+
+Bench cellwire
+--------------
+
+The sign-off bench ``cellwire`` runs once for each of hdll xor2_1, hdll nand2_8 and hd nand2_8 at each corner (``parload bench cellwire --cell CELL``), on the netlist and model header that the sign-off gives. It judges the product's own picks at three slews, each on two lines.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Case or line
+     - Definition
+   * - slow
+     - the related pin with the slowest edge at the middle kit slew and load, in the state that is slowest in delay for each edge, at the middle kit slew
+   * - slow_last
+     - the same related pin, in the state slowest in delay for each edge at the largest kit slew, at that slew
+   * - em
+     - the EM pick of each edge at the smallest kit slew
+   * - met1_1mm
+     - 1000 um of minimum-width met1 with two quiet neighbours at the routing pitch (width and pitch from the technology LEF), no far-end load
+   * - met2_200um
+     - 200 um of minimum-width met2 with two quiet neighbours at the routing pitch, ending in four times the mean input capacitance of the related pin
+
+A case whose two edges pick the same related pin and state is one pulse of that pin, and both edges' delay and slew are judged. Where the edges pick different states, as xor2_1 does, the case splits into one pulse per state (``slow_rise``, ``slow_fall``), each judging the delay and slew of its own edge. Every pulse judges the RMS and peak current of its window.
+
+The related pin rises and later falls, so the far end makes one edge of each sense. The hold after each edge is the ramp and six time constants of the weaker edge's fitted resistance into the line, doubled while a far end has not settled within 1% of a rail (at most three times). The line is built by ``parload.rcline`` with its segment count doubled from 8 until no far-end or line-current figure of a resistor driver moves by 0.5%. The solver (adaptive step) and ngspice (``decks/cellwire/reference.sp``, the extracted cell with its side inputs tied to the rails) run the same line deck.
+
+The compared figures are the far-end 50% delay from the input's 50% crossing, the far-end 20-80% slew in library units, each per edge, and the RMS and peak of the current into the line at the driver node over the window of both edges. The bench prints each error in percent and ``worst_pct``, the largest magnitude, which the spec row ``cellwire_CELL_worst_pct`` bounds at 10%, the specification's bound for cell plus wire against transistor level. The average current is not a row, because the line's charge fixes it (2CV per period) for any driver that completes both edges. It is checked against C * V * rate by hand in ``tests/test_cellwire.py``.
+
+Builds
+------
+
+``parload run --sample`` extracts the bench cells and builds, at tt, ss and ff, the picks and the tables and capacitances of the bench cases, which is all the bench reads. ``parload run`` builds the product plan of all eight combinational cells at tt and of the bench cells at ss and ff, prints the budget in runs before it simulates and the count after, and runs the cellwire comparison of every cell it built, printed as a table and kept in ``build/driver/cellwire.md``. A cell whose worst error exceeds 10% at a corner is printed as left out with its figure, and the build ends with an error. ``scripts/benchmark.py --stage driver`` runs the stage in a fresh build folder and prints runs, transients, processes and core-seconds per corner.

@@ -1,0 +1,325 @@
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from parload import kitfiles, rcline, spice
+from parload.config import ROOT
+from parload.driver.runs import Arc, instance, number, side_nodes, simulate_caps
+from parload.driver.stage import MIDDLE, CellDriver, fastest, slowest, tables_for
+from parload.driver.table import EDGES, DriverSource, DriverTable
+from parload.measure import MeasureError, Waveform, crossing_s, line_current, slew_s, window_s
+from parload.solver import read_deck, simulate
+
+DECKS = ROOT / "decks" / "cellwire"
+REFERENCE_TEMPLATE = DECKS / "reference.sp"
+SOLVER_TEMPLATE = DECKS / "solver.sp"
+
+# the specification's bound for cell plus wire against transistor level
+BOUND_PCT = 10.0
+
+# the two lines: minimum width, two quiet neighbours at the layer's routing pitch
+LINES = (
+    {"name": "met1_1mm", "layer": "met1", "length_um": 1000.0, "fanout": 0},
+    {"name": "met2_200um", "layer": "met2", "length_um": 200.0, "fanout": 4},
+)
+
+START_S = 50e-12
+
+# each edge is held for the ramp and this many time constants of the fitted resistance into
+# the line, and again twice as long while a far end has not settled within 1% of a rail
+HOLD_TAUS = 6.0
+MAX_HOLD_DOUBLINGS = 3
+
+# the first step resolves the ramp or the line's time constant, whichever is shorter; later
+# steps may grow to the same share of the time constant
+STEPS_PER_EDGE = 50.0
+MIN_STEP_S = 0.5e-12
+FIGURES = ("delay_rise", "delay_fall", "slew_rise", "slew_fall", "rms", "peak")
+
+
+class CellwireError(RuntimeError):
+    pass
+
+
+class Unsettled(CellwireError):
+    """A far-end figure that a longer hold may still find."""
+
+
+@dataclass(frozen=True)
+class Case:
+    """One pulse of the related pin in one side state; its delay and slew are judged on the listed edges."""
+    name: str
+    related_pin: str
+    state: object
+    slot: int
+    edges: tuple[str, ...]
+
+
+def _grouped(kind: str, slot: int, chosen: dict[str, tuple]) -> list[Case]:
+    groups: dict[tuple, list[str]] = {}
+    for edge in EDGES:
+        groups.setdefault(chosen[edge], []).append(edge)
+    if len(groups) == 1:
+        (related, state), edges = next(iter(groups.items()))
+        return [Case(kind, related, state, slot, tuple(edges))]
+    return [Case(f"{kind}_{edges[0]}", related, state, slot, tuple(edges))
+            for (related, state), edges in groups.items()]
+
+
+def cases(driver: CellDriver) -> list[Case]:
+    """The product's own picks at the bench's slews. Slow: the related pin with the slowest edge at the middle
+    kit slew and load, in the state that is slowest in delay for each edge, at the middle and the largest slew.
+    EM: the fastest related pin and state of each edge, at the smallest slew."""
+    middle = driver.picks_at(MIDDLE)
+    related = slowest(middle).arc.related_pin
+    found = []
+    last = len(driver.slews[related]) - 1
+    for kind, slot in (("slow", MIDDLE), ("slow_last", last)):
+        chosen = {}
+        for edge in EDGES:
+            group = [pick for pick in driver.picks_at(slot)
+                     if pick.arc.related_pin == related and pick.arc.output_edge == edge]
+            pick = slowest(group)
+            chosen[edge] = (pick.arc.related_pin, pick.arc.state)
+        found += _grouped(kind, slot, chosen)
+    chosen = {}
+    for edge in EDGES:
+        group = [pick for pick in driver.picks if pick.arc.output_edge == edge
+                 and pick.slew_s == driver.slews[pick.arc.related_pin][0]
+                 and pick.load_f == driver.loads[pick.arc.related_pin][-1]]
+        pick = fastest(group)
+        chosen[edge] = (pick.arc.related_pin, pick.arc.state)
+    found += _grouped("em", 0, chosen)
+    return found
+
+
+def routing_line(spec: dict, build: Path) -> rcline.WireLayer:
+    return rcline.load_layer(spec["layer"], build)
+
+
+def line_geometry(layer_name: str) -> tuple[float, float, str]:
+    entries = kitfiles.lef_layer(layer_name)
+    for key in ("WIDTH", "PITCH"):
+        if key not in entries:
+            raise CellwireError(f"technology LEF: LAYER {layer_name} has no {key} entry")
+    width = entries["WIDTH"].value
+    spacing = round(entries["PITCH"].value - width, 6)
+    return width, spacing, f"width {entries['WIDTH'].cite()}, pitch {entries['PITCH'].cite()}"
+
+
+def edge_order(case: Case) -> tuple[str, str]:
+    """Output edges in the order the pulse makes them; the related pin rises first."""
+    return ("rise", "fall") if case.state.sense == "positive_unate" else ("fall", "rise")
+
+
+def pulse(vdd: float, ramp_s: float, second_s: float) -> list[tuple[float, float]]:
+    return [(0.0, 0.0), (START_S, 0.0), (START_S + ramp_s, vdd), (second_s, vdd), (second_s + ramp_s, 0.0)]
+
+
+def pwl_text(points) -> str:
+    return " ".join(f"{number(time)} {number(value)}" for time, value in points)
+
+
+def figures(wave: Waveform, vdd: float, case: Case, derate: float) -> dict[str, float]:
+    half = 0.5 * vdd
+    found = {}
+    try:
+        for input_edge, output_edge in zip(("rise", "fall"), edge_order(case)):
+            start = crossing_s(wave.time_s, wave.voltage("related"), half, input_edge)
+            found[f"delay_{output_edge}"] = crossing_s(wave.time_s, wave.voltage("far"), half, output_edge,
+                                                       after_s=start) - start
+            found[f"slew_{output_edge}"] = slew_s(wave, "far", output_edge, vdd) / derate
+        current = line_current(wave, "vsense", *window_s(wave, "far", vdd))
+    except MeasureError as error:
+        raise Unsettled(str(error)) from None
+    found["rms"] = current.rms_a
+    found["peak"] = current.peak_a
+    found["average"] = current.average_a
+    return found
+
+
+def judged(case: Case) -> tuple[str, ...]:
+    return tuple(f"{kind}_{edge}" for kind in ("delay", "slew") for edge in case.edges) + ("rms", "peak")
+
+
+def error_pct(solver: dict, reference: dict, names: tuple[str, ...] = FIGURES) -> dict[str, float]:
+    return {name: 100.0 * (solver[name] - reference[name]) / abs(reference[name]) for name in names}
+
+
+def worst(errors: dict[str, float]) -> tuple[str, float]:
+    if not errors:
+        raise CellwireError("no figure to take the worst of")
+    name = max(errors, key=lambda key: abs(errors[key]))
+    return name, errors[name]
+
+
+def solver_tables(tables: dict[str, list[DriverTable]], case: Case, second_s: float) -> DriverSource:
+    first, second = edge_order(case)
+    return DriverSource("drv", [(START_S, tables[first][0]), (second_s, tables[second][0])])
+
+
+def run_solver(folder: Path, line_path: Path, driver: CellDriver, case: Case, source: DriverSource,
+               cout_f: float, load_f: float, points, stop_s: float, step_s: float, max_step_s: float) -> Waveform:
+    deck = folder / "solver.sp"
+    deck.write_text(SOLVER_TEMPLATE.read_text().format(
+        cell=driver.setting.cell, case=case.name, line_name="line", corner=driver.setting.corner,
+        line=line_path.name, pwl=pwl_text(points), cout_f=number(cout_f),
+        load=f"cload far 0 {number(load_f)}" if load_f > 0 else "* no far-end load",
+        step_s=number(step_s), stop_s=number(stop_s), max_step_s=number(max_step_s)))
+    result = simulate(read_deck(deck), mode="adaptive", nonlinear=source, save=["related", "drv", "in", "far"])
+    return result.waveform
+
+
+def run_reference(folder: Path, line_path: Path, driver: CellDriver, case: Case, load_f: float, points,
+                  stop_s: float, step_s: float, max_step_s: float) -> tuple[Waveform, float]:
+    setting = driver.setting
+    sides = side_nodes(setting, dict(case.state.levels), (case.related_pin,))
+    card = instance(setting, "dut", {**sides, case.related_pin: "related", setting.output: "drv"})
+    deck = folder / "reference.sp"
+    deck.write_text(REFERENCE_TEMPLATE.read_text().format(
+        cell=setting.cell, case=case.name, line_name="line", corner=setting.corner,
+        header=Path(setting.header).resolve(), netlist=Path(setting.netlist).resolve(), line=line_path.resolve(),
+        vdd=number(setting.vdd), pwl=pwl_text(points), cell_card=card,
+        load=f"cload far 0 {number(load_f)}" if load_f > 0 else "* no far-end load",
+        step_s=number(step_s), stop_s=number(stop_s), max_step_s=number(max_step_s)))
+    try:
+        run = spice.run_deck(deck, folder / "ngspice", ["related", "drv", "in", "far"], ["vsense"])
+    except spice.SpiceError as error:
+        raise CellwireError(f"{setting.what('cellwire ' + case.name)}: {error}") from None
+    return run.waveform, run.core_seconds
+
+
+def compare_case(driver: CellDriver, case: Case, spec: dict, build: Path, folder: Path,
+                 count: spice.RunCount | None = None, tables: dict | None = None) -> dict:
+    setting = driver.setting
+    vdd = setting.vdd
+    derate = driver.kit.slew_derate
+    related_levels = dict(case.state.levels)
+    tables = tables or tables_for(driver, case.related_pin, case.state, [case.slot], count)
+    first, second = edge_order(case)
+    arcs = [Arc(setting.cell, setting.output, case.related_pin, case.state, edge) for edge in (first, second)]
+    outputs_f, inputs_f = simulate_caps(setting, arcs, [(case.related_pin, related_levels)], count)
+    cout = sum(outputs_f[arc.label] for arc in arcs) / 2.0
+    pin_f = (inputs_f[f"{case.related_pin} rise"] + inputs_f[f"{case.related_pin} fall"]) / 2.0
+    load_f = spec["fanout"] * pin_f
+
+    width, spacing, geometry = line_geometry(spec["layer"])
+    layer = routing_line(spec, build)
+    ramp = driver.ramps[case.related_pin][case.slot]
+    # the weaker edge sets the time constant
+    thevenin_ohm = max(abs(0.5 * vdd / tables[edge][0].settled(0.5 * vdd)) for edge in (first, second))
+    probe = rcline.Drive(vdd, ramp, thevenin_ohm, load_f, START_S, 0.0, 0.0, 0.0)
+    wire = rcline.line(layer, spec["length_um"], width, "two_sides", spacing)
+    # segments doubled until the far-end figures of a resistor driver settle
+    tau = thevenin_ohm * (wire.capacitance_f + load_f + cout) + wire.resistance_ohm * (wire.capacitance_f / 2 + load_f)
+    table_span = max(table.time_s[-1] for edge in tables for table in tables[edge])
+    hold = max(table_span, ramp + HOLD_TAUS * tau)
+    step = max(MIN_STEP_S, min(ramp, tau) / STEPS_PER_EDGE)
+    max_step = max(step, tau / STEPS_PER_EDGE)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    for doubling in range(MAX_HOLD_DOUBLINGS + 1):
+        second_s = START_S + hold
+        stop_s = second_s + hold
+        probe = rcline.Drive(vdd, ramp, thevenin_ohm, load_f, START_S, hold - ramp, stop_s, max_step)
+        wire, history = rcline.converge(layer, spec["length_um"], width, "two_sides", spacing, probe,
+                                        folder / "segments")
+        line_path = folder / "line.sp"
+        line_path.write_text(rcline.line_text(wire, "line"))
+        points = pulse(vdd, ramp, second_s)
+        try:
+            source = solver_tables(tables, case, second_s)
+            solver_wave = run_solver(folder, line_path, driver, case, source, cout, load_f, points, stop_s, step,
+                                     max_step)
+            reference_wave, core_seconds = run_reference(folder, line_path, driver, case, load_f, points,
+                                                         stop_s, step, max_step)
+            if count is not None:
+                count.add(processes=1, transients=1, runs=2, core_seconds=core_seconds)
+            solver_figures = figures(solver_wave, vdd, case, derate)
+            reference_figures = figures(reference_wave, vdd, case, derate)
+            break
+        except Unsettled as error:
+            if doubling == MAX_HOLD_DOUBLINGS:
+                raise CellwireError(f"{setting.what('cellwire ' + case.name + ' ' + spec['name'])}: {error} "
+                                    f"after {MAX_HOLD_DOUBLINGS} doublings of the hold") from None
+            hold *= 2.0
+
+    errors = error_pct(solver_figures, reference_figures, judged(case))
+    name, value = worst(errors)
+    return {
+        "case": case.name, "line": spec["name"], "arc": arcs[0].label, "slew_s": driver.slews[case.related_pin][case.slot],
+        "ramp_s": ramp, "cout_f": cout, "pin_f": pin_f, "load_f": load_f, "segments": wire.segments,
+        "line_ohm": wire.resistance_ohm, "line_f": wire.capacitance_f, "geometry": geometry,
+        "solver": solver_figures, "reference": reference_figures, "error_pct": errors,
+        "worst": {"figure": name, "pct": value},
+    }
+
+
+def compare_cell(driver: CellDriver, build: Path, folder: Path, count: spice.RunCount | None = None) -> dict:
+    results = []
+    for case in cases(driver):
+        for spec in LINES:
+            results.append(compare_case(driver, case, spec, build, folder / f"{case.name}_{spec['name']}", count))
+    overall = max(results, key=lambda entry: abs(entry["worst"]["pct"]))
+    return {"cell": driver.setting.cell, "corner": driver.setting.corner, "results": results,
+            "worst_pct": abs(overall["worst"]["pct"]),
+            "worst": {"case": overall["case"], "line": overall["line"], **overall["worst"]}}
+
+
+def print_figures(result: dict) -> None:
+    for entry in result["results"]:
+        stem = f"{entry['case']}_{entry['line']}"
+        for name, value in entry["error_pct"].items():
+            print(f"{stem}_{name}_pct = {value:.4f}")
+        print(f"{stem}_segments = {entry['segments']}")
+    print(f"worst_pct = {result['worst_pct']:.4f}")
+
+
+def write_result(path: Path, result: dict) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(result, indent=1, default=str))
+
+
+def finite(value: float) -> bool:
+    return isinstance(value, (int, float)) and math.isfinite(value)
+
+
+def prepare_case(driver: CellDriver, case: Case, count: spice.RunCount | None = None) -> None:
+    """The tables and capacitances that a comparison of the case reads, built ahead of it."""
+    tables_for(driver, case.related_pin, case.state, [case.slot], count)
+    arcs = [Arc(driver.setting.cell, driver.setting.output, case.related_pin, case.state, edge)
+            for edge in edge_order(case)]
+    simulate_caps(driver.setting, arcs, [(case.related_pin, dict(case.state.levels))], count)
+
+
+def bench(cell: str, build: Path) -> int:
+    """The sign-off bench of one cell at the corner that the sign-off names."""
+    import os
+    import sys
+
+    from parload.config import load_cell_config
+    from parload.driver.stage import prepare
+
+    try:
+        needed = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_CORNER")
+        missing = [name for name in needed if not os.environ.get(name)]
+        if missing:
+            raise CellwireError(f"the sign-off environment lacks {', '.join(missing)}")
+        corner = load_cell_config().corner(os.environ["SIGNOFF_CORNER"])
+        if not math.isclose(float(os.environ["SIGNOFF_VDD"]), corner.vdd, rel_tol=1e-9):
+            raise CellwireError(f"SIGNOFF_VDD {os.environ['SIGNOFF_VDD']} is not the {corner.name} supply {corner.vdd}")
+        count = spice.RunCount("cellwire", corner.name)
+        driver = prepare(cell, Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_HEADER"]), corner,
+                         build, count)
+        folder = Path(os.environ["SIGNOFF_DIR"]) / "cellwire"
+        result = compare_cell(driver, build, folder, count)
+        write_result(folder / "result.json", result)
+        print_figures(result)
+        counted = count.as_dict()
+        print(f"ngspice_processes = {counted['processes']}")
+        print(f"ngspice_runs = {counted['runs']}")
+    except Exception as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0

@@ -1,0 +1,191 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+from parload import kitlib, logic, netlists, spice
+from parload.config import Corner, split_cell
+from parload.driver.runs import Arc, DriverError, Pick, Setting, simulate_picks, simulate_tables, volt_grid
+from parload.driver.table import EDGES, DriverTable
+
+# the middle point of the kit's seven-point indexes
+MIDDLE = 3
+
+
+def setting_for(cell: str, netlist: Path, header: Path, corner: Corner, kit_cell, build: Path) -> Setting:
+    digest = netlists.digest(netlist, cell)
+    ports = netlists.ports(netlist, cell)
+    inputs = [name for name, pin in kit_cell.pins.items() if pin.direction == "input"]
+    outputs = [name for name, pin in kit_cell.pins.items() if pin.direction == "output"]
+    if len(outputs) != 1:
+        raise DriverError(f"{cell}: the driver stage takes cells with one output, the kit gives {outputs}")
+    missing = [pin for pin in inputs + outputs if pin not in ports]
+    if missing:
+        raise DriverError(f"{cell}: netlist {netlist} lacks the kit's pins {' '.join(missing)}")
+    return Setting(cell, Path(netlist), digest, Path(header), corner.name, corner.vdd, tuple(ports), tuple(inputs),
+                   outputs[0], Path(build))
+
+
+def cell_states(kit_cell, pin: str) -> dict[str, list[logic.State]]:
+    """Per related pin, every side state under which the function lets the pin switch the output. The kit's
+    `when` conditions do not narrow it, but each must name at least one such state."""
+    function = kit_cell.pins[pin].function
+    if not function:
+        raise DriverError(f"{kit_cell.name}: output {pin} has no function")
+    inputs = [name for name, entry in kit_cell.pins.items() if entry.direction == "input"]
+    states = {}
+    for arc in kit_cell.arcs_of(pin):
+        if arc.related_pin not in states:
+            states[arc.related_pin] = logic.sensitizing_states(function, arc.related_pin, inputs)
+        if arc.when and not logic.sensitizing_states(function, arc.related_pin, inputs, arc.when):
+            raise DriverError(f"{kit_cell.name}: when {arc.when!r} of {arc.related_pin} to {pin} names no state "
+                              f"in which {arc.related_pin} switches {pin}")
+    empty = [related for related, found in states.items() if not found]
+    if not states or empty:
+        raise DriverError(f"{kit_cell.name}: no sensitizing state for {' '.join(empty) or 'any arc'} of {pin}")
+    return states
+
+
+def arcs(kit_cell, pin: str) -> list[Arc]:
+    return [Arc(kit_cell.name, pin, related, state, edge)
+            for related, states in cell_states(kit_cell, pin).items() for state in states for edge in EDGES]
+
+
+def load_index(kit_cell, pin: str, related: str) -> tuple[float, ...]:
+    """The load index of the arc's delay tables, equal across its tables and states."""
+    found = {table.index_2 for arc in kit_cell.arcs_of(pin, related) for name, table in arc.tables.items()
+             if name in ("cell_rise", "cell_fall")}
+    if len(found) != 1:
+        raise DriverError(f"{kit_cell.name}: the delay tables from {related} to {pin} have {len(found)} load indexes")
+    return next(iter(found))
+
+
+def slowest(picks: list[Pick], figure: str = "delay_s") -> Pick:
+    if not picks:
+        raise DriverError("no pick to take the slowest of")
+    return max(picks, key=lambda pick: getattr(pick, figure))
+
+
+def fastest(picks: list[Pick]) -> Pick:
+    """The pick with the largest peak current into its load, which sets the RMS current of an EM check."""
+    if not picks:
+        raise DriverError("no pick to take the fastest of")
+    return max(picks, key=lambda pick: pick.peak_a)
+
+
+@dataclass
+class CellDriver:
+    setting: Setting
+    kit: object
+    kit_cell: object
+    picks: list[Pick]
+    slews: dict[str, tuple[float, ...]]
+    ramps: dict[str, tuple[float, ...]]
+    loads: dict[str, tuple[float, ...]]
+
+    def picks_at(self, slew_index: int, load_index: int = MIDDLE) -> list[Pick]:
+        return [pick for pick in self.picks if pick.slew_s == self.slews[pick.arc.related_pin][slew_index]
+                and pick.load_f == self.loads[pick.arc.related_pin][load_index]]
+
+
+def prepare(cell: str, netlist: Path, header: Path, corner: Corner, build: Path,
+            count: spice.RunCount | None = None) -> CellDriver:
+    library, _ = split_cell(cell)
+    kit = kitlib.read(library, corner.name, build=build)
+    kit_cell = kit.cell(cell)
+    try:
+        setting = setting_for(cell, netlist, header, corner, kit_cell, build)
+    except netlists.NetlistError as error:
+        raise DriverError(f"{error} (corner {corner.name})") from None
+    slews = {}
+    ramps = {}
+    loads = {}
+    by_slot: dict[int, list] = {}
+    for arc in arcs(kit_cell, setting.output):
+        index_1 = kit_cell.index_1(arc.pin, arc.related_pin)
+        index_2 = load_index(kit_cell, arc.pin, arc.related_pin)
+        if len(index_1) <= MIDDLE or len(index_2) <= MIDDLE:
+            raise DriverError(f"{cell}: {arc.related_pin} to {arc.pin} has {len(index_1)} input slews and "
+                              f"{len(index_2)} loads in the kit, too few for the picks")
+        slews[arc.related_pin] = tuple(value * kit.time_unit_s for value in index_1)
+        ramps[arc.related_pin] = tuple(kit.ramp_s(value) for value in index_1)
+        loads[arc.related_pin] = tuple(value * kit.capacitance_unit_f for value in index_2)
+        for slot in pick_slots(len(index_1)):
+            for load in pick_loads(len(index_2)):
+                by_slot.setdefault(slot, []).append((arc, slews[arc.related_pin][slot], ramps[arc.related_pin][slot],
+                                                     loads[arc.related_pin][load]))
+    # one process a slew, so that each has the window and step of its own ramp
+    picks = []
+    for slot in sorted(by_slot):
+        picks += simulate_picks(setting, by_slot[slot], count)
+    return CellDriver(setting, kit, kit_cell, picks, slews, ramps, loads)
+
+
+def pick_slots(count: int) -> tuple[int, ...]:
+    return (0, MIDDLE, count - 1)
+
+
+def pick_loads(count: int) -> tuple[int, ...]:
+    return (MIDDLE, count - 1)
+
+
+def tables_for(driver: CellDriver, related: str, state: logic.State, slots: list[int],
+               count: spice.RunCount | None = None) -> dict[str, list[DriverTable]]:
+    """Tables of both output edges of one related pin and state, at the chosen kit slews."""
+    found = {}
+    for edge in EDGES:
+        arc = Arc(driver.setting.cell, driver.setting.output, related, state, edge)
+        slews = [driver.slews[related][slot] for slot in slots]
+        ramps = [driver.ramps[related][slot] for slot in slots]
+        found[edge] = simulate_tables(driver.setting, arc, slews, ramps, count)
+    return found
+
+
+def product_plan(driver: CellDriver) -> list[tuple[Arc, list[int]]]:
+    """For slew and delay, every state of a related pin and edge that is the slowest in delay or in output
+    transition at any pick point, at every kit slew; for EM, the fastest related pin and state of each edge
+    (largest peak current) at the smallest slew into the largest kit load."""
+    plan: dict[Arc, set[int]] = {}
+    for related, slews in driver.slews.items():
+        slots = pick_slots(len(slews))
+        loads = pick_loads(len(driver.loads[related]))
+        for edge in EDGES:
+            for slot in slots:
+                for load in loads:
+                    group = [pick for pick in driver.picks_at(slot, load)
+                             if pick.arc.related_pin == related and pick.arc.output_edge == edge]
+                    for figure in ("delay_s", "transition_s"):
+                        plan.setdefault(slowest(group, figure).arc, set()).update(range(len(slews)))
+    for edge in EDGES:
+        group = [pick for pick in driver.picks
+                 if pick.arc.output_edge == edge and pick.slew_s == driver.slews[pick.arc.related_pin][0]
+                 and pick.load_f == driver.loads[pick.arc.related_pin][-1]]
+        plan.setdefault(fastest(group).arc, set()).add(0)
+    return [(arc, sorted(found)) for arc, found in plan.items()]
+
+
+def budget(drivers: list[CellDriver], plan: dict[str, list[tuple[Arc, list[int]]]]) -> dict:
+    processes = sum(len(entries) for entries in plan.values())
+    transients = sum(len(slots) for entries in plan.values() for _, slots in entries)
+    runs = sum(len(slots) * len(volt_grid(1.0)) for entries in plan.values() for _, slots in entries)
+    return {"cells": len(drivers), "processes": processes, "transients": transients, "runs": runs}
+
+
+def run_product(drivers: list[CellDriver], count: spice.RunCount, workers: int | None = None) -> dict:
+    """Every table of the product plan; one ngspice process an arc, state and edge on the pool."""
+    plan = {driver.setting.cell: product_plan(driver) for driver in drivers}
+    planned = budget(drivers, plan)
+    print(f"driver {count.corner}: budget {planned['runs']} runs in {planned['transients']} transients, "
+          f"{planned['processes']} ngspice processes for {planned['cells']} cells", flush=True)
+    jobs = []
+    for driver in drivers:
+        for arc, slots in plan[driver.setting.cell]:
+            slews = [driver.slews[arc.related_pin][slot] for slot in slots]
+            ramps = [driver.ramps[arc.related_pin][slot] for slot in slots]
+            jobs.append(lambda driver=driver, arc=arc, slews=slews, ramps=ramps:
+                        simulate_tables(driver.setting, arc, slews, ramps, count))
+    spice.run_all(jobs, workers)
+    summary = {}
+    for driver in drivers:
+        summary[driver.setting.cell] = [{"arc": arc.label, "slews_s": [driver.slews[arc.related_pin][slot]
+                                                                       for slot in slots]}
+                                        for arc, slots in plan[driver.setting.cell]]
+    return {"budget": planned, "tables": summary}

@@ -1,0 +1,163 @@
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+EDGES = ("rise", "fall")
+
+# a current within this share of the table's peak of its settled value has settled
+SETTLED_SHARE = 0.005
+
+
+class TableError(ValueError):
+    pass
+
+
+@dataclass
+class DriverTable:
+    """Current from the cell into its output node against time from the input ramp's start and output voltage."""
+    arc: str
+    output_edge: str
+    vdd: float
+    slew_s: float
+    ramp_s: float
+    time_s: np.ndarray
+    volts: np.ndarray
+    current_a: np.ndarray
+
+    def __post_init__(self):
+        self.time_s = np.asarray(self.time_s, dtype=float)
+        self.volts = np.asarray(self.volts, dtype=float)
+        self.current_a = np.asarray(self.current_a, dtype=float)
+        if self.output_edge not in EDGES:
+            raise TableError(f"{self.arc}: edge {self.output_edge!r} is neither rise nor fall")
+        if self.time_s.ndim != 1 or len(self.time_s) < 2 or not np.all(np.diff(self.time_s) > 0):
+            raise TableError(f"{self.arc}: table times must be two or more and strictly rising")
+        if self.volts.ndim != 1 or len(self.volts) < 2 or not np.all(np.diff(self.volts) > 0):
+            raise TableError(f"{self.arc}: table voltages must be two or more and strictly rising")
+        if self.current_a.shape != (len(self.time_s), len(self.volts)):
+            raise TableError(f"{self.arc}: currents have shape {self.current_a.shape}, "
+                             f"not {len(self.time_s)} times by {len(self.volts)} voltages")
+        if not np.all(np.isfinite(self.current_a)):
+            raise TableError(f"{self.arc}: a current is not finite")
+
+    def current(self, time_s: float, volts: float) -> tuple[float, float]:
+        """Bilinear in time and voltage; the first and last rows hold outside the time span, and the
+        outermost voltage intervals extend their slope."""
+        times = self.time_s
+        if time_s <= times[0]:
+            row, share = 0, 0.0
+        elif time_s >= times[-1]:
+            row, share = len(times) - 2, 1.0
+        else:
+            row = int(np.searchsorted(times, time_s, side="right")) - 1
+            share = (time_s - times[row]) / (times[row + 1] - times[row])
+        column = int(np.clip(np.searchsorted(self.volts, volts, side="right") - 1, 0, len(self.volts) - 2))
+        low, high = self.volts[column], self.volts[column + 1]
+        before = self.current_a[row, column:column + 2]
+        after = self.current_a[row + 1, column:column + 2]
+        pair = (1.0 - share) * before + share * after
+        slope = (pair[1] - pair[0]) / (high - low)
+        return float(pair[0] + slope * (volts - low)), float(slope)
+
+    def settled(self, volts: float) -> float:
+        return self.current(self.time_s[-1], volts)[0]
+
+    def settle_s(self, share: float = SETTLED_SHARE) -> float:
+        """Time after which no held voltage's current moves by more than the share of the table's peak."""
+        peak = float(np.max(np.abs(self.current_a)))
+        moving = np.nonzero(np.any(np.abs(self.current_a - self.current_a[-1]) > share * peak, axis=1))[0]
+        return float(self.time_s[moving[-1] + 1]) if len(moving) else float(self.time_s[0])
+
+
+@dataclass
+class DriverSource:
+    """A driver at one node: each table takes over at its own start time, which is the start of its input ramp."""
+    node: str
+    tables: list[tuple[float, DriverTable]]
+    corners_s: list[float] = field(default_factory=list)
+
+    def __post_init__(self):
+        if not self.tables:
+            raise TableError(f"driver at {self.node} has no table")
+        starts = [start for start, _ in self.tables]
+        if starts != sorted(starts) or len(set(starts)) != len(starts):
+            raise TableError(f"driver at {self.node}: table starts {starts} are not strictly rising")
+        for (start, table), (following, _) in zip(self.tables, self.tables[1:]):
+            # a table is the cell's answer to one edge from a settled state, so the next edge must wait for it
+            if following < start + table.settle_s():
+                raise TableError(f"driver at {self.node}: the table starting at {following:.4g} s takes over before "
+                                 f"{table.arc} settles at {start + table.settle_s():.4g} s")
+        self.corners_s = sorted({float(start) for start in starts}
+                                | {float(start + table.ramp_s) for start, table in self.tables})
+
+    def current(self, time_s: float, volts: float) -> tuple[float, float]:
+        start, table = self.tables[0]
+        for candidate_start, candidate in self.tables:
+            if time_s >= candidate_start:
+                start, table = candidate_start, candidate
+        return table.current(time_s - start, volts)
+
+
+@dataclass(frozen=True)
+class Thevenin:
+    """A ramp from one rail to the other behind a series resistance, fitted to a driver table."""
+    resistance_ohm: float
+    from_v: float
+    to_v: float
+    delay_s: float
+    ramp_s: float
+
+    def voltage(self, time_s: float) -> float:
+        if time_s <= self.delay_s:
+            return self.from_v
+        if time_s >= self.delay_s + self.ramp_s:
+            return self.to_v
+        return self.from_v + (self.to_v - self.from_v) * (time_s - self.delay_s) / self.ramp_s
+
+    def pwl(self, start_s: float) -> list[tuple[float, float]]:
+        if start_s + self.delay_s <= 0.0:
+            raise TableError(f"the ramp would begin at {start_s + self.delay_s:.4g} s, before the deck's start; "
+                             f"start it at least {-self.delay_s:.4g} s later")
+        return [(0.0, self.from_v), (start_s + self.delay_s, self.from_v),
+                (start_s + self.delay_s + self.ramp_s, self.to_v)]
+
+
+def fit_thevenin(table: DriverTable) -> Thevenin:
+    """A ramp behind a resistance. The resistance is the effective one of the settled table from the rail the
+    output leaves to half supply, (1 / ln 2) times the integral of dV / I, so that it charges a lumped load to
+    half its swing in the time the settled cell takes. The ramp follows the cell's pull at the rail the output
+    leaves, where the other network carries no current: the source's share of its swing is that current over
+    its settled value, and the ramp runs between the times at which the share crosses 20% and 80%."""
+    vdd = table.vdd
+    half = 0.5 * vdd
+    rising = table.output_edge == "rise"
+    from_v, to_v = (0.0, vdd) if rising else (vdd, 0.0)
+    volts = np.linspace(from_v, half, 65)
+    settled = np.array([table.settled(v) for v in volts])
+    if not np.all(np.isfinite(settled)) or np.any(settled == 0.0) or np.any((settled > 0) != rising):
+        raise TableError(f"{table.arc}: the settled current from {from_v:g} V to half supply does not pull the "
+                         f"output the way of its edge everywhere")
+    resistance = float(np.trapezoid(1.0 / np.abs(settled), np.abs(volts - from_v))) / math.log(2.0)
+    final = table.settled(from_v)
+    if final == 0.0 or (final > 0) != rising:
+        raise TableError(f"{table.arc}: the settled current at {from_v:g} V ({final:.4g} A) does not pull "
+                         f"the output off that rail")
+    share = np.array([table.current(time, from_v)[0] / final for time in table.time_s])
+
+    def first_time(level):
+        above = np.nonzero(share >= level)[0]
+        if len(above) == 0:
+            raise TableError(f"{table.arc}: the fitted source never reaches {level:.0%} of its swing")
+        index = int(above[0])
+        if index == 0:
+            return float(table.time_s[0])
+        low, high = share[index - 1], share[index]
+        return float(table.time_s[index - 1] + (level - low) / (high - low)
+                     * (table.time_s[index] - table.time_s[index - 1]))
+
+    low_time, high_time = first_time(0.2), first_time(0.8)
+    ramp = (high_time - low_time) / 0.6
+    if ramp <= 0:
+        raise TableError(f"{table.arc}: the fitted ramp is not positive")
+    return Thevenin(resistance, from_v, to_v, low_time - 0.2 * ramp, ramp)

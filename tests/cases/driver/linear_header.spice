@@ -1,0 +1,3 @@
+* model header of linear_cell
+.include "linear_models.spice"
+.temp 25

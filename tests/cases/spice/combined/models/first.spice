@@ -1,0 +1,1 @@
+* first model file of the small combined library

@@ -1,0 +1,28 @@
+import pytest
+
+from parload.cellwire import BOUND_PCT
+from parload.driver.build import misses, report_table
+
+
+def result(cell, worst_pct):
+    errors = {"delay_rise": worst_pct, "slew_rise": 1.0, "rms": 0.5, "peak": -0.5}
+    return {"cell": cell, "corner": "tt", "worst_pct": worst_pct,
+            "worst": {"case": "slow_rise", "line": "met1_1mm", "figure": "delay_rise", "pct": worst_pct},
+            "results": [{"case": "slow_rise", "line": "met1_1mm", "error_pct": errors}]}
+
+
+def test_a_cell_just_past_the_bound_is_left_out():
+    inside, past = result("nokit__inside", BOUND_PCT), result("nokit__past", BOUND_PCT + 0.1)
+    for results in ([inside, past], [past, inside]):
+        found = misses(results)
+        assert [miss["cell"] for miss in found] == ["nokit__past"]
+        assert found[0]["worst_pct"] == pytest.approx(10.1)
+
+
+def test_a_figure_that_is_not_a_number_is_left_out():
+    assert [miss["cell"] for miss in misses([result("nokit__nan", float("nan"))])] == ["nokit__nan"]
+
+
+def test_report_table_marks_figures_that_were_not_judged():
+    line = report_table([result("nokit__one", 2.0)]).splitlines()[-1]
+    assert line.startswith("| nokit__one | tt | slow_rise | met1_1mm | +2.00% | - | +1.00% | - | +0.50% | -0.50% |")

@@ -4,13 +4,13 @@ Parload characterises load limits of standard cells. For each output pin of six 
 
 Release 0.1 is the wire model: the parametrised capacitance method of "Integrated interconnect circuit modeling for VLSI design" (sections 4, 6 and 7), fitted to Magic extractions of five-line and single-line structures over the substrate on met1, met2 and met3, and compared with OpenRCX's rule tables and the technology LEF of the kit. The method, the figures and the runs that made them are described in `doc/wire_model.rst`.
 
-Release 0.2 begins with the solver: a small MNA transient solver (trapezoidal, fixed and adaptive step, a bordered node for one nonlinear source), a reader of the SPICE subset that the RC decks use, and a builder of distributed RC lines from the wire model. The solver is compared with ngspice on a fixed set of RC decks. `doc/solver.rst` describes them. The cell drivers are not built yet.
+Release 0.2 is the solver and the driver. The solver is a small MNA transient solver (trapezoidal, fixed and adaptive step, a bordered node for one nonlinear source), with a reader of the SPICE subset that the RC decks use and a builder of distributed RC lines from the wire model; it is compared with ngspice on a fixed set of RC decks (`doc/solver.rst`). The driver tables I(t, Vout) of the combinational cells are taken from ngspice runs of the cells' RC extractions, read against the kit's Liberty headers, and drive the solver's lines; the sign-off bench `cellwire` compares cell plus line in the solver with ngspice of the extracted cell (`doc/driver.rst`).
 
 ## Set-up and use
 
 The machine needs Python 3.11, Magic, ngspice, the sky130A kit under `$PDK_ROOT` and the sign-off command `signoff`. Everything else is installed from PyPI into `.venv` in the checkout.
 
-The main job builds the wire model of every configured layer, its report and the result store under `build/`:
+The main job builds the wire model of every configured layer, its report and the result store, and the driver tables of the eight combinational cells with their cellwire comparison, under `build/`:
 
     python3 -m venv .venv && .venv/bin/pip install -q -e '.[test]' && .venv/bin/parload run
 
@@ -18,21 +18,22 @@ The tests:
 
     python3 -m venv .venv && .venv/bin/pip install -q -e '.[test]' && .venv/bin/python -m pytest -q
 
-CI runs `.ci/run`, which does both, prints `signoff/pending`, and runs the sign-off.
+CI runs `.ci/run`, which builds the CI sample (`parload run --sample`: the wire model, and the driver tables that the bench `cellwire` reads), runs the tests, prints `signoff/pending`, and runs the sign-off.
 
 ## Sign-off
 
-The project is judged by `signoff`, a tool the project needs and does not contain. `signoff run signoff/parload.toml` reads the configuration, which includes the locked limits in `signoff/parload.limits.toml`, and runs the sign-off bench `wire` at the tt, ss and ff corners. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that all stand on `signoff/pending`, the one list of unmet figures and unbuilt parts.
+The project is judged by `signoff`, a tool the project needs and does not contain. `signoff run signoff/parload.toml` reads the configuration, which includes the locked limits in `signoff/parload.limits.toml`, and runs the sign-off benches `wire` and `cellwire` (one per bench cell) at the tt, ss and ff corners. The full build of twelve cells extracts its netlists with `signoff/parload_full.toml`, which includes the same locked limits. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that all stand on `signoff/pending`, the one list of unmet figures and unbuilt parts.
 
 ## Layout
 
 | path | contents |
 |---|---|
-| `src/parload/` | the package (`parload.wire` for release 0.1; `parload.solver`, `parload.rcline`, `parload.measure`, `parload.units` and `parload.spice` for release 0.2) |
+| `src/parload/` | the package (`parload.wire` for release 0.1; `parload.solver`, `parload.rcline`, `parload.measure`, `parload.units`, `parload.spice`, `parload.kitlib`, `parload.netlists`, `parload.logic`, `parload.driver` and `parload.cellwire` for release 0.2) |
 | `decks/wire/` | structure deck template, KLayout and Magic scripts, playback deck |
 | `decks/rcline/` | RC line and testbench templates, run by the solver and by ngspice |
-| `config/` | grids and fit settings |
+| `decks/driver/`, `decks/cellwire/` | driver table, side-state pick and capacitance decks; cell plus line decks for ngspice and the solver |
+| `config/` | grids and fit settings of the wire model, the cell set and corners |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | pytest suite; `tests/cases/` inputs written here, `tests/fixtures/` files taken from the kit, `tests/faults/` deliberate-bug patches |
 | `doc/` | reference manual and the design review table |
-| `scripts/` | benchmark of the wire stage and the solver |
+| `scripts/` | benchmark of the wire stage, the solver and the driver stage |
