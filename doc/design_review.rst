@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first fifteen cases were found in the plan before design work began. Cases 16 to 19 come from a second reading of the plan and the specification, made without simulation. Cases 20 to 27 come from one reader who was given only the requirements, the plan and the wire model as built (``doc/wire_model.rst``), after the isolated line and the cross-validated split had changed the plan. Cases 28 to 37 come from a second such reader, given the requirements of met2, met3 and the release's proof, the plan and the manual of the three layers. Cases 38 to 47 come from a third, given the requirements of the solver, the plan and the manual of the solver and RC lines (``doc/solver.rst``). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
+The first fifteen cases were found in the plan before design work began. Cases 16 to 19 come from a second reading of the plan and the specification, made without simulation. Cases 20 to 27 come from one reader who was given only the requirements, the plan and the wire model as built (``doc/wire_model.rst``), after the isolated line and the cross-validated split had changed the plan. Cases 28 to 37 come from a second such reader, given the requirements of met2, met3 and the release's proof, the plan and the manual of the three layers. Cases 38 to 47 come from a third, given the requirements of the solver, the plan and the manual of the solver and RC lines (``doc/solver.rst``). Cases 48 to 50 are findings D2, D4 and D5 of the plan's review of the driver and first Liberty issues. Cases 51 to 60 come from a fourth reader, given the requirements of the driver stage, the plan and its review, and the manual of the driver stage (``doc/driver.rst``). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -90,8 +90,8 @@ The first fifteen cases were found in the plan before design work began. Cases 1
    * - 16
      - EM limits taken from the slowest driver state understate the RMS current, so a fast input or side state may exceed the wire's RMS limit at the written max_capacitance.
      - high
-     - Driver tables of the fastest arc and side state at the smallest input slew for EM, beside the slowest-state tables for slew.
-     - not built yet (release 0.2); row ``plan:0.2:driver_em_fastest``
+     - Driver tables of the fastest arc and side state at the smallest input slew for EM, beside the slowest-state tables for slew. Fastest is the largest peak current into the largest kit load (case 54).
+     - ``tests/test_driver_picks.py`` (fastest by peak current in both orders, the product plan), the em cases of the sign-off benches ``cellwire_*``
    * - 17
      - The five-line structures give no isolated line, and Cge alone is 46% low for one (Magic, minimum met1, 50 um: 4.249 fF isolated against 2.313 fF edge).
      - high
@@ -221,12 +221,12 @@ The first fifteen cases were found in the plan before design work began. Cases 1
      - The bordered node has plain Newton, no corners of its own and no stated operating point, which a tabulated driver will need.
      - medium
      - A Newton step that raises the residual is halved; the source may list corners; the operating point settles the node. The driver table itself comes with the driver issue.
-     - ``tests/test_solver.py`` (a kinked current against its closed form, a source non-zero at t = 0 with its corners); ``plan:0.2:driver`` on ``signoff/pending``
+     - ``tests/test_solver.py`` (a kinked current against its closed form, a source non-zero at t = 0 with its corners), and the driver tables through the bordered node in the sign-off benches ``cellwire_*``
    * - 43
      - N is converged on delay alone, for one drive.
      - medium
      - The criterion also holds the far-end slew and the RMS and peak of the line's current. N holds for the drive it was found with, so the driver stage must converge with its own tables.
-     - ``tests/test_rcline.py`` (segment doubling); ``plan:0.2:driver`` on ``signoff/pending``
+     - ``tests/test_rcline.py`` (segment doubling); the cellwire comparison doubles the segments with the driver tables in the solver (``parload.cellwire.converge``), run by the sign-off benches ``cellwire_*``
    * - 44
      - A card on the first line of an included file could be dropped as a title.
      - medium
@@ -245,5 +245,70 @@ The first fifteen cases were found in the plan before design work began. Cases 1
    * - 47
      - ``library_transition`` assumes 20-80% thresholds and does not check the header's.
      - low
-     - None in this release; the kit header reader must check the header's slew thresholds against the measurement.
-     - ``plan:0.3:kitlib`` on ``signoff/pending``
+     - The kit header reader refuses slew thresholds other than 20% and 80% and delay thresholds other than 50%.
+     - ``tests/test_kitlib.py`` (a threshold of 21%)
+   * - 48
+     - The driver needs each pin's index_1, the derate and the ``when`` states from the kit Liberty, but the reader was planned for the later Liberty issue; with a derate of 1.0 hdll's 1.5 ns point gets a 33% slow ramp.
+     - high
+     - ``parload.kitlib`` is built with the driver stage, and input ramps come from the inverse of ``library_transition`` with each header's derate.
+     - ``tests/test_kitlib.py`` (1.5 ns gives 1.875 ns in hdll and 2.5 ns in hd, exact)
+   * - 49
+     - A bench cell missing from ``[library] cells`` is extracted C-only, and a bench would compare a netlist about 9% faster than the RC one with no error.
+     - high
+     - Every bench cell stays listed with ``parasitics = "rc"``, the full build extracts with ``signoff/parload_full.toml``, and the driver stage refuses a subcircuit with no resistor, naming the cell.
+     - ``tests/test_driver.py`` and ``tests/test_netlists.py`` (the C-only netlist that ``signoff extract`` wrote for hdll nand2_8)
+   * - 50
+     - The average current cannot fail, because the line's charge fixes it for any driver that completes both edges.
+     - medium
+     - The average is checked against C * V * rate by hand; the cellwire rows gate delay, slew, RMS and peak.
+     - ``tests/test_cellwire.py`` (1 mm of met1 behind xor2_1: solver +0.25% and ngspice +0.20% of 2 C V over the window)
+   * - 51
+     - The slow state was picked by delay at one slew and one load, but the slew-limited load and the wire lengths are set by transition at the largest slew and large loads, where another state can be slowest.
+     - high
+     - Picks run at the smallest, middle and largest kit slew into the middle and largest kit load, and every state that is slowest in delay or in transition at any of the six points gets tables at every slew.
+     - ``tests/test_driver_picks.py`` (product plan with a state slowest in transition alone); the limits issue judges the load at max_transition (``plan:0.3:limits``)
+   * - 52
+     - The bench chose one pin and state by the mean of both edges, which can be the product's pick for neither edge, so the tables that later stages read were not judged.
+     - high
+     - The bench cases are the product's own picks per edge; a case whose edges pick different states splits into one pulse per state, each judging its own edge.
+     - ``tests/test_driver_picks.py`` (xor2 picks that split, in both orders), the sign-off benches ``cellwire_*``
+   * - 53
+     - At the highest toggle rate edges come 1 ns apart, inside a table's window, and the handover between tables was neither defined nor judged.
+     - high
+     - A table that would take over before the one before it has settled is an error. Closer edges, which the EM limit at 1000 MT/s needs, are not modelled or judged yet.
+     - ``tests/test_driver_table.py`` (a handover just before and just after settling); ``plan:0.3:em_toggle_handover`` on ``signoff/pending``
+   * - 54
+     - The EM pick took the shortest delay, which in a two-stage cell need not be the largest current into the line.
+     - medium
+     - The EM pick is the largest peak current into the largest kit load at the smallest slew.
+     - ``tests/test_driver_picks.py`` (a state with the larger peak but not the shorter delay, both orders)
+   * - 55
+     - The bench compared two of the seven slews, and never the largest, which the slew-limited load uses.
+     - medium
+     - A slow case at the largest kit slew is added. The other four slews are judged only where they are a bench case; a comparison at every slew of every table would cost a reference run each.
+     - the slow_last cases of the sign-off benches ``cellwire_*``
+   * - 56
+     - The full build printed the cellwire comparison of all eight cells but gated nothing.
+     - medium
+     - A cell over 10% at a corner is printed as left out with its figure, and ``parload run`` ends with an error.
+     - ``tests/test_driver_build.py`` (10.1% and 10% in both orders, and a figure that is not a number)
+   * - 57
+     - A measurement that fails, or a related pin that does not switch the output, was not stated to be an error.
+     - medium
+     - A crossing that is not found is an error naming the cell, arc and corner, and a table whose current at half supply does not change sense with the edge is refused.
+     - ``tests/test_driver.py`` (a pick that never crosses, a table that never switches)
+   * - 58
+     - The 13 held voltages are fixed, and the interpolation between them is judged only through the bench cells.
+     - medium
+     - None yet. A check at the voltage midpoints that adds points where the interpolation misses is not built. The maximum step of the table runs is now stated.
+     - ``plan:0.2:driver_volt_midpoints`` on ``signoff/pending``; the sign-off benches ``cellwire_*`` meanwhile
+   * - 59
+     - The table cache ignored the header's options, so a change of reltol or method would reuse tables made under others.
+     - medium
+     - Every option of the header except the seed is in the key, beside the deck's own options, which are parameters of the run.
+     - ``tests/test_driver_table.py`` (reltol changes the key, the seed does not)
+   * - 60
+     - Smaller points: the output capacitance is one mean value, the kit's ``when`` narrowed the states the function allows, the input capacitance's side state and the per-edge judging were not stated.
+     - low
+     - The mean is stated with its reason; states come from the function, and a ``when`` that names no switching state is an error; the manual states the side state and that delay and slew are judged per edge. A test of the output capacitance at two sweep rates on a real cell is not written.
+     - ``tests/test_driver_picks.py`` (cell states), ``doc/driver.rst``

@@ -36,7 +36,7 @@ The side states of an arc are the levels of the other inputs under which the rel
      - the fastest related pin and state of each output edge, the one with the largest peak current into the largest kit load at the smallest slew
      - the smallest index_1 value
 
-When the EM pick is also a slow state, its table at the smallest slew is shared. Later stages take the slowest of the slow states' tables at each point.
+When the EM pick is also a slow state, its table at the smallest slew is shared. Where more than one state of a related pin and edge is the slowest somewhere, each has its own tables.
 
 Driver tables
 -------------

@@ -222,6 +222,18 @@ def test_pick_that_never_crosses(tmp_path):
 
 
 @ngspice
+def test_table_that_never_switches(tmp_path):
+    # B is not connected to X, so its ramp leaves a flat table, which must not stand as a driver
+    setting = linear_setting(LINEAR_NETLIST, tmp_path)
+    arc = linear_arc("rise", related="B", side=0)
+    with pytest.raises(DriverError) as caught:
+        simulate_tables(setting, arc, [SLEW_S], [RAMP_S])
+    message = str(caught.value)
+    assert not named(message, LINEAR, arc.label, "tt"), message
+    assert "not a rise of the output" in message
+
+
+@ngspice
 def test_pick_that_never_settles(tmp_path):
     setting = linear_setting(LINEAR_NETLIST, tmp_path)
     arc = linear_arc("rise", related="B", side=0)

@@ -46,6 +46,11 @@ def test_slowest_and_fastest():
         assert slowest(picks) is slow
         assert slowest(picks, "transition_s") is quick
         assert fastest(picks) is quick
+    # the EM pick follows the peak current, not the delay
+    strong = pick("B", 0, "rise", 0, 60.0, transition_ps=90.0, peak_ua=400.0)
+    for picks in both_orders([quick, strong]):
+        assert fastest(picks) is strong
+        assert slowest(picks) is strong
     with pytest.raises(DriverError, match="slowest"):
         slowest([])
     with pytest.raises(DriverError, match="fastest"):

@@ -83,6 +83,21 @@ def test_source_switches_tables_at_their_starts():
     assert source.current(420e-12, 1.2) == second.current(420e-12 - 400e-12, 1.2)
 
 
+def test_source_refuses_a_handover_before_the_table_settles():
+    # the small table moves up to its last row, 30 ps after its start
+    assert small().settle_s() == pytest.approx(30e-12)
+    DriverSource("drv", [(50e-12, small()), (80.1e-12, small("fall"))])
+    with pytest.raises(TableError, match="before .* settles"):
+        DriverSource("drv", [(50e-12, small()), (79.9e-12, small("fall"))])
+
+
+def test_settle_time_of_a_table_that_settles_early():
+    values = np.array(VALUES, dtype=float)
+    values[2] = values[1] * (1.0 + 0.004 * 37.0 / 16.0 / 2.0)
+    table = DriverTable("early", "rise", VDD, 10e-12, 12.5e-12, TIMES, VOLTS, values * UNIT)
+    assert table.settle_s() == pytest.approx(10e-12)
+
+
 @pytest.mark.parametrize("starts", [(50e-12, 50e-12), (400e-12, 50e-12)])
 def test_source_refuses_starts_not_strictly_rising(starts):
     with pytest.raises(TableError, match="not strictly rising"):

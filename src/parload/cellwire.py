@@ -1,5 +1,6 @@
 import json
 import math
+import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -190,6 +191,34 @@ def run_reference(folder: Path, line_path: Path, driver: CellDriver, case: Case,
     return run.waveform, run.core_seconds
 
 
+def converge(folder: Path, layer, spec: dict, width: float, spacing: float, driver: CellDriver, case: Case,
+             source: DriverSource, cout_f: float, load_f: float, points, stop_s: float, step_s: float,
+             max_step_s: float):
+    """Segments doubled from 8, with the driver tables in the solver, until no compared figure moves by the
+    line's convergence share; the coarser line is kept, and its line and solver decks go into the folder."""
+    segments = rcline.MIN_SEGMENTS
+    previous = None
+    while True:
+        wire = rcline.line(layer, spec["length_um"], width, "two_sides", spacing, segments)
+        trial = folder / "segments" / f"n{segments}"
+        trial.mkdir(parents=True, exist_ok=True)
+        (trial / "line.sp").write_text(rcline.line_text(wire, "line"))
+        found = figures(run_solver(trial, trial / "line.sp", driver, case, source, cout_f, load_f, points, stop_s,
+                                   step_s, max_step_s), driver.setting.vdd, case, driver.kit.slew_derate)
+        if previous is not None:
+            moved = max(abs(found[name] - previous[1][name]) / abs(previous[1][name]) * 100.0 for name in FIGURES)
+            if moved < rcline.SEGMENT_CHANGE_PCT:
+                chosen = folder / "segments" / f"n{previous[0].segments}"
+                for name in ("line.sp", "solver.sp"):
+                    shutil.copyfile(chosen / name, folder / name)
+                return previous
+        if 2 * segments > rcline.MAX_SEGMENTS:
+            raise CellwireError(f"{driver.setting.what('cellwire ' + case.name + ' ' + spec['name'])}: the figures "
+                                f"still move by {rcline.SEGMENT_CHANGE_PCT}% or more at {segments} segments")
+        previous = (wire, found)
+        segments *= 2
+
+
 def compare_case(driver: CellDriver, case: Case, spec: dict, build: Path, folder: Path,
                  count: spice.RunCount | None = None, tables: dict | None = None) -> dict:
     setting = driver.setting
@@ -209,9 +238,7 @@ def compare_case(driver: CellDriver, case: Case, spec: dict, build: Path, folder
     ramp = driver.ramps[case.related_pin][case.slot]
     # the weaker edge sets the time constant
     thevenin_ohm = max(abs(0.5 * vdd / tables[edge][0].settled(0.5 * vdd)) for edge in (first, second))
-    probe = rcline.Drive(vdd, ramp, thevenin_ohm, load_f, START_S, 0.0, 0.0, 0.0)
     wire = rcline.line(layer, spec["length_um"], width, "two_sides", spacing)
-    # segments doubled until the far-end figures of a resistor driver settle
     tau = thevenin_ohm * (wire.capacitance_f + load_f + cout) + wire.resistance_ohm * (wire.capacitance_f / 2 + load_f)
     table_span = max(table.time_s[-1] for edge in tables for table in tables[edge])
     hold = max(table_span, ramp + HOLD_TAUS * tau)
@@ -222,21 +249,15 @@ def compare_case(driver: CellDriver, case: Case, spec: dict, build: Path, folder
     for doubling in range(MAX_HOLD_DOUBLINGS + 1):
         second_s = START_S + hold
         stop_s = second_s + hold
-        probe = rcline.Drive(vdd, ramp, thevenin_ohm, load_f, START_S, hold - ramp, stop_s, max_step)
-        wire, history = rcline.converge(layer, spec["length_um"], width, "two_sides", spacing, probe,
-                                        folder / "segments")
-        line_path = folder / "line.sp"
-        line_path.write_text(rcline.line_text(wire, "line"))
         points = pulse(vdd, ramp, second_s)
         try:
             source = solver_tables(tables, case, second_s)
-            solver_wave = run_solver(folder, line_path, driver, case, source, cout, load_f, points, stop_s, step,
-                                     max_step)
-            reference_wave, core_seconds = run_reference(folder, line_path, driver, case, load_f, points,
+            wire, solver_figures = converge(folder, layer, spec, width, spacing, driver, case, source, cout, load_f,
+                                            points, stop_s, step, max_step)
+            reference_wave, core_seconds = run_reference(folder, folder / "line.sp", driver, case, load_f, points,
                                                          stop_s, step, max_step)
             if count is not None:
                 count.add(processes=1, transients=1, runs=2, core_seconds=core_seconds)
-            solver_figures = figures(solver_wave, vdd, case, derate)
             reference_figures = figures(reference_wave, vdd, case, derate)
             break
         except Unsettled as error:
