@@ -155,7 +155,7 @@ def far_delay(deck: Path, edge: str, vdd: float, source=None) -> float:
     pytest.param("fall", marks=pytest.mark.xfail(strict=True, reason=(
         "the fitted ramp (4996 ohm, delay 220.2 ps, ramp 144.8 ps) gives a far-end delay of 254.6 ps into 8.29 fF "
         "against 230.2 ps with the table, +10.6%; xor2_1's pull-down turns on over about 145 ps, and a fixed "
-        "resistance behind a straight ramp does not follow that"))),
+        "resistance behind a straight ramp does not follow that; row plan:0.2:thevenin_fall"))),
 ])
 def test_thevenin_delay_against_table(xor2, xor2_tables, tmp_path, edge):
     setting = xor2.setting

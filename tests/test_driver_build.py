@@ -26,3 +26,20 @@ def test_a_figure_that_is_not_a_number_is_left_out():
 def test_report_table_marks_figures_that_were_not_judged():
     line = report_table([result("nokit__one", 2.0)]).splitlines()[-1]
     assert line.startswith("| nokit__one | tt | slow_rise | met1_1mm | +2.00% | - | +1.00% | - | +0.50% | -0.50% |")
+
+
+def test_bench_outside_the_sign_off_fails(monkeypatch, capsys, tmp_path):
+    from parload.cellwire import bench
+    for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    assert bench("sky130_fd_sc_hdll__xor2_1", tmp_path) == 1
+    assert "SIGNOFF_NETLIST" in capsys.readouterr().err
+
+
+def test_bench_at_a_supply_other_than_the_corner_fails(monkeypatch, capsys, tmp_path):
+    from parload.cellwire import bench
+    for name, value in (("SIGNOFF_NETLIST", "cells.spice"), ("SIGNOFF_HEADER", "header.spice"),
+                        ("SIGNOFF_VDD", "1.7"), ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_CORNER", "tt")):
+        monkeypatch.setenv(name, value)
+    assert bench("sky130_fd_sc_hdll__xor2_1", tmp_path) == 1
+    assert "not the tt supply" in capsys.readouterr().err

@@ -316,24 +316,20 @@ def prepare_case(driver: CellDriver, case: Case, count: spice.RunCount | None = 
 
 def bench(cell: str, build: Path) -> int:
     """The sign-off bench of one cell at the corner that the sign-off names."""
-    import os
     import sys
 
     from parload.config import load_cell_config
     from parload.driver.stage import prepare
+    from parload.wire.bench import environment
 
     try:
-        needed = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_CORNER")
-        missing = [name for name in needed if not os.environ.get(name)]
-        if missing:
-            raise CellwireError(f"the sign-off environment lacks {', '.join(missing)}")
-        corner = load_cell_config().corner(os.environ["SIGNOFF_CORNER"])
-        if not math.isclose(float(os.environ["SIGNOFF_VDD"]), corner.vdd, rel_tol=1e-9):
-            raise CellwireError(f"SIGNOFF_VDD {os.environ['SIGNOFF_VDD']} is not the {corner.name} supply {corner.vdd}")
+        env = environment()
+        corner = load_cell_config().corner(env["SIGNOFF_CORNER"])
+        if not math.isclose(float(env["SIGNOFF_VDD"]), corner.vdd, rel_tol=1e-9):
+            raise CellwireError(f"SIGNOFF_VDD {env['SIGNOFF_VDD']} is not the {corner.name} supply {corner.vdd}")
         count = spice.RunCount("cellwire", corner.name)
-        driver = prepare(cell, Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_HEADER"]), corner,
-                         build, count)
-        folder = Path(os.environ["SIGNOFF_DIR"]) / "cellwire"
+        driver = prepare(cell, Path(env["SIGNOFF_NETLIST"]), Path(env["SIGNOFF_HEADER"]), corner, build, count)
+        folder = Path(env["SIGNOFF_DIR"]) / "cellwire"
         result = compare_cell(driver, build, folder, count)
         write_result(folder / "result.json", result)
         print_figures(result)
