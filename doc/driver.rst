@@ -88,3 +88,88 @@ Builds
 ------
 
 ``parload run --sample`` extracts the bench cells and builds, at tt, ss and ff, the picks and the tables and capacitances of the bench cases, which is all the bench reads. ``parload run`` builds the product plan of all eight combinational cells at tt and of the bench cells at ss and ff, prints the budget in runs before it simulates and the count after, and runs the cellwire comparison of every cell it built, printed as a table and kept in ``build/driver/cellwire.md``. A cell whose worst error exceeds 10% at a corner is printed as left out with its figure, and the build ends with an error. ``scripts/benchmark.py --stage driver`` runs the stage in a fresh build folder and prints runs, transients, processes and core-seconds per corner.
+
+Figures
+-------
+
+The sign-off benches on a fresh clone of commit ab402cd (``.ci/run`` on two cores), worst error of the solver with the driver tables against ngspice of the extracted cell, over every case, line and edge:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 14 14 14 14 14
+
+   * - Cell
+     - Corner
+     - Delay
+     - Slew
+     - RMS
+     - Peak
+     - ``worst_pct``
+   * - hdll xor2_1
+     - tt
+     - -0.87%
+     - -1.41%
+     - +0.60%
+     - +3.27%
+     - 3.27
+   * - hdll xor2_1
+     - ss
+     - -1.02%
+     - -3.44%
+     - +1.49%
+     - +3.51%
+     - 3.51
+   * - hdll xor2_1
+     - ff
+     - -0.84%
+     - -0.88%
+     - +0.35%
+     - +2.66%
+     - 2.66
+   * - hdll nand2_8
+     - tt
+     - -3.39%
+     - -2.31%
+     - +0.25%
+     - -2.87%
+     - 3.39
+   * - hdll nand2_8
+     - ss
+     - -4.44%
+     - -1.96%
+     - +0.45%
+     - +3.41%
+     - 4.44
+   * - hdll nand2_8
+     - ff
+     - -2.64%
+     - -2.42%
+     - +0.21%
+     - +2.50%
+     - 2.64
+   * - hd nand2_8
+     - tt
+     - -3.02%
+     - -1.91%
+     - +0.17%
+     - +3.78%
+     - 3.78
+   * - hd nand2_8
+     - ss
+     - -4.12%
+     - +2.31%
+     - +0.28%
+     - +5.32%
+     - 5.32
+   * - hd nand2_8
+     - ff
+     - -3.08%
+     - -2.02%
+     - -0.18%
+     - +3.19%
+     - 3.19
+
+Every line converged at 8 segments except hdll nand2_8's em case into 1 mm of met1 at ss, which took 16. In the same run, the CI sample's driver stage took 484 runs in 40 ngspice processes and 529 core-s at tt, 580 runs in 49 processes and 688 core-s at ss, and 488 runs in 41 processes and 564 core-s at ff, picks, tables and capacitances together. With the tables in the cache, each bench ran only its reference runs (12 processes for xor2_1, whose slow cases split by edge, and 6 for each nand2_8).
+
+On hdll xor2_1 at tt (``tests/test_cellwire.py``), the average current into 1 mm of met1 is 14.377 uA in the solver and 14.369 uA in ngspice against 14.341 uA for 2 C V over the 51.47 ns window (C = 205.04 fF), +0.25% and +0.20%. The same case with each edge's table replaced by the other edge's, mirrored, reads -68.7% on the rising far-end slew. The settled table current at half supply agrees with an operating point of the cell within 0.01% on both edges (``tests/test_driver.py``).
+
