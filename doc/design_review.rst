@@ -291,7 +291,7 @@ The first fifteen cases were found in the plan before design work began. Cases 1
      - The full build printed the cellwire comparison of all eight cells but gated nothing.
      - medium
      - A cell over 10% at a corner is printed as left out with its figure, and ``parload run`` ends with an error.
-     - ``tests/test_driver_build.py`` (10.1% and 10% in both orders, and a figure that is not a number)
+     - ``tests/test_driver_build.py`` (10.1% and 10% in both orders, and a figure that is not a number); the full build at tt left out hdll and hd mux2_8 (17.80% and 15.42%), which stand on ``signoff/pending``
    * - 57
      - A measurement that fails, or a related pin that does not switch the output, was not stated to be an error.
      - medium
@@ -310,5 +310,5 @@ The first fifteen cases were found in the plan before design work began. Cases 1
    * - 60
      - Smaller points: the output capacitance is one mean value, the kit's ``when`` narrowed the states the function allows, the input capacitance's side state and the per-edge judging were not stated.
      - low
-     - The mean is stated with its reason; states come from the function, and a ``when`` that names no switching state is an error; the manual states the side state and that delay and slew are judged per edge. A test of the output capacitance at two sweep rates on a real cell is not written.
+     - The mean is stated with its reason; states come from the function, and a ``when`` that names no switching state is an error; the manual states the side state and that delay and slew are judged per edge. A test of the output capacitance at two sweep rates on a real cell is not written; run outside the build on hdll mux2_8, the sweep gives 13.1 to 17.2 fF at 200 ps and 6.5 to 6.8 fF at 20 ps (``doc/driver.rst``, Figures).
      - ``tests/test_driver_picks.py`` (cell states), ``doc/driver.rst``

@@ -173,3 +173,68 @@ Every line converged at 8 segments except hdll nand2_8's em case into 1 mm of me
 
 On hdll xor2_1 at tt (``tests/test_cellwire.py``), the average current into 1 mm of met1 is 14.377 uA in the solver and 14.369 uA in ngspice against 14.341 uA for 2 C V over the 51.47 ns window (C = 205.04 fF), +0.25% and +0.20%. The same case with each edge's table replaced by the other edge's, mirrored, reads -68.7% on the rising far-end slew. The settled table current at half supply agrees with an operating point of the cell within 0.01% on both edges (``tests/test_driver.py``).
 
+The full build (``scripts/benchmark.py --stage driver`` on commit de943a2, a fresh build folder, six cores) gives at tt, worst over every case, line and edge:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 14 14 14 20
+
+   * - Cell
+     - Delay
+     - Slew
+     - RMS
+     - Peak
+     - ``worst_pct``
+   * - hdll a21oi_4
+     - +4.37%
+     - -1.20%
+     - +0.89%
+     - +5.83%
+     - 5.83
+   * - hdll mux2_8
+     - -3.84%
+     - -14.69%
+     - +3.65%
+     - +17.80%
+     - 17.80, left out
+   * - hdll xor2_1
+     - -0.87%
+     - -1.41%
+     - +0.60%
+     - +3.27%
+     - 3.27
+   * - hdll nand2_8
+     - -3.39%
+     - -2.31%
+     - +0.25%
+     - -2.87%
+     - 3.39
+   * - hd a21oi_4
+     - -3.73%
+     - +0.83%
+     - +0.62%
+     - +5.37%
+     - 5.37
+   * - hd mux2_8
+     - -3.36%
+     - -12.63%
+     - +2.92%
+     - +15.42%
+     - 15.42, left out
+   * - hd xor2_1
+     - -0.92%
+     - -1.67%
+     - +0.59%
+     - +2.68%
+     - 2.68
+   * - hd nand2_8
+     - -3.02%
+     - -1.91%
+     - +0.17%
+     - +3.78%
+     - 3.78
+
+The bench cells at ss and ff read as in the sign-off table above. Both mux2_8 cells miss into 200 um of met2, on the peak current of the window and on the falling far-end slew (-14.69% and -12.63%), where the solver's far end falls faster than ngspice's. Both are left out at tt and stand on ``signoff/pending`` with their figures. ``simulate_caps`` run on hdll mux2_8's slow case with the sweep set to 200, 50 and 20 ps, outside the build, gives an output capacitance of 13.1 fF (rising) and 17.2 fF (falling), 8.8 and 8.6 fF, and 6.8 and 6.5 fF, so its output stage answers the slope of its own output, which a table taken at held voltages does not hold. The cause is not settled.
+
+The full build's driver stage took 8,028 runs in 612 transients and 252 ngspice processes, 9,520 core-s, at tt (eight cells, with the cellwire comparison of each), 2,308 runs and 2,496 core-s at ss and 2,212 runs and 2,191 core-s at ff (three bench cells). The product plan at tt was 6,345 runs in 423 transients and 63 processes, against the plan's estimate of about 2,200 runs a corner: the two voltages past the rails, every state that is slowest somewhere, and the EM tables add to it. The cellwire comparison simulates its own single-slew tables beside the product's seven-slew ones.
+

@@ -96,16 +96,23 @@ def driver_stage(sample: bool) -> int:
         (build / "wire").symlink_to(wire)
         command = [sys.executable, "-m", "parload", "run", "--stage", "driver", "--build", str(build)]
         before = child_seconds()
-        subprocess.run(command + (["--sample"] if sample else []), cwd=ROOT, check=True)
+        # a cell left out by the cellwire gate ends the run with status 1 after its summary is written
+        status = subprocess.run(command + (["--sample"] if sample else []), cwd=ROOT).returncode
         total = child_seconds() - before
-        summary = json.loads((build / "driver" / "summary.json").read_text())
+        summary_path = build / "driver" / "summary.json"
+        if status not in (0, 1) or not summary_path.is_file():
+            print(f"the driver stage ended with status {status} and no summary", file=sys.stderr)
+            return 1
+        summary = json.loads(summary_path.read_text())
     print(f"{'corner':<8} {'ngspice runs':>12} {'transients':>11} {'processes':>10} {'ngspice core-s':>15}")
     for corner, entry in summary["corners"].items():
         count = entry["count"]
         print(f"{corner:<8} {count['runs']:>12} {count['transients']:>11} {count['processes']:>10} "
               f"{count['core_seconds']:>15.1f}")
     print(f"whole driver stage, {'sample' if sample else 'full build'}: {total:.1f} core-s with the kit parse")
-    return 0
+    for miss in summary.get("left_out", []):
+        print(f"left out: {miss['cell']} at {miss['corner']}, cellwire worst {miss['worst_pct']:.2f}%")
+    return status
 
 
 def main() -> int:
