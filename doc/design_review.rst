@@ -290,8 +290,8 @@ The first fifteen cases were found in the plan before design work began. Cases 1
    * - 56
      - The full build printed the cellwire comparison of all eight cells but gated nothing.
      - medium
-     - A cell over 10% at a corner is printed as left out with its figure, and ``parload run`` ends with an error.
-     - ``tests/test_driver_build.py`` (10.1% and 10% in both orders, and a figure that is not a number); the full build at tt left out hdll and hd mux2_8 (17.80% and 15.42%), which stand on ``signoff/pending``
+     - A cell over 10% at a corner is printed as left out with its figure, and ``parload run`` ends with an error unless ``signoff/pending`` lists it with its figure; a listed cell that passes is an error too.
+     - ``tests/test_driver_build.py`` (10.1% and 10% in both orders, a figure that is not a number, a miss that is not listed, a listed cell that passes); the full build at tt left out hdll and hd mux2_8 (17.80% and 15.42%), which stand on ``signoff/pending``
    * - 57
      - A measurement that fails, or a related pin that does not switch the output, was not stated to be an error.
      - medium

@@ -87,7 +87,7 @@ The compared figures are the far-end 50% delay from the input's 50% crossing, th
 Builds
 ------
 
-``parload run --sample`` extracts the bench cells and builds, at tt, ss and ff, the picks and the tables and capacitances of the bench cases, which is all the bench reads. ``parload run`` builds the product plan of all eight combinational cells at tt and of the bench cells at ss and ff, prints the budget in runs before it simulates and the count after, and runs the cellwire comparison of every cell it built, printed as a table and kept in ``build/driver/cellwire.md``. A cell whose worst error exceeds 10% at a corner is printed as left out with its figure, and the build ends with an error. ``scripts/benchmark.py --stage driver`` runs the stage in a fresh build folder and prints runs, transients, processes and core-seconds per corner.
+``parload run --sample`` extracts the bench cells and builds, at tt, ss and ff, the picks and the tables and capacitances of the bench cases, which is all the bench reads. ``parload run`` builds the product plan of all eight combinational cells at tt and of the bench cells at ss and ff, prints the budget in runs before it simulates and the count after, and runs the cellwire comparison of every cell it built, printed as a table and kept in ``build/driver/cellwire.md``. A cell whose worst error exceeds 10% at a corner is printed as left out with its figure. The build ends with an error when such a cell has no row ``plan:0.2:left_out:CELL/CORNER`` on ``signoff/pending``, and when a listed cell now passes, so that the list follows the figures. ``scripts/benchmark.py --stage driver`` runs the stage in a fresh build folder and prints runs, transients, processes and core-seconds per corner.
 
 Figures
 -------

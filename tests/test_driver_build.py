@@ -1,7 +1,7 @@
 import pytest
 
 from parload.cellwire import BOUND_PCT
-from parload.driver.build import misses, report_table
+from parload.driver.build import left_out_key, misses, report_table, unlisted
 
 
 def result(cell, worst_pct):
@@ -43,3 +43,20 @@ def test_bench_at_a_supply_other_than_the_corner_fails(monkeypatch, capsys, tmp_
         monkeypatch.setenv(name, value)
     assert bench("sky130_fd_sc_hdll__xor2_1", tmp_path) == 1
     assert "not the tt supply" in capsys.readouterr().err
+
+
+def test_a_miss_must_stand_on_the_pending_list():
+    listed, passing = result("nokit__listed", 12.0), result("nokit__passing", 4.0)
+    summary = {"cellwire": [listed, passing], "left_out": misses([listed, passing])}
+    assert unlisted(summary, {left_out_key("nokit__listed", "tt")}) == []
+    problems = unlisted(summary, set())
+    assert len(problems) == 1 and "nokit__listed at tt misses" in problems[0]
+
+
+def test_a_row_for_a_cell_that_now_passes_must_go():
+    passing = result("nokit__passing", 4.0)
+    summary = {"cellwire": [passing], "left_out": misses([passing])}
+    problems = unlisted(summary, {left_out_key("nokit__passing", "tt")})
+    assert len(problems) == 1 and "must go" in problems[0]
+    # a row for a cell or corner that this build did not compare is left alone
+    assert unlisted(summary, {left_out_key("nokit__passing", "ss"), left_out_key("nokit__other", "tt")}) == []

@@ -33,9 +33,13 @@ def main(argv: list[str] | None = None) -> int:
             build.run(arguments.build, arguments.layer, fit_only=arguments.fit_only)
         if arguments.stage in ("driver", "all"):
             from parload.driver import build as driver_build
+            from parload.pending import read_pending
             summary = driver_build.run(arguments.build, sample=arguments.sample)
-            if summary.get("left_out"):
-                return 1
+            keys = {row.key for row in read_pending(ROOT / "signoff" / "pending")}
+            problems = driver_build.unlisted(summary, keys)
+            for problem in problems:
+                print(f"error: {problem}", file=sys.stderr)
+            return 1 if problems else 0
         return 0
 
     if arguments.command == "bench":

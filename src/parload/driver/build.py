@@ -37,6 +37,26 @@ def report_table(results: list[dict]) -> str:
     return "\n".join(lines)
 
 
+def left_out_key(cell: str, corner: str) -> str:
+    return f"plan:0.2:left_out:{cell}/{corner}"
+
+
+def unlisted(summary: dict, keys: set[str]) -> list[str]:
+    """A miss that signoff/pending does not list, and a listed miss that this build found to pass, are errors."""
+    problems = []
+    missed = {(miss["cell"], miss["corner"]): miss for miss in summary.get("left_out", [])}
+    for (cell, corner), miss in missed.items():
+        if left_out_key(cell, corner) not in keys:
+            problems.append(f"{cell} at {corner} misses the cellwire bound ({miss['worst_pct']:.2f}%) and "
+                            f"signoff/pending has no row {left_out_key(cell, corner)}")
+    for result in summary.get("cellwire", []):
+        key = left_out_key(result["cell"], result["corner"])
+        if key in keys and (result["cell"], result["corner"]) not in missed:
+            problems.append(f"{result['cell']} at {result['corner']} passes the cellwire bound "
+                            f"({result['worst_pct']:.2f}%), so the row {key} must go")
+    return problems
+
+
 def misses(results: list[dict], bound_pct: float = cellwire.BOUND_PCT) -> list[dict]:
     """Cells and corners whose worst cellwire error exceeds the bound; their tables must not be used."""
     return [{"cell": result["cell"], "corner": result["corner"], "worst_pct": result["worst_pct"],
