@@ -8,12 +8,12 @@ Netlists and models
 
 Every cell is simulated from the RC extraction of the kit's layout that ``signoff extract`` writes, which is the very netlist the sign-off simulates. ``signoff extract`` writes an RC netlist only for a cell listed with ``parasitics = "rc"`` in the configuration it is given, and a C-only one otherwise. The driver stage reads the cell's subcircuit and refuses it when it holds no resistor, naming the cell. The CI sample extracts its cells with ``signoff/parload.toml``, which lists every bench cell. The full build extracts all twelve cells with ``signoff/parload_full.toml``, a second configuration that includes the same locked limits.
 
-The device models of a corner are the cards of its section of ``libs.tech/combined/sky130.lib.spice``, written file by file into a header (``parload.spice.model_header``), followed by the corner's temperature and supply. A process loads them in about 0.4 core-s instead of about 8 through ``.lib``. Every ngspice process of every stage runs through ``parload.spice.run_ngspice``: one thread, its own run folder, and an error that names the cell, the item and the corner, the deck and its log for a failed run or a log line that reports an error. A pool of threads, one per core that the process may use, runs the processes. Each stage counts its processes, transients and runs, where a run is one transient of one edge of one copy of a cell.
+The device models of a corner are the cards of its section of ``libs.tech/combined/sky130.lib.spice``, written file by file into a header (``parload.spice.model_header``), followed by the corner's temperature and supply. A process loads them in about 0.4 core-s instead of about 8 through ``.lib`` (a small nfet deck run once each way, outside the build, 0.41 and 7.83 core-s). Every ngspice process of every stage runs through ``parload.spice.run_ngspice``: one thread, its own run folder, and an error that names the cell, the item and the corner, the deck and its log for a failed run or a log line that reports an error. A pool of threads, one per core that the process may use, runs the processes. Each stage counts its processes, transients and runs, where a run is one transient of one edge of one copy of a cell.
 
 Kit headers
 -----------
 
-``parload.kitlib`` reads the kit's Liberty of each library and corner with liberty-parser (hd under ``libs.ref``, hdll as the gzipped files under ``$PDK_ROOT/sky130_fd_sc_hdll/nldm``). It takes the units, the delay and slew thresholds, slew_derate_from_library, the operating conditions and nom values, the voltage_map, default_max_transition, and for each cell of the cell set its pins (direction, function, capacitances, max_transition, max_capacitance) and its timing groups (related_pin, timing_sense, timing_type, ``when``, and the index and values of each table). The kit's table values are kept only for comparison. A file takes about 16 s to parse, so what is taken is kept under ``build/kitlib`` keyed by the file's sha256 and the cell list.
+``parload.kitlib`` reads the kit's Liberty of each library and corner with liberty-parser (hd under ``libs.ref``, hdll as the gzipped files under ``$PDK_ROOT/sky130_fd_sc_hdll/nldm``). It takes the units, the delay and slew thresholds, slew_derate_from_library, the operating conditions and nom values, the voltage_map, default_max_transition, and for each cell of the cell set its pins (direction, function, capacitances, max_transition, max_capacitance) and its timing groups (related_pin, timing_sense, timing_type, ``when``, and the index and values of each table). The kit's table values are kept only for comparison. A file takes about 16 s to parse (the hdll and hd tt files, timed once outside the build), so what is taken is kept under ``build/kitlib`` keyed by the file's sha256 and the cell list.
 
 A missing file, a line that liberty-parser cannot read, and a missing attribute are errors that name the file and the attribute. The slew thresholds must be 20% and 80% and the delay thresholds 50% for both edges, because ``parload.measure`` measures those; anything else is an error. Input ramps are built from a library transition by the inverse of ``parload.units.library_transition`` with the header's derate, so that 1.5 ns becomes a full-swing ramp of 1.875 ns in hdll (derate 0.75) and 2.5 ns in hd (derate 1.0).
 
@@ -80,7 +80,7 @@ The sign-off bench ``cellwire`` runs once for each of hdll xor2_1, hdll nand2_8 
 
 A case whose two edges pick the same related pin and state is one pulse of that pin, and both edges' delay and slew are judged. Where the edges pick different states, as xor2_1 does, the case splits into one pulse per state (``slow_rise``, ``slow_fall``), each judging the delay and slew of its own edge. Every pulse judges the RMS and peak current of its window.
 
-The related pin rises and later falls, so the far end makes one edge of each sense. The hold after each edge is the ramp and six time constants of the weaker edge's fitted resistance into the line, doubled while a far end has not settled within 1% of a rail (at most three times). The line is built by ``parload.rcline`` with its segment count doubled from 8 until no far-end or line-current figure of a resistor driver moves by 0.5%. The solver (adaptive step) and ngspice (``decks/cellwire/reference.sp``, the extracted cell with its side inputs tied to the rails) run the same line deck.
+The related pin rises and later falls, so the far end makes one edge of each sense. The hold after each edge is the ramp and six time constants of the weaker edge's resistance (half the supply over the settled current there) into the line, doubled while a far end has not settled within 1% of a rail (at most three times). The line is built by ``parload.rcline``, and its segment count is doubled from 8 until no compared figure of the solver with the driver tables moves by 0.5%; the coarser line is kept. The solver (adaptive step) and ngspice (``decks/cellwire/reference.sp``, the extracted cell with its side inputs tied to the rails) run the same line deck.
 
 The compared figures are the far-end 50% delay from the input's 50% crossing, the far-end 20-80% slew in library units, each per edge, and the RMS and peak of the current into the line at the driver node over the window of both edges. The bench prints each error in percent and ``worst_pct``, the largest magnitude, which the spec row ``cellwire_CELL_worst_pct`` bounds at 10%, the specification's bound for cell plus wire against transistor level. The average current is not a row, because the line's charge fixes it (2CV per period) for any driver that completes both edges. It is checked against C * V * rate by hand in ``tests/test_cellwire.py``.
 
