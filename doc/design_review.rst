@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first fifteen cases were found in the plan before design work began. Cases 16 to 19 come from a second reading of the plan and the specification, made without simulation. Cases 20 to 27 come from one reader who was given only the requirements, the plan and the wire model as built (``doc/wire_model.rst``), after the isolated line and the cross-validated split had changed the plan. Cases 28 to 37 come from a second such reader, given the requirements of met2, met3 and the release's proof, the plan and the manual of the three layers. Cases 38 to 47 come from a third, given the requirements of the solver, the plan and the manual of the solver and RC lines (``doc/solver.rst``). Cases 48 to 50 are findings D2, D4 and D5 of the plan's review of the driver and first Liberty issues. Cases 51 to 60 come from a fourth reader, given the requirements of the driver stage, the plan and its review, and the manual of the driver stage (``doc/driver.rst``). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
+The first fifteen cases were found in the plan before design work began. Cases 16 to 19 come from a second reading of the plan and the specification, made without simulation. Cases 20 to 27 come from one reader who was given only the requirements, the plan and the wire model as built (``doc/wire_model.rst``), after the isolated line and the cross-validated split had changed the plan. Cases 28 to 37 come from a second such reader, given the requirements of met2, met3 and the release's proof, the plan and the manual of the three layers. Cases 38 to 47 come from a third, given the requirements of the solver, the plan and the manual of the solver and RC lines (``doc/solver.rst``). Cases 48 to 50 are findings D2, D4 and D5 of the plan's review of the driver and first Liberty issues. Cases 51 to 60 come from a fourth reader, given the requirements of the driver stage, the plan and its review, and the manual of the driver stage (``doc/driver.rst``). Cases 61 to 63 are findings D1, D3 and D4 of the plan's review of the driver and first Liberty issues, as the first Liberty issue meets them. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -312,3 +312,18 @@ The first fifteen cases were found in the plan before design work began. Cases 1
      - low
      - The mean is stated with its reason; states come from the function, and a ``when`` that names no switching state is an error; the manual states the side state and that delay and slew are judged per edge. A test of the output capacitance at two sweep rates on a real cell is not written; run outside the build on hdll mux2_8, the sweep gives 13.1 to 17.2 fF at 200 ps and 6.5 to 6.8 fF at 20 ps (``doc/driver.rst``, Figures).
      - ``tests/test_driver_picks.py`` (cell states), ``doc/driver.rst``
+   * - 61
+     - The sign-off's reference is one median per corner over the library, in which xor2_1 can ship at 19 to 26% while the library passes.
+     - high
+     - ``parload median`` takes the same median per cell and corner from the sign-off's ``reference.CORNER.csv``, checks its library median against the sign-off's figure, and fails when a cell over 10% is in a library or a listed cell is present. The char stage leaves out every cell and corner that ``signoff/pending`` lists, in both configurations. Measured on the first full build: hdll and hd nand2_8 at ss (12.39%, 11.54%) and hd nand2_8 at ff (15.72%) are left out and listed.
+     - ``tests/test_median.py`` (a cell at 10.1% at ss only, one at 10.0%, both orders of the worst pick, medians by hand, own against kit), ``tests/test_char.py``; ``parload median`` after ``signoff run`` in CI
+   * - 62
+     - CI on two cores cannot hold nand2_8 and xor2_1 of both libraries at three corners with a midpoint study.
+     - high
+     - klu, a window that ends once the output passes 90% of its swing, and a maximum step from a calibrated resistance cut a 7 by 7 table of hdll nand2_8 at tt to 40.0 core-seconds for both edges (0.110% from a 0.5 ps, reltol 1e-5 reference). The midpoint study runs in the full build, its points are committed in ``config/char_grid.toml``, and the CI sample characterises that grid.
+     - ``scripts/benchmark.py --stage point`` and ``--stage char --sample``; the CI time of this issue's landing
+   * - 63
+     - The char stage would simulate a C-only netlist of a cell missing from ``[library] cells`` with no error.
+     - high
+     - Every bench cell stays listed with ``parasitics = "rc"`` (hdll xor2_1 too, whose Liberty stands on ``signoff/pending``), and the char stage refuses a subcircuit with no resistor, naming the cell and corner.
+     - ``tests/test_char.py`` (the C-only netlist of hdll nand2_8)

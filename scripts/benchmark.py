@@ -9,6 +9,17 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
+# the plan's cap on the CI sample, in runs
+SAMPLE_CAP_RUNS = 5000
+
+# the aim for one table: hdll nand2_8 at tt, A to Y with B high, on the kit's 7 by 7 grid
+POINT_CELL = "sky130_fd_sc_hdll__nand2_8"
+POINT_CORNER = "tt"
+POINT_AIM_CORE_SECONDS = 60.0
+POINT_AIM_PCT = 0.5
+REFERENCE_OPTION = ".option reltol=1e-5"
+REFERENCE_STEP = "let step = 0.5e-12"
+
 
 def child_seconds() -> float:
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -84,7 +95,7 @@ def solver_stage() -> int:
     return 0
 
 
-def driver_stage(sample: bool) -> int:
+def driver_stage(sample: bool, runs: dict[str, int]) -> int:
     # a fresh build folder, so that no table comes from the cache; the wire model is the checkout's
     wire = ROOT / "build" / "wire"
     if not (wire / "sky130_met1.json").is_file():
@@ -104,6 +115,7 @@ def driver_stage(sample: bool) -> int:
             print(f"the driver stage ended with status {status} and no summary", file=sys.stderr)
             return 1
         summary = json.loads(summary_path.read_text())
+    runs["driver"] = sum(entry["count"]["runs"] for entry in summary["corners"].values())
     print(f"{'corner':<8} {'ngspice runs':>12} {'transients':>11} {'processes':>10} {'ngspice core-s':>15}")
     for corner, entry in summary["corners"].items():
         count = entry["count"]
@@ -115,19 +127,206 @@ def driver_stage(sample: bool) -> int:
     return status
 
 
+def char_stage(sample: bool, runs: dict[str, int]) -> int:
+    # a fresh build folder, so that no table comes from the cache; the char stage reads no wire model
+    with tempfile.TemporaryDirectory(prefix="parload-bench-") as scratch:
+        build = Path(scratch) / "build"
+        build.mkdir()
+        command = [sys.executable, "-m", "parload", "run", "--stage", "char", "--build", str(build)]
+        before = child_seconds()
+        status = subprocess.run(command + (["--sample"] if sample else []), cwd=ROOT).returncode
+        total = child_seconds() - before
+        summary_path = build / "char" / "summary.json"
+        if status != 0 or not summary_path.is_file():
+            found = "a summary" if summary_path.is_file() else "no summary"
+            print(f"the char stage ended with status {status} and {found}", file=sys.stderr)
+            return 1
+        summary = json.loads(summary_path.read_text())
+    corners = summary["corners"]
+
+    # per corner
+    print(f"{'corner':<8} {'processes':>10} {'runs':>8} {'core-s':>9} {'budget runs':>12}")
+    for corner, entry in corners.items():
+        count = entry["count"]
+        print(f"{corner:<8} {count['processes']:>10} {count['runs']:>8} {count['core_seconds']:>9.1f} "
+              f"{entry['budget_runs']:>12}")
+
+    # per table; a corner's count also holds its pin capacitance runs, which have no table record
+    rows = []
+    for corner, entry in corners.items():
+        tables = sorted(entry["tables"], key=lambda record: (record["cell"], record["arc"]))
+        for record in tables:
+            rows.append((corner, record["cell"], record["arc"], str(record["points"]), record["processes"],
+                         record["runs"], record["core_seconds"]))
+        count = entry["count"]
+        rows.append((corner, "pin capacitances", "", "",
+                     count["processes"] - sum(record["processes"] for record in tables),
+                     count["runs"] - sum(record["runs"] for record in tables),
+                     count["core_seconds"] - sum(record["core_seconds"] for record in tables)))
+    cell_width = max(len(row[1]) for row in rows)
+    arc_width = max(len(row[2]) for row in rows)
+    print()
+    print(f"{'corner':<8} {'cell':<{cell_width}} {'arc':<{arc_width}} {'points':>7} {'processes':>10} {'runs':>8} "
+          f"{'core-s':>9}")
+    for corner, cell, arc, points, processes, count_runs, seconds in rows:
+        print(f"{corner:<8} {cell:<{cell_width}} {arc:<{arc_width}} {points:>7} {processes:>10} {count_runs:>8} "
+              f"{seconds:>9.1f}")
+
+    # totals
+    counts = [entry["count"] for entry in corners.values()]
+    processes = sum(count["processes"] for count in counts)
+    total_runs = sum(count["runs"] for count in counts)
+    seconds = sum(count["core_seconds"] for count in counts)
+    budget = sum(entry["budget_runs"] for entry in corners.values())
+    print()
+    print(f"tables and capacitances: {processes} processes, {total_runs} runs, {seconds:.1f} core-s, "
+          f"budget {budget} runs")
+
+    # midpoint study of the full build
+    if not sample:
+        study = summary.get("study_counts", {})
+        for corner, count in study.items():
+            print(f"study {corner}: {count['processes']} processes, {count['runs']} runs, "
+                  f"{count['core_seconds']:.1f} core-s")
+        total_runs += sum(count["runs"] for count in study.values())
+        print(f"with the study: {processes + sum(count['processes'] for count in study.values())} processes, "
+              f"{total_runs} runs, {seconds + sum(count['core_seconds'] for count in study.values()):.1f} core-s")
+        for entry in summary.get("study", []):
+            slews = " ".join(f"{value * 1e12:.4g}" for value in entry["added_slews_s"]) or "none"
+            loads = " ".join(f"{value * 1e15:.4g}" for value in entry["added_loads_f"]) or "none"
+            print(f"study {entry['cell']} {entry['corner']} {entry['related_pin']}: added slews {slews} ps, "
+                  f"added loads {loads} fF, {entry['rounds']} rounds, {entry['misses']} misses")
+
+    runs["char"] = total_runs
+    print(f"whole char stage, {'sample' if sample else 'full build'}: {total:.1f} core-s with the kit parse")
+    return 0
+
+
+def reference_table(setting, arc, points, derate: float, folder: Path) -> tuple[list, float]:
+    """The product deck of the table run again with reltol 1e-5, without klu and at a fixed 0.5 ps step."""
+    from parload import spice
+    from parload.char import runs
+
+    deck, files = runs.table_deck(setting, arc, points, runs.calibration_point(points), runs.STEP_DIVISOR,
+                                  folder / "product")
+    lines = deck.read_text().splitlines()
+    options = [index for index, line in enumerate(lines) if line.startswith(".option")]
+    steps = [index for index, line in enumerate(lines) if line.startswith("let step = ")]
+    if len(options) != 1 or len(steps) != len(points):
+        raise RuntimeError(f"{deck}: {len(options)} .option lines and {len(steps)} step lines for "
+                           f"{len(points)} points")
+    for index in options:
+        lines[index] = REFERENCE_OPTION
+    for index in steps:
+        lines[index] = REFERENCE_STEP
+
+    reference = folder / "reference" / deck.name
+    reference.parent.mkdir(parents=True)
+    reference.write_text("\n".join(lines) + "\n")
+    run = spice.run_ngspice(reference, f"{setting.cell} {arc.label} reference")
+    measured = []
+    for data in files:
+        wave = spice.read_data(reference.parent / data, ["related", "out"], [])
+        measured.append(runs.measure(wave.time_s, wave.voltage("related"), wave.voltage("out"), arc, setting.vdd,
+                                     derate))
+    return measured, run.core_seconds
+
+
+def point_stage() -> int:
+    from parload import netlists, spice
+    from parload.char import runs
+    from parload.char.stage import plan
+    from parload.config import load_cell_config
+    from parload.driver import build as driver_build
+    from parload.driver.runs import Arc
+    from parload.driver.table import EDGES
+    from parload.logic import State
+
+    corner = load_cell_config().corner(POINT_CORNER)
+    state = State((("B", 1),), "negative_unate")
+    with tempfile.TemporaryDirectory(prefix="parload-bench-") as scratch:
+        build = Path(scratch) / "build"
+        netlist = netlists.extract([POINT_CELL], netlists.SAMPLE_CONFIG, build)[POINT_CELL]
+        header = driver_build.header(build, corner)
+        cell = plan(POINT_CELL, netlist, header, corner, build, {})
+        group = next((group for group in cell.groups if group.related_pin == "A"), None)
+        if group is None or state not in group.states:
+            print(f"{POINT_CELL} has no group from A with {state.label()} at {corner.name}", file=sys.stderr)
+            return 1
+        points = cell.points(group)
+        arcs = {edge: Arc(POINT_CELL, group.pin, group.related_pin, state, edge) for edge in EDGES}
+        sides = " and ".join(f"{pin} {'high' if level else 'low'}" for pin, level in state.levels)
+        print(f"{POINT_CELL} at {corner.name}, A to {group.pin} with {sides}, kit grid "
+              f"{len(group.grid.slews_s)} by {len(group.grid.loads_f)}, {len(points)} points an edge")
+
+        # product runs one at a time, then both references at once
+        product = {}
+        for edge, arc in arcs.items():
+            count = spice.RunCount("point", corner.name)
+            measured = runs.simulate_table(cell.setting, arc, points, cell.kit.slew_derate, count)
+            product[edge] = (measured, count.as_dict())
+        found = spice.run_all([lambda edge=edge, arc=arc: reference_table(cell.setting, arc, points,
+                                                                          cell.kit.slew_derate, build / edge)
+                               for edge, arc in arcs.items()])
+        reference = dict(zip(arcs, found))
+
+    # core-seconds
+    print(f"{'edge':<8} {'product core-s':>15} {'processes':>10} {'runs':>6} {'reference core-s':>17}")
+    for edge in arcs:
+        count = product[edge][1]
+        print(f"{group.pin + ' ' + edge:<8} {count['core_seconds']:>15.2f} {count['processes']:>10} "
+              f"{count['runs']:>6} {reference[edge][1]:>17.1f}")
+    total = sum(entry[1]["core_seconds"] for entry in product.values())
+    standing = "within" if total <= POINT_AIM_CORE_SECONDS else "over"
+    print(f"product, both edges: {total:.2f} core-s, {standing} the aim of {POINT_AIM_CORE_SECONDS:.0f} core-s")
+
+    # differences against the reference
+    for kind in ("delay", "transition"):
+        by_pct = by_ps = None
+        for edge in arcs:
+            for point, mine, theirs in zip(points, product[edge][0], reference[edge][0]):
+                value = getattr(theirs, f"{kind}_s")
+                difference = getattr(mine, f"{kind}_s") - value
+                pct = 100.0 * abs(difference) / abs(value)
+                where = (pct, difference, value, edge, point)
+                if by_pct is None or pct > by_pct[0]:
+                    by_pct = where
+                if by_ps is None or abs(difference) > abs(by_ps[1]):
+                    by_ps = where
+        worst = [("%", by_pct)] if by_ps is by_pct else [("%", by_pct), ("ps", by_ps)]
+        for label, (pct, difference, value, edge, point) in worst:
+            print(f"{kind} worst in {label}: {pct:.3f}% ({difference * 1e12:+.3f} ps of {value * 1e12:.2f} ps) at "
+                  f"{group.pin} {edge}, {point.label()}")
+        print(f"{kind}: worst {by_pct[0]:.3f}% against the aim of {POINT_AIM_PCT}%")
+    return 0
+
+
 def main() -> int:
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--stage", choices=("wire", "solver", "driver", "all"), default="all")
-    parser.add_argument("--sample", action="store_true", help="the driver stage of the CI sample")
+    parser.add_argument("--stage", choices=("wire", "solver", "driver", "char", "point", "all"), default="all")
+    parser.add_argument("--sample", action="store_true", help="the driver and char stages of the CI sample")
     arguments = parser.parse_args()
+    if arguments.stage == "point":
+        return point_stage()
     if arguments.stage in ("wire", "all") and wire_stage(arguments.corner):
         return 1
     if arguments.stage in ("solver", "all") and solver_stage():
         return 1
+
+    runs: dict[str, int] = {}
+    status = 0
     if arguments.stage in ("driver", "all"):
-        return driver_stage(arguments.sample)
-    return 0
+        status = driver_stage(arguments.sample, runs)
+
+    # a cell left out by the cellwire gate still lets the char stage run; a driver stage without a summary does not
+    if arguments.stage == "char" or (arguments.stage == "all" and "driver" in runs):
+        status = max(status, char_stage(arguments.sample, runs))
+
+    if arguments.sample and "driver" in runs and "char" in runs:
+        print(f"CI sample: {runs['driver']} driver runs and {runs['char']} char runs, "
+              f"{runs['driver'] + runs['char']} against the plan's cap of {SAMPLE_CAP_RUNS:,} runs")
+    return status
 
 
 if __name__ == "__main__":

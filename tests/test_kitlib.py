@@ -60,6 +60,30 @@ def test_real_nand2_8_when_states(kits):
     assert [(arc.related_pin, arc.when) for arc in hdll.arcs_of("Y")] == [("A", "(B)"), ("B", "(A)")]
 
 
+def test_real_header_as_written(kits):
+    for kit in kits.values():
+        assert kit.unit_text == {"time_unit": "1ns", "voltage_unit": "1V", "current_unit": "1mA",
+                                 "pulling_resistance_unit": "1kohm", "leakage_power_unit": "1nW"}
+        assert kit.capacitive_load_unit == (1.0, "pf")
+        assert kit.delay_model == "table_lookup"
+        assert kit.in_place_swap_mode == "match_footprint"
+    assert list(kits[HDLL].voltage_map) == ["VPWR", "VGND", "VNB", "VPB"]
+    assert len(kits[HD].voltage_map) == 8 and kits[HD].voltage_map["KAPWR"] == 1.8
+
+
+def test_real_nand2_8_supply_pins(kits):
+    for library, kit in kits.items():
+        cell = kit.cell(f"{library}__nand2_8")
+        assert cell.pg_pins == (
+            kitlib.KitPgPin("VGND", "primary_ground", "VGND", related_bias_pin="VNB"),
+            kitlib.KitPgPin("VNB", "pwell", "VNB", physical_connection="device_layer"),
+            kitlib.KitPgPin("VPB", "nwell", "VPB", physical_connection="device_layer"),
+            kitlib.KitPgPin("VPWR", "primary_power", "VPWR", related_bias_pin="VPB"),
+        )
+        for pin in ("A", "B", "Y"):
+            assert (cell.pins[pin].related_power_pin, cell.pins[pin].related_ground_pin) == ("VPWR", "VGND")
+
+
 def test_real_cell_set_has_one_slew_axis_per_arc(kits):
     config = load_cell_config()
     for library, kit in kits.items():
@@ -99,6 +123,23 @@ def test_small_library(tmp_path):
     assert first.tables["cell_rise"].index_2 == (0.01, 0.02, 0.04)
     assert first.tables["rise_transition"] == kitlib.KitTable((), (), (), ((0.0,),))
     assert xor2.index_1("X", "A") == (0.1, 1.0)
+
+
+def test_small_library_supplies_and_header(tmp_path):
+    kit = read_case(CASES / "good.lib", tmp_path=tmp_path)
+    assert kit.unit_text["pulling_resistance_unit"] == "1kohm" and kit.unit_text["current_unit"] == "1mA"
+    assert kit.capacitive_load_unit == (1.0, "pf")
+    assert kit.delay_model == "table_lookup"
+    assert kit.in_place_swap_mode is None
+
+    xor2 = kit.cell("nokit__xor2_1")
+    assert [pg_pin.name for pg_pin in xor2.pg_pins] == ["VPWR", "VGND", "VNB"]
+    assert xor2.pg_pins[0] == kitlib.KitPgPin("VPWR", "primary_power", "VPWR")
+    assert xor2.pg_pins[1] == kitlib.KitPgPin("VGND", "primary_ground", "VGND", related_bias_pin="VNB")
+    assert xor2.pg_pins[2] == kitlib.KitPgPin("VNB", "pwell", "VGND", physical_connection="device_layer")
+    assert (xor2.pins["X"].related_power_pin, xor2.pins["X"].related_ground_pin) == ("VPWR", "VGND")
+    assert (xor2.pins["B"].related_power_pin, xor2.pins["B"].related_ground_pin) == (None, None)
+    assert kit.cell("nokit__inv_1").pg_pins == ()
 
 
 def test_index_1_that_differs_between_when_states_fails(tmp_path):
@@ -181,6 +222,9 @@ FAULTS = [
      "default_operating_conditions ff_100C_1v95 names 0 operating_conditions groups"),
     ("    nom_voltage : 1.8;\n", "", "library: attribute nom_voltage is missing"),
     ('    voltage_map("VPWR", 1.8);\n    voltage_map("VGND", 0.0);\n', "", "library: attribute voltage_map is missing"),
+    ('physical_connection : "device_layer";\n            voltage_name : "VGND";\n', 'physical_connection : "device_layer";\n',
+     "cell nokit__xor2_1 pg_pin VNB: attribute voltage_name is missing"),
+    ('pg_pin ("VNB")', 'pg_pin ("B")', "cell nokit__xor2_1 pg_pin B: the pin is given twice"),
 ]
 
 

@@ -9,10 +9,11 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="parload")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    run = commands.add_parser("run", help="build the wire model, the driver tables and their reports")
+    run = commands.add_parser("run", help="build the wire model, the driver tables, the Liberty and their reports")
     run.add_argument("--sample", action="store_true",
-                     help="the CI sample: the wire model, and the driver tables that the cellwire bench reads")
-    run.add_argument("--stage", choices=["wire", "driver", "all"], default="all")
+                     help="the CI sample: the wire model, the driver tables that the cellwire bench reads, and "
+                          "the char stage on the committed grid without the midpoint study")
+    run.add_argument("--stage", choices=["wire", "driver", "char", "all"], default="all")
     run.add_argument("--layer", action="append", help="layer to build (default: every layer of config/wire.toml)")
     run.add_argument("--fit-only", action="store_true", help="refit from the store; a structure missing from it is an error")
     run.add_argument("--build", type=Path, default=ROOT / "build")
@@ -25,12 +26,22 @@ def main(argv: list[str] | None = None) -> int:
     pending = commands.add_parser("pending", help="print signoff/pending and fail on an accuracy row")
     pending.add_argument("--path", type=Path, default=ROOT / "signoff" / "pending")
 
+    median = commands.add_parser("median", help="the kit median per cell and corner from the sign-off's report")
+    median.add_argument("--config", type=Path, default=ROOT / "signoff" / "parload.toml",
+                        help="the sign-off configuration, whose name and corners with a lib are judged")
+    median.add_argument("--pending", type=Path, default=ROOT / "signoff" / "pending")
+    median.add_argument("--report", type=Path, default=ROOT / "build" / "char" / "kit_median.md")
+
+    samples = commands.add_parser("samples", help="copy the built views that samples/ holds over the committed ones")
+    samples.add_argument("--build", type=Path, default=ROOT / "build")
+
     arguments = parser.parse_args(argv)
 
     if arguments.command == "run":
         if arguments.stage in ("wire", "all"):
             from parload.wire import build
             build.run(arguments.build, arguments.layer, fit_only=arguments.fit_only)
+        status = 0
         if arguments.stage in ("driver", "all"):
             from parload.driver import build as driver_build
             from parload.pending import read_pending
@@ -39,8 +50,11 @@ def main(argv: list[str] | None = None) -> int:
             problems = driver_build.unlisted(summary, keys)
             for problem in problems:
                 print(f"error: {problem}", file=sys.stderr)
-            return 1 if problems else 0
-        return 0
+            status = 1 if problems else 0
+        if arguments.stage in ("char", "all"):
+            from parload.char import build as char_build
+            char_build.run(arguments.build, sample=arguments.sample)
+        return status
 
     if arguments.command == "bench":
         if arguments.name == "cellwire":
@@ -53,6 +67,15 @@ def main(argv: list[str] | None = None) -> int:
 
     if arguments.command == "pending":
         return print_pending(arguments.path)
+
+    if arguments.command == "median":
+        return median_check(arguments.config, arguments.pending, arguments.report)
+
+    if arguments.command == "samples":
+        from parload.char.samples import copy_samples
+        for path in copy_samples(arguments.build):
+            print(f"wrote {path}")
+        return 0
 
     return 2
 
@@ -68,6 +91,31 @@ def print_pending(path: Path) -> int:
     for row in accuracy:
         print(f"error: accuracy row on the pending list: {row.key} (line {row.line})", file=sys.stderr)
     return 1 if accuracy else 0
+
+
+def median_check(config_path: Path, pending_path: Path, report_path: Path) -> int:
+    import tomllib
+
+    from parload.char.median import check, report_markdown
+    from parload.config import load_cell_config
+    from parload.pending import read_pending
+
+    # the configuration's own corners with a lib; its locked include holds no lib
+    with open(config_path, "rb") as handle:
+        config = tomllib.load(handle)
+    name = config.get("name", config_path.stem)
+    judged = {corner["name"] for corner in config.get("corner", []) if corner.get("lib")}
+    corners = list(load_cell_config().corners)
+    unjudged = tuple(corner for corner in corners if corner not in judged)
+    signoff_dir = ROOT / "build" / "signoff" / name
+    report = check(signoff_dir, corners, read_pending(pending_path), name, unjudged=unjudged)
+    text = report_markdown(report)
+    report_path.parent.mkdir(parents=True, exist_ok=True)
+    report_path.write_text(text)
+    print(text)
+    for problem in report.problems:
+        print(f"error: {problem}", file=sys.stderr)
+    return 0 if report.ok else 1
 
 
 if __name__ == "__main__":

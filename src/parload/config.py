@@ -1,6 +1,6 @@
 import math
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from parload import kitfiles
@@ -93,8 +93,10 @@ class Corner:
 class CellConfig:
     cells: tuple[str, ...]
     driver_cells: tuple[str, ...]
+    char_cells: tuple[str, ...]
     libraries: dict[str, str]
     corners: dict[str, Corner]
+    lefs: dict[str, str] = field(default_factory=dict)
 
     def full_names(self, cells: tuple[str, ...] | None = None) -> list[str]:
         return [f"{library}__{cell}" for library in self.libraries for cell in (cells or self.cells)]
@@ -109,6 +111,13 @@ class CellConfig:
             raise ValueError(f"library {library!r} is not in the cell configuration (known: {', '.join(self.libraries)})")
         text = self.libraries[library].replace("{kit_corner}", self.corner(corner).kit_corner)
         return Path(text.replace("$PDK_ROOT", str(kitfiles.pdk_root())))
+
+    def lef_path(self, library: str) -> Path:
+        if library not in self.libraries:
+            raise ValueError(f"library {library!r} is not in the cell configuration (known: {', '.join(self.libraries)})")
+        if library not in self.lefs:
+            raise ValueError(f"library {library!r} has no lef entry in the cell configuration")
+        return Path(self.lefs[library].replace("$PDK_ROOT", str(kitfiles.pdk_root())))
 
 
 def split_cell(full_name: str) -> tuple[str, str]:
@@ -125,9 +134,10 @@ def load_cell_config(path: Path | None = None) -> CellConfig:
     for key in ("cells", "driver_cells", "library", "corner"):
         if key not in config:
             raise ValueError(f"{path}: {key} is missing")
-    unknown = [cell for cell in config["driver_cells"] if cell not in config["cells"]]
-    if unknown:
-        raise ValueError(f"{path}: driver cells {', '.join(unknown)} are not in the cell set")
+    for key in ("driver_cells", "char_cells"):
+        unknown = [cell for cell in config.get(key, []) if cell not in config["cells"]]
+        if unknown:
+            raise ValueError(f"{path}: {key} {', '.join(unknown)} are not in the cell set")
     corners = {}
     for entry in config["corner"]:
         corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]), entry["kit_corner"])
@@ -137,6 +147,8 @@ def load_cell_config(path: Path | None = None) -> CellConfig:
     return CellConfig(
         cells=tuple(config["cells"]),
         driver_cells=tuple(config["driver_cells"]),
+        char_cells=tuple(config.get("char_cells", [])),
         libraries={entry["name"]: entry["liberty"] for entry in config["library"]},
         corners=corners,
+        lefs={entry["name"]: entry["lef"] for entry in config["library"] if "lef" in entry},
     )

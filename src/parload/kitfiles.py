@@ -1,7 +1,9 @@
 import os
 import re
 from dataclasses import dataclass
+from decimal import Decimal
 from pathlib import Path
+from typing import NamedTuple
 
 
 class KitFileError(RuntimeError):
@@ -132,3 +134,51 @@ def magic_resistance(plane_type: str, path: Path | None = None) -> Cited:
         if match:
             return Cited(float(match.group(1)) / 1000.0, path, index + 1)
     raise KitFileError(f"{path}: no resist entry for ({plane_type})")
+
+
+class CellSize(NamedTuple):
+    width: Cited
+    height: Cited
+
+    @property
+    def area_um2(self) -> float:
+        # multiply the decimals as written, so that 8.28 by 2.72 gives 22.5216 and not 22.521599999999996
+        return float(Decimal(repr(self.width.value)) * Decimal(repr(self.height.value)))
+
+    def cite(self) -> str:
+        return self.width.cite()
+
+
+def cell_size(cell: str, path: Path) -> CellSize:
+    path = Path(path)
+    if not path.is_file():
+        raise KitFileError(f"cell LEF {path} is missing (looking for MACRO {cell})")
+    lines = path.read_text().splitlines()
+    start = next((index for index, line in enumerate(lines) if re.match(rf"^\s*MACRO\s+{re.escape(cell)}\s*$", line)), None)
+    if start is None:
+        raise KitFileError(f"{path}: MACRO {cell} is missing")
+
+    number = r"([0-9]+(?:\.[0-9]*)?|\.[0-9]+)"
+    found = []
+    for index in range(start + 1, len(lines)):
+        text = lines[index].split("#", 1)[0].strip()
+        if re.match(rf"^END\s+{re.escape(cell)}$", text):
+            break
+        if re.match(r"^MACRO\s", text):
+            raise KitFileError(f"{path} line {index + 1}: MACRO {cell} has no END before the next MACRO")
+        match = re.match(rf"^SIZE\s+{number}\s+BY\s+{number}\s*;$", text)
+        if match:
+            found.append(CellSize(Cited(float(match.group(1)), path, index + 1), Cited(float(match.group(2)), path, index + 1)))
+        elif re.match(r"^SIZE\b", text):
+            raise KitFileError(f"{path} line {index + 1}: SIZE of MACRO {cell} is not 'SIZE width BY height ;'")
+    else:
+        raise KitFileError(f"{path}: MACRO {cell} has no END")
+
+    if not found:
+        raise KitFileError(f"{path}: MACRO {cell} has no SIZE")
+    if len(found) > 1:
+        raise KitFileError(f"{path}: MACRO {cell} has {len(found)} SIZE statements")
+    size = found[0]
+    if size.width.value <= 0 or size.height.value <= 0:
+        raise KitFileError(f"{path} line {size.width.line}: MACRO {cell} has an empty SIZE")
+    return size

@@ -4,7 +4,7 @@ import json
 import math
 import os
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from fractions import Fraction
 from pathlib import Path
 
@@ -16,7 +16,7 @@ from parload.config import ROOT, load_cell_config
 
 # raise it whenever the record layout or a rule applied to it changes, so that old
 # cache entries no longer match
-CACHE_FORMAT = 2
+CACHE_FORMAT = 3
 
 UNITS = {
     "time_unit": "s",
@@ -41,6 +41,8 @@ REQUIRED_THRESHOLDS = {
 }
 NOMINAL = ("nom_process", "nom_voltage", "nom_temperature")
 PIN_NUMBERS = ("capacitance", "rise_capacitance", "fall_capacitance", "max_transition", "max_capacitance")
+PIN_SUPPLIES = ("related_power_pin", "related_ground_pin")
+PG_PIN_NAMES = ("pg_type", "related_bias_pin", "physical_connection")
 INPUT_SLEW = "input_net_transition"
 
 
@@ -82,6 +84,17 @@ class KitPin:
     fall_capacitance: float | None
     max_transition: float | None
     max_capacitance: float | None
+    related_power_pin: str | None = None
+    related_ground_pin: str | None = None
+
+
+@dataclass(frozen=True)
+class KitPgPin:
+    name: str
+    pg_type: str | None
+    voltage_name: str
+    related_bias_pin: str | None = None
+    physical_connection: str | None = None
 
 
 @dataclass(frozen=True)
@@ -90,6 +103,7 @@ class KitCell:
     area: float
     pins: dict[str, KitPin]
     arcs: tuple[KitArc, ...]
+    pg_pins: tuple[KitPgPin, ...] = ()
 
     def arcs_of(self, pin: str, related_pin: str | None = None) -> list[KitArc]:
         if pin not in self.pins:
@@ -133,6 +147,11 @@ class KitLibrary:
     voltage_map: dict[str, float]
     default_max_transition: float
     cells: dict[str, KitCell]
+    # the header as the kit writes it, for a library that follows its conventions
+    unit_text: dict[str, str] = field(default_factory=dict)
+    capacitive_load_unit: tuple[float, str] | None = None
+    delay_model: str | None = None
+    in_place_swap_mode: str | None = None
 
     def cell(self, name: str) -> KitCell:
         if name not in self.cells:
@@ -280,9 +299,13 @@ class _Extract:
                 if not (isinstance(value, list) and len(value) == 2):
                     self.fail(where, f"capacitive_load_unit {value} is not (number, unit)")
                 scale = self.as_number(value[0], f"capacitive_load_unit {value}", where)
-                record["units"][name] = f"{scale:.17g}{self.as_text(value[1], 'capacitive_load_unit unit', where)}"
+                unit = self.as_text(value[1], "capacitive_load_unit unit", where)
+                record["units"][name] = f"{scale:.17g}{unit}"
+                record["capacitive_load_unit"] = [scale, unit]
             else:
                 record["units"][name] = self.as_text(value, name, where)
+        record["delay_model"] = self.text(tree, "delay_model", where, required=False)
+        record["in_place_swap_mode"] = self.text(tree, "in_place_swap_mode", where, required=False)
 
         record["thresholds"] = {name: self.number(tree, name, where) for name in REQUIRED_THRESHOLDS}
         record["slew_derate"] = self.number(tree, "slew_derate_from_library", where)
@@ -355,13 +378,25 @@ class _Extract:
                 pins[pin] = {
                     "direction": self.text(pin_group, "direction", pin_where),
                     "function": self.text(pin_group, "function", pin_where, required=False),
-                } | {number: self.number(pin_group, number, pin_where, required=False) for number in PIN_NUMBERS}
+                } | {number: self.number(pin_group, number, pin_where, required=False) for number in PIN_NUMBERS} | {
+                    supply: self.text(pin_group, supply, pin_where, required=False) for supply in PIN_SUPPLIES
+                }
                 if pins[pin]["direction"] == "output":
                     for position, timing in enumerate(pin_group.get_groups("timing"), start=1):
                         arcs.append(self.arc(timing, pin, f"{pin_where} timing group {position}", templates))
         if not pins:
             self.fail(where, "the cell has no pin")
-        return {"area": self.number(group, "area", where), "pins": pins, "arcs": arcs}
+
+        pg_pins = []
+        for pg_group in group.get_groups("pg_pin"):
+            pg_pin = self.name(pg_group, where)
+            pg_where = f"cell {name} pg_pin {pg_pin}"
+            if pg_pin in pins or any(entry["name"] == pg_pin for entry in pg_pins):
+                self.fail(pg_where, "the pin is given twice")
+            pg_pins.append({"name": pg_pin, "voltage_name": self.text(pg_group, "voltage_name", pg_where)} | {
+                attribute: self.text(pg_group, attribute, pg_where, required=False) for attribute in PG_PIN_NAMES
+            })
+        return {"area": self.number(group, "area", where), "pins": pins, "arcs": arcs, "pg_pins": pg_pins}
 
     def arc(self, group: Group, pin: str, where: str, templates: dict) -> dict:
         related_pin = self.text(group, "related_pin", where)
@@ -481,7 +516,8 @@ def _library(record: dict, path: Path, sha256: str, library: str, corner: str) -
             )
             for arc in data["arcs"]
         )
-        cells[name] = KitCell(name=name, area=data["area"], pins=pins, arcs=arcs)
+        pg_pins = tuple(KitPgPin(**fields) for fields in data["pg_pins"])
+        cells[name] = KitCell(name=name, area=data["area"], pins=pins, arcs=arcs, pg_pins=pg_pins)
 
     return KitLibrary(
         path=path,
@@ -502,4 +538,8 @@ def _library(record: dict, path: Path, sha256: str, library: str, corner: str) -
         voltage_map=dict(record["voltage_map"]),
         default_max_transition=record["default_max_transition"],
         cells=cells,
+        unit_text={name: text for name, text in record["units"].items() if name != "capacitive_load_unit"},
+        capacitive_load_unit=tuple(record["capacitive_load_unit"]),
+        delay_model=record["delay_model"],
+        in_place_swap_mode=record["in_place_swap_mode"],
     )

@@ -3,7 +3,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ACCURACY_KEY = re.compile(r"hold[-_ ]?out|held[-_ ]?out|reference|kit[-_ ]?median|median|paths", re.IGNORECASE)
-KEY = re.compile(r"^[A-Za-z0-9_.*/-]+(:[A-Za-z0-9_.*/-]+)+$")
+# an item of the sign-off may carry a Liberty when, as in A-Y@(B)/rise
+KEY = re.compile(r"^[A-Za-z0-9_.*/-]+(:[A-Za-z0-9_.*/@()!&|^-]+)+$")
 
 
 class PendingError(ValueError):

@@ -67,6 +67,20 @@ library ("nokit__tt_025C_1v80") {
     }
     cell ("nokit__xor2_1") {
         area : 10.0;
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VGND";
+        }
         pin ("A") {
             capacitance : 0.004;
             direction : "input";
@@ -83,6 +97,8 @@ library ("nokit__tt_025C_1v80") {
             function : "(A&!B) | (!A&B)";
             max_capacitance : 0.05;
             max_transition : 1.4;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
             timing () {
                 cell_fall ("del_2_2") {
                     values("0.11, 0.12", \

@@ -1,0 +1,135 @@
+import json
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from parload import netlists, spice
+from parload.char import study
+from parload.char.liberty import write_library
+from parload.char.median import left_out, project_left_out
+from parload.char.stage import CellPlan, Group, arc_tables, cell_model, combine, pin_capacitances, plan, table_jobs
+from parload.char.tables import TABLES
+from parload.config import ROOT, load_cell_config
+from parload.driver import build as driver_build
+from parload.pending import read_pending
+
+PENDING = ROOT / "signoff" / "pending"
+
+# a cell left out of a corner in one configuration is left out of it in both
+CONFIGURATIONS = ("parload", "parload_full")
+
+
+def library_path(build: Path, corner: str, cell: str) -> Path:
+    return Path(build) / "lib" / corner / f"{cell}.lib"
+
+
+def _values(plan_: CellPlan, group: Group, pairs: list[tuple[float, float]], count: spice.RunCount,
+            records: list[dict]) -> dict[str, np.ndarray]:
+    """The slowest state's four tables at the given points, flat, each state and edge run in turn."""
+    found = {key: job() for key, job in table_jobs(plan_, group, plan_.points(group, pairs), count, records)}
+    return combine(group, found, (len(pairs),))
+
+
+def study_group(plan_: CellPlan, group: Group, count: spice.RunCount, records: list[dict]) -> dict:
+    """Midpoints of every interval against bilinear interpolation, adding points for at most MAX_ROUNDS."""
+    # the study's plans carry no added point, so the group's grid is the kit's
+    kit = group.grid
+    grid = kit
+    between: dict[tuple[float, float], dict[str, float]] = {}
+    converged = False
+    rounds = 0
+    misses = []
+    worst = 0.0
+    for rounds in range(1, study.MAX_ROUNDS + 1):
+        flat = _values(plan_, group, grid.points, count, records)
+        values = {table: flat[table].reshape(grid.shape) for table in TABLES}
+        wanted = sorted({point for points in study.midpoints(grid).values() for point in points.values()} - set(between))
+        if wanted:
+            found = _values(plan_, group, wanted, count, records)
+            for index, point in enumerate(wanted):
+                between[point] = {table: float(found[table][index]) for table in TABLES}
+        add_slews, add_loads, misses, worst = study.judge(grid, values, between)
+        if not add_slews and not add_loads:
+            converged = True
+            break
+        grid = study.refine(grid, add_slews, add_loads)
+    return {"cell": plan_.cell, "corner": plan_.corner.name, "related_pin": group.related_pin,
+            "added_slews_s": [value for value in grid.slews_s if value not in kit.slews_s],
+            "added_loads_f": [value for value in grid.loads_f if value not in kit.loads_f],
+            "rounds": rounds, "midpoints": len(between), "misses": 0 if converged else len(misses),
+            "worst_share": worst, "converged": converged,
+            "last_misses": [] if converged else [vars(miss) for miss in misses]}
+
+
+def run(build: Path, sample: bool, pending: Path = PENDING) -> dict:
+    config = load_cell_config()
+    build = Path(build)
+    cells = config.full_names(config.char_cells)
+    if sample:
+        netlist_paths = netlists.extract(cells, netlists.SAMPLE_CONFIG, build)
+    else:
+        netlist_paths = netlists.extract(config.full_names(), netlists.FULL_CONFIG, build)
+    corners = list(config.corners)
+    rows = read_pending(pending)
+    leave = project_left_out(rows, corners)
+    for name in reversed(CONFIGURATIONS):
+        leave.update(left_out(rows, corners, name))
+    driver_build.read_kit(build, sorted({(cell.split("__")[0], name) for cell in cells for name in corners}))
+    headers = {name: driver_build.header(build, config.corner(name)) for name in corners}
+    summary = {"sample": sample, "corners": {}, "study": [], "left_out": [], "written": []}
+
+    # midpoint study of the full build
+    added = study.read_grid_file()
+    if not sample:
+        counts = {name: spice.RunCount("char study", name) for name in corners}
+        records: list[dict] = []
+        plans = [plan(cell, netlist_paths[cell], headers[name], config.corner(name), build, {})
+                 for name in corners for cell in cells]
+        entries = spice.run_all([lambda plan_=plan_, group=group: study_group(plan_, group, counts[plan_.corner.name],
+                                                                             records)
+                                 for plan_ in plans for group in plan_.groups])
+        study.write_grid_file(entries)
+        added = study.read_grid_file()
+        summary["study"] = entries
+        summary["study_counts"] = {name: count.as_dict() for name, count in counts.items()}
+        for name, count in counts.items():
+            print(count.line(), flush=True)
+        for entry in entries:
+            state = "converged" if entry["converged"] else f"still {entry['misses']} misses, worst {entry['worst_share']:.2f} of the bound"
+            print(f"study {entry['cell']} {entry['corner']} {entry['related_pin']}: {len(entry['added_slews_s'])} slews and "
+                  f"{len(entry['added_loads_f'])} loads added in {entry['rounds']} rounds, {state}", flush=True)
+
+    shutil.rmtree(build / "lib", ignore_errors=True)
+    for name in corners:
+        corner = config.corner(name)
+        count = spice.RunCount("char", name)
+        records = []
+        plans = [plan(cell, netlist_paths[cell], headers[name], corner, build, added) for cell in cells]
+        jobs = [(plan_, group, key, job) for plan_ in plans for group in plan_.groups
+                for key, job in table_jobs(plan_, group, plan_.points(group), count, records)]
+        planned = sum(len(group.grid.points) + 1 for plan_, group, _, _ in jobs)
+        print(f"char {name}: budget {planned} runs in {len(jobs)} ngspice processes for {len(plans)} cells", flush=True)
+        results = spice.run_all([job for _, _, _, job in jobs])
+        capacitances = spice.run_all([lambda plan_=plan_: pin_capacitances(plan_, count) for plan_ in plans])
+
+        for plan_, capacitance in zip(plans, capacitances):
+            arcs = []
+            for group in plan_.groups:
+                found = {key: result for (owner, own_group, key, _), result in zip(jobs, results)
+                         if owner is plan_ and own_group is group}
+                arcs.append(arc_tables(plan_, group, found))
+            model = cell_model(plan_, arcs, capacitance)
+            if (plan_.cell, name) in leave:
+                summary["left_out"].append({"cell": plan_.cell, "corner": name, "reason": leave[plan_.cell, name]})
+                print(f"left out: {plan_.cell} at {name}: {leave[plan_.cell, name]}", file=sys.stderr)
+                continue
+            path = write_library(library_path(build, name, plan_.cell), plan_.kit, model)
+            summary["written"].append(str(path.relative_to(build)))
+        print(count.line(), flush=True)
+        summary["corners"][name] = {"count": count.as_dict(), "budget_runs": planned, "tables": records}
+
+    (build / "char").mkdir(parents=True, exist_ok=True)
+    (build / "char" / "summary.json").write_text(json.dumps(summary, indent=1, default=str))
+    return summary

@@ -6,11 +6,13 @@ Release 0.1 is the wire model: the parametrised capacitance method of "Integrate
 
 Release 0.2 is the solver and the driver. The solver is a small MNA transient solver (trapezoidal, fixed and adaptive step, a bordered node for one nonlinear source), with a reader of the SPICE subset that the RC decks use and a builder of distributed RC lines from the wire model; it is compared with ngspice on a fixed set of RC decks (`doc/solver.rst`). The driver tables I(t, Vout) of the combinational cells are taken from ngspice runs of the cells' RC extractions, read against the kit's Liberty headers, and drive the solver's lines; the sign-off bench `cellwire` compares cell plus line in the solver with ngspice of the extracted cell (`doc/driver.rst`).
 
+Release 0.3 begins with the char stage and the Liberty view. The NLDM tables (cell_rise, cell_fall, rise_transition and fall_transition) and the input pin capacitances of nand2_8 in both libraries are taken from ngspice runs of the cells' RC extractions at tt, ss and ff, on the kit's index plus the points that a midpoint study adds, and written as one Liberty library per cell and corner under `build/lib/CORNER/` with the kit's header conventions (`doc/liberty.rst`). The kit median of each cell is taken from the sign-off's report by `parload median`.
+
 ## Set-up and use
 
 The machine needs Python 3.11, Magic, ngspice, the sky130A kit under `$PDK_ROOT` and the sign-off command `signoff`. Everything else is installed from PyPI into `.venv` in the checkout.
 
-The main job builds the wire model of every configured layer, its report and the result store, and the driver tables of the eight combinational cells with their cellwire comparison, under `build/`:
+The main job builds the wire model of every configured layer, its report and the result store, the driver tables of the eight combinational cells with their cellwire comparison, and the char stage with its midpoint study (which rewrites `config/char_grid.toml`) and Liberty, under `build/`:
 
     python3 -m venv .venv && .venv/bin/pip install -q -e '.[test]' && .venv/bin/parload run
 
@@ -18,22 +20,24 @@ The tests:
 
     python3 -m venv .venv && .venv/bin/pip install -q -e '.[test]' && .venv/bin/python -m pytest -q
 
-CI runs `.ci/run`, which builds the CI sample (`parload run --sample`: the wire model, and the driver tables that the bench `cellwire` reads), runs the tests, prints `signoff/pending`, and runs the sign-off.
+CI runs `.ci/run`, which builds the CI sample (`parload run --sample`: the wire model, the driver tables that the bench `cellwire` reads, and the Liberty of nand2_8 in both libraries at three corners on the committed grid), runs the tests, prints `signoff/pending`, runs the sign-off, and then takes the kit median of each cell from the sign-off's report (`parload median`), which fails when a cell in the library is over 10% at a corner. Each step prints its time.
 
 ## Sign-off
 
-The project is judged by `signoff`, a tool the project needs and does not contain. `signoff run signoff/parload.toml` reads the configuration, which includes the locked limits in `signoff/parload.limits.toml`, and runs the sign-off benches `wire` and `cellwire` (one per bench cell) at the tt, ss and ff corners. The full build of twelve cells extracts its netlists with `signoff/parload_full.toml`, which includes the same locked limits. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that all stand on `signoff/pending`, the one list of unmet figures and unbuilt parts.
+The project is judged by `signoff`, a tool the project needs and does not contain. `signoff run signoff/parload.toml` reads the configuration, which includes the locked limits in `signoff/parload.limits.toml`, judges the written Liberty (checks `liberty`, `logic`, `arcs` and `reference`) and the committed sample under `samples/` (`rebuilt`), and runs the sign-off benches `wire` and `cellwire` (one per bench cell) at the tt, ss and ff corners. The full build of twelve cells extracts its netlists with `signoff/parload_full.toml`, which includes the same locked limits. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that all stand on `signoff/pending`, the one list of unmet figures and unbuilt parts.
 
 ## Layout
 
 | path | contents |
 |---|---|
-| `src/parload/` | the package (`parload.wire` for release 0.1; `parload.solver`, `parload.rcline`, `parload.measure`, `parload.units`, `parload.spice`, `parload.kitlib`, `parload.netlists`, `parload.logic`, `parload.driver` and `parload.cellwire` for release 0.2) |
+| `src/parload/` | the package (`parload.wire` for release 0.1; `parload.solver`, `parload.rcline`, `parload.measure`, `parload.units`, `parload.spice`, `parload.kitlib`, `parload.netlists`, `parload.logic`, `parload.driver` and `parload.cellwire` for release 0.2; `parload.char` for release 0.3) |
 | `decks/wire/` | structure deck template, KLayout and Magic scripts, playback deck |
 | `decks/rcline/` | RC line and testbench templates, run by the solver and by ngspice |
 | `decks/driver/`, `decks/cellwire/` | driver table, side-state pick and capacitance decks; cell plus line decks for ngspice and the solver |
-| `config/` | grids and fit settings of the wire model, the cell set and corners |
+| `decks/char/` | the NLDM table deck, one ngspice process an arc, state and edge |
+| `config/` | grids and fit settings of the wire model, the cell set and corners, and `char_grid.toml`, the index points that the midpoint study added (generated by `parload run`) |
 | `signoff/` | sign-off configuration, locked limits, pending list |
+| `samples/` | the committed Liberty of hdll nand2_8 at tt, compared with a fresh build by the sign-off (regenerated by `parload run --sample` and `parload samples`) |
 | `tests/` | pytest suite; `tests/cases/` inputs written here, `tests/fixtures/` files taken from the kit, `tests/faults/` deliberate-bug patches |
 | `doc/` | reference manual and the design review table |
-| `scripts/` | benchmark of the wire stage, the solver and the driver stage |
+| `scripts/` | benchmark of the wire stage, the solver, the driver stage and the char stage |
