@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first fifteen cases were found in the plan before design work began. Cases 16 to 19 come from a second reading of the plan and the specification, made without simulation. Cases 20 to 27 come from one reader who was given only the requirements, the plan and the wire model as built (``doc/wire_model.rst``), after the isolated line and the cross-validated split had changed the plan. Cases 28 to 37 come from a second such reader, given the requirements of met2, met3 and the release's proof, the plan and the manual of the three layers. Cases 38 to 47 come from a third, given the requirements of the solver, the plan and the manual of the solver and RC lines (``doc/solver.rst``). Cases 48 to 50 are findings D2, D4 and D5 of the plan's review of the driver and first Liberty issues. Cases 51 to 60 come from a fourth reader, given the requirements of the driver stage, the plan and its review, and the manual of the driver stage (``doc/driver.rst``). Cases 61 to 63 are findings D1, D3 and D4 of the plan's review of the driver and first Liberty issues, as the first Liberty issue meets them. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
+The first fifteen cases were found in the plan before design work began. Cases 16 to 19 come from a second reading of the plan and the specification, made without simulation. Cases 20 to 27 come from one reader who was given only the requirements, the plan and the wire model as built (``doc/wire_model.rst``), after the isolated line and the cross-validated split had changed the plan. Cases 28 to 37 come from a second such reader, given the requirements of met2, met3 and the release's proof, the plan and the manual of the three layers. Cases 38 to 47 come from a third, given the requirements of the solver, the plan and the manual of the solver and RC lines (``doc/solver.rst``). Cases 48 to 50 are findings D2, D4 and D5 of the plan's review of the driver and first Liberty issues. Cases 51 to 60 come from a fourth reader, given the requirements of the driver stage, the plan and its review, and the manual of the driver stage (``doc/driver.rst``). Cases 61 to 63 are findings D1, D3 and D4 of the plan's review of the driver and first Liberty issues, as the first Liberty issue meets them. Cases 64 to 73 come from a fifth reader, given the requirements of the first Liberty issue, the plan and the manual of the char stage and the Liberty view (``doc/liberty.rst``). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -327,3 +327,53 @@ The first fifteen cases were found in the plan before design work began. Cases 1
      - high
      - Every bench cell stays listed with ``parasitics = "rc"`` (hdll xor2_1 too, whose Liberty stands on ``signoff/pending``), and the char stage refuses a subcircuit with no resistor, naming the cell and corner.
      - ``tests/test_char.py`` (the C-only netlist of hdll nand2_8)
+   * - 64
+     - Both nand2_8 cells are left out at ss and hd nand2_8 at ff, so the cells are not judged at three corners, and the cause was not measured.
+     - high
+     - The leave-out is the rule for a cell over the kit median (case 61); the gate, the sign-off's ``reference`` and ``parload median``, is not on ``signoff/pending`` and passes on what is written. The cause was measured at three kit points of each edge of hd nand2_8 A to Y: the ``libs.tech/ngspice`` models move the falling delays from -20.3, -10.4 and -8.7% against the kit to -9.1, -0.5 and +0.3% at ss, and from +11.2, +22.1 and +16.6% to -7.3, -4.2 and -3.4% at ff, where tt moves little. The sign-off simulates ``libs.tech/combined``, so the tables stay on it.
+     - the rows of the left-out cells on ``signoff/pending``; ``doc/liberty.rst`` (Kit median per cell)
+   * - 65
+     - A left-out cell is never measured again, so its listed error goes stale.
+     - medium
+     - The char stage still characterises every left-out cell at every corner, CI included, and prints its median against the kit at the kit's own index points. A second sign-off configuration that would judge the left-out libraries is not built. The pending key holds the full cell name, so hd and hdll differ.
+     - the CI output of ``parload run --sample``; ``build/char/summary.json`` (``kit_points``)
+   * - 66
+     - One median over a cell's tables can hide a bad arc, and the sign-off also compares at added points, where the kit's own interpolation error counts.
+     - medium
+     - None beyond the figures: the specification's figure is the median, every table is judged point by point by the ``arcs`` check, and the median at the kit's own points is printed beside it (at most 1.1 points apart on the first full build). Medians per arc are not built.
+     - ``doc/liberty.rst`` (Kit median per cell)
+   * - 67
+     - The midpoint study had no stated outcome when it still missed after three rounds, and no margin for the difference between its runs and the sign-off's.
+     - medium
+     - A group that still adds points after three rounds is an error naming the cell, pin, corner and midpoints, and a point is added where interpolation takes more than 80% of the bound.
+     - ``tests/test_char_tables.py`` (a midpoint at 0.85 of the bound, with the margin and without); the full build
+   * - 68
+     - The CI sample trusts ``config/char_grid.toml`` after the deck, models, method or kit grid have changed.
+     - medium
+     - Each study entry holds the hash of the netlist, the model header, the deck, the method, the states and the kit grid it ran on, and the sample build fails when an entry of a characterised cell is missing or was made on other inputs. A rerun of one table's midpoints in CI is not built; the ``arcs`` check draws one point between points of every table.
+     - ``tests/test_char.py`` (a matching, a stale and a missing entry)
+   * - 69
+     - A run that stops when the output passes 90% can end before a slow falling input crosses half supply, and the figures assume 50% and 20-80% thresholds.
+     - medium
+     - A run stops only once the related pin is within 1% of its final rail and the output has passed 90% of its swing. ``parload.kitlib`` refuses a header whose thresholds are not 50% and 20-80%, so no kit is measured at other thresholds.
+     - ``tests/test_char.py`` (the stop expression for both edges and both senses), ``tests/test_kitlib.py`` (``threshold_21.lib``)
+   * - 70
+     - The pin capacitance finds no switching state for some pins of dfrtp_2 and ebufn_2 and leaves out ebufn_2's Z, and the second simulation checked the rising edge only.
+     - medium
+     - The second simulation now checks both edges. dfrtp_2 and ebufn_2 are not characterised yet, and their pins' states come with them.
+     - ``tests/test_char.py`` (pin A of hdll nand2_8, rise and fall); ``plan:0.3:char`` on ``signoff/pending``
+   * - 71
+     - The char runs keep neither the charge nor the squared current of a point, which the toggle-rate table was planned to take from them.
+     - medium
+     - None in this issue: the toggle-rate table is not built, and its row says that it must add both to the char runs or run its points again to settled.
+     - ``plan:0.3:toggle_rate`` on ``signoff/pending``
+   * - 72
+     - An extrapolated corner has no kit header of its own, and two grids of one shape could share a template name.
+     - low
+     - Extrapolated corners are not built and stand on the list. Templates are named by shape, with a suffix for each further grid of the same shape.
+     - ``plan:0.3:extrapolated_corner`` on ``signoff/pending``; ``tests/test_liberty.py`` (two grids of one shape)
+   * - 73
+     - The slowest-state rule is exercised only by unit tests, and a kit ``when`` could leave a state that the function allows unsimulated.
+     - low
+     - Every state in which a related pin switches the output must stand in a kit group of that pin, or the char stage stops naming the states. Cells with more than one state come with xor2_1.
+     - ``tests/test_char.py`` (a kit cell with one ``when`` of two), ``tests/test_char_tables.py`` (the slowest state, both orders)

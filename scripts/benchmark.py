@@ -195,7 +195,7 @@ def char_stage(sample: bool, runs: dict[str, int]) -> int:
             slews = " ".join(f"{value * 1e12:.4g}" for value in entry["added_slews_s"]) or "none"
             loads = " ".join(f"{value * 1e15:.4g}" for value in entry["added_loads_f"]) or "none"
             print(f"study {entry['cell']} {entry['corner']} {entry['related_pin']}: added slews {slews} ps, "
-                  f"added loads {loads} fF, {entry['rounds']} rounds, {entry['misses']} misses")
+                  f"added loads {loads} fF, {entry['rounds']} rounds, worst midpoint {entry['worst_share']:.2f} of the bound")
 
     runs["char"] = total_runs
     print(f"whole char stage, {'sample' if sample else 'full build'}: {total:.1f} core-s with the kit parse")

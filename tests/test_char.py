@@ -10,7 +10,7 @@ from parload import kitlib, netlists, spice
 from parload.char import runs
 from parload.char.runs import Point, simulate_table
 from parload.char.stage import groups_of, pin_capacitances, plan
-from parload.char.tables import CharError
+from parload.char.tables import CharError, interpolate, misses
 from parload.config import ROOT, load_cell_config
 from parload.driver import build as driver_build
 from parload.driver.runs import Arc, Setting, instance, number
@@ -118,6 +118,18 @@ def test_measure_fails_where_the_output_stops_short():
         runs.measure(time, related, out, linear_arc("rise"), 1.8, 1.0)
 
 
+@pytest.mark.parametrize("edge, output, related", [
+    ("rise", "u(v(out) - 1.62)", "u(v(related) - 1.782)"),
+    ("fall", "u(0.18 - v(out))", "u(0.018 - v(related))"),
+])
+def test_a_run_stops_after_the_ramp_and_nine_tenths_of_the_swing(edge, output, related):
+    # the linear cell is positive unate, so its input moves with its output; nand2_8's moves against it
+    assert runs.done_expression(linear_arc(edge), 1.8) == f"{output} * {related}"
+    against = Arc(NAND2, "Y", "A", State((("B", 1),), "negative_unate"), edge)
+    other = "u(0.018 - v(related))" if edge == "rise" else "u(v(related) - 1.782)"
+    assert runs.done_expression(against, 1.8) == f"{output} * {other}"
+
+
 def test_calibration_point_is_the_smallest_slew_into_the_largest_load():
     for order in (LINEAR_POINTS, list(reversed(LINEAR_POINTS))):
         point = runs.calibration_point(order)
@@ -164,11 +176,13 @@ def test_pin_capacitance_against_a_resistor_charging_the_pin(tmp_path):
         ohm=number(ohm), vdd=number(corner.vdd), instance=instance(plan_.setting, "dut", nodes)))
     spice.run_ngspice(folder / "pin_rc.sp", "pin capacitance by a resistor")
     wave = spice.read_data(folder / "pin_rc.data", ["pin"], [])
-    half = crossing_s(wave.time_s, wave.voltage("pin"), 0.5 * corner.vdd, "rise") - 20.5e-12
-    by_resistor = half / (ohm * math.log(2.0))
+    up = crossing_s(wave.time_s, wave.voltage("pin"), 0.5 * corner.vdd, "rise") - 20.5e-12
+    down = crossing_s(wave.time_s, wave.voltage("pin"), 0.5 * corner.vdd, "fall", after_s=2e-9) - 2.0005e-9
+    by_resistor = [half / (ohm * math.log(2.0)) for half in (up, down)]
     print(f"pin A: charge over swing {rise * 1e15:.3f} fF rising, {fall * 1e15:.3f} fF falling; "
-          f"10 kohm to half supply {by_resistor * 1e15:.3f} fF")
-    assert rise == pytest.approx(by_resistor, rel=0.15)
+          f"10 kohm to half supply {by_resistor[0] * 1e15:.3f} fF rising, {by_resistor[1] * 1e15:.3f} fF falling")
+    assert rise == pytest.approx(by_resistor[0], rel=0.15)
+    assert fall == pytest.approx(by_resistor[1], rel=0.15)
 
 
 def test_a_c_only_netlist_is_refused():
@@ -177,23 +191,62 @@ def test_a_c_only_netlist_is_refused():
         plan(NAND2, c_only, BUILD / "none.spice", tt_corner(), BUILD, {})
 
 
-# the sign-off reads 16.99 ps at this point of hdll nand2_8 at ff, where the table holds 20.60 ps; its own
-# deck, run again here, gives a waveform whose 50% crossings lie 20.5 ps apart, so signoff/pending holds
-# the item as a tool row and this run at a twentieth of the step stands in for it
+# the sign-off reads these two points between the index of hdll nand2_8 at ff 2 to 4 ps apart from its own
+# waveforms, so signoff/pending holds them as tool rows; this check of the same figure stands in: the table
+# interpolated from its four corners against the point simulated at a twentieth of the step
+APART = [("A", (0.650743e-9, 1.0753715e-9), (0.5e-15, 1.7213e-15)),
+         ("B", (1.0753715e-9, 1.5e-9), (1.7213e-15, 5.9255e-15))]
+
+
 @ngspice
-def test_a_point_the_signoff_reads_apart_converges(tmp_path):
+@pytest.mark.parametrize("related, slews, loads", APART, ids=[case[0] for case in APART])
+def test_points_the_signoff_reads_apart(tmp_path, related, slews, loads):
     corner = load_cell_config().corner("ff")
     header = driver_build.header(tmp_path, corner)
     netlist = netlists.extract([NAND2], netlists.SAMPLE_CONFIG, tmp_path)[NAND2]
     plan_ = plan(NAND2, netlist, header, corner, tmp_path, {})
-    group = next(group for group in plan_.groups if group.related_pin == "A")
-    arc = Arc(NAND2, "Y", "A", group.states[0], "fall")
-    point = Point(1.0753715e-9, plan_.ramp_s(1.0753715e-9), 0.5e-15)
+    group = next(group for group in plan_.groups if group.related_pin == related)
+    arc = Arc(NAND2, "Y", related, group.states[0], "fall")
     calibration = runs.calibration_point(plan_.points(group))
-    found = [runs.run_points(plan_.setting, arc, [point], calibration, divisor, plan_.kit.slew_derate, key, 0, None)[0]
-             for divisor, key in ((runs.STEP_DIVISOR, "product"), (20 * runs.STEP_DIVISOR, "fine"))]
-    print(f"hdll nand2_8 ff A fall to Y fall at slew 1075 ps, load 0.5 fF: delay {found[0].delay_s * 1e12:.3f} ps, "
-          f"at a twentieth of the step {found[1].delay_s * 1e12:.3f} ps")
-    assert found[0].delay_s == pytest.approx(found[1].delay_s, abs=0.1e-12)
-    assert found[0].transition_s == pytest.approx(found[1].transition_s, rel=5e-3)
-    assert found[0].delay_s == pytest.approx(20.6e-12, abs=0.2e-12)
+    middle = (0.5 * sum(slews), 0.5 * sum(loads))
+    corners = [(slew, load) for slew in slews for load in loads]
+
+    def run(pairs, divisor, key):
+        points = [Point(slew, plan_.ramp_s(slew), load) for slew, load in pairs]
+        return runs.run_points(plan_.setting, arc, points, calibration, divisor, plan_.kit.slew_derate, key, 0, None)
+
+    around = run(corners, runs.STEP_DIVISOR, "corners")
+    product, fine = (run([middle], divisor, key)[0] for divisor, key in ((runs.STEP_DIVISOR, "product"),
+                                                                         (20 * runs.STEP_DIVISOR, "fine")))
+    table = interpolate(slews, loads, np.reshape([entry.delay_s for entry in around], (2, 2)), *middle)
+    print(f"hdll nand2_8 ff {related} fall to Y fall at slew {middle[0] * 1e12:.1f} ps, load {middle[1] * 1e15:.3f} fF: "
+          f"table {table * 1e12:.3f} ps, run {product.delay_s * 1e12:.3f} ps, at a twentieth of the step "
+          f"{fine.delay_s * 1e12:.3f} ps")
+    assert product.delay_s == pytest.approx(fine.delay_s, abs=0.1e-12)
+    assert not misses(fine.delay_s, table)
+
+
+def test_a_state_without_a_kit_group_is_an_error(tmp_path):
+    header = (Path(__file__).parent / "cases" / "kitlib" / "good.lib").read_text().split('    cell ("nokit__inv_1")')[0]
+    path = tmp_path / "nokit.lib"
+    path.write_text(header + (CASES / "one_when_cell.lib").read_text())
+    kit = kitlib.read("nokit", "tt", ["nokit__xor2_1"], build=tmp_path, path=path)
+    with pytest.raises(CharError, match="the states B let A switch X, and no kit timing group of A allows them"):
+        groups_of(kit, kit.cell("nokit__xor2_1"), "X", {})
+
+
+def test_the_committed_grid_must_match_its_inputs(tmp_path):
+    from parload.char import study
+    from parload.char.build import grid_problems
+    from parload.char.stage import study_inputs
+
+    corner = tt_corner()
+    header = driver_build.header(tmp_path, corner)
+    netlist = netlists.extract([NAND2], netlists.SAMPLE_CONFIG, tmp_path)[NAND2]
+    plan_ = plan(NAND2, netlist, header, corner, tmp_path, {})
+    right = {(NAND2, "tt", group.related_pin): study.Added((), (), study_inputs(plan_, group)) for group in plan_.groups}
+    assert grid_problems(plan_, right) == []
+    stale = dict(right) | {(NAND2, "tt", "B"): study.Added((), (), "0" * 16)}
+    assert [problem for problem in grid_problems(plan_, stale) if "other inputs" in problem and " B to Y" in problem]
+    missing = {key: value for key, value in right.items() if key[2] != "A"}
+    assert [problem for problem in grid_problems(plan_, missing) if "no study" in problem and " A to Y" in problem]

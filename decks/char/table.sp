@@ -11,6 +11,9 @@ vrelated related 0 pwl(0 {v_from} {start_s} {v_from} {{{start_s}+ramp}} {v_to})
 {instance}
 cload out 0 {{cload}}
 
+* done is 1 once the ramp has ended and the output has passed nine tenths of its swing
+bdone done 0 v={done}
+
 .option klu reltol={reltol}
 .control
 set wr_singlescale

@@ -9,8 +9,9 @@ from parload import netlists, spice
 from parload.char import study
 from parload.char.liberty import write_library
 from parload.char.median import left_out, project_left_out
-from parload.char.stage import CellPlan, Group, arc_tables, cell_model, combine, pin_capacitances, plan, table_jobs
-from parload.char.tables import TABLES
+from parload.char.stage import (CellPlan, Group, arc_tables, cell_model, combine, kit_points_errors,
+                                pin_capacitances, plan, study_inputs, table_jobs)
+from parload.char.tables import TABLES, CharError
 from parload.config import ROOT, load_cell_config
 from parload.driver import build as driver_build
 from parload.pending import read_pending
@@ -55,12 +56,30 @@ def study_group(plan_: CellPlan, group: Group, count: spice.RunCount, records: l
             converged = True
             break
         grid = study.refine(grid, add_slews, add_loads)
+    if not converged:
+        listing = "; ".join(f"{miss.table} {miss.kind} midpoint at slew {miss.slew_s * 1e12:.4g} ps, load "
+                            f"{miss.load_f * 1e15:.4g} fF, {miss.share:.2f} of the bound" for miss in misses[:6])
+        raise CharError(f"{plan_.cell} {group.related_pin} to {group.pin}, corner {plan_.corner.name}: the midpoint "
+                        f"study still adds points after {study.MAX_ROUNDS} rounds ({listing})")
     return {"cell": plan_.cell, "corner": plan_.corner.name, "related_pin": group.related_pin,
             "added_slews_s": [value for value in grid.slews_s if value not in kit.slews_s],
             "added_loads_f": [value for value in grid.loads_f if value not in kit.loads_f],
-            "rounds": rounds, "midpoints": len(between), "misses": 0 if converged else len(misses),
-            "worst_share": worst, "converged": converged,
-            "last_misses": [] if converged else [vars(miss) for miss in misses]}
+            "rounds": rounds, "midpoints": len(between), "worst_share": worst,
+            "inputs": study_inputs(plan_, group)}
+
+
+def grid_problems(plan_: CellPlan, added: dict) -> list[str]:
+    """Groups whose committed study is missing, or was made on other inputs than these."""
+    problems = []
+    for group in plan_.groups:
+        key = (plan_.cell, plan_.corner.name, group.related_pin)
+        where = f"{plan_.cell} {group.related_pin} to {group.pin} at {plan_.corner.name}"
+        if key not in added:
+            problems.append(f"{study.GRID_FILE.name} holds no study of {where}; run the full build (parload run)")
+        elif added[key].inputs != study_inputs(plan_, group):
+            problems.append(f"{study.GRID_FILE.name} holds a study of {where} made on other inputs (netlist, models, "
+                            f"deck, method or kit grid); run the full build (parload run)")
+    return problems
 
 
 def run(build: Path, sample: bool, pending: Path = PENDING) -> dict:
@@ -78,11 +97,12 @@ def run(build: Path, sample: bool, pending: Path = PENDING) -> dict:
         leave.update(left_out(rows, corners, name))
     driver_build.read_kit(build, sorted({(cell.split("__")[0], name) for cell in cells for name in corners}))
     headers = {name: driver_build.header(build, config.corner(name)) for name in corners}
-    summary = {"sample": sample, "corners": {}, "study": [], "left_out": [], "written": []}
+    summary = {"sample": sample, "corners": {}, "study": [], "left_out": [], "written": [], "kit_points": []}
 
-    # midpoint study of the full build
-    added = study.read_grid_file()
-    if not sample:
+    # midpoint study of the full build, which rewrites the grid that the sample reads
+    if sample:
+        added = study.read_grid_file()
+    else:
         counts = {name: spice.RunCount("char study", name) for name in corners}
         records: list[dict] = []
         plans = [plan(cell, netlist_paths[cell], headers[name], config.corner(name), build, {})
@@ -97,9 +117,9 @@ def run(build: Path, sample: bool, pending: Path = PENDING) -> dict:
         for name, count in counts.items():
             print(count.line(), flush=True)
         for entry in entries:
-            state = "converged" if entry["converged"] else f"still {entry['misses']} misses, worst {entry['worst_share']:.2f} of the bound"
             print(f"study {entry['cell']} {entry['corner']} {entry['related_pin']}: {len(entry['added_slews_s'])} slews and "
-                  f"{len(entry['added_loads_f'])} loads added in {entry['rounds']} rounds, {state}", flush=True)
+                  f"{len(entry['added_loads_f'])} loads added in {entry['rounds']} rounds, worst midpoint "
+                  f"{entry['worst_share']:.2f} of the bound", flush=True)
 
     shutil.rmtree(build / "lib", ignore_errors=True)
     for name in corners:
@@ -107,6 +127,9 @@ def run(build: Path, sample: bool, pending: Path = PENDING) -> dict:
         count = spice.RunCount("char", name)
         records = []
         plans = [plan(cell, netlist_paths[cell], headers[name], corner, build, added) for cell in cells]
+        stale = [problem for plan_ in plans for problem in grid_problems(plan_, added)]
+        if stale:
+            raise CharError("; ".join(stale))
         jobs = [(plan_, group, key, job) for plan_ in plans for group in plan_.groups
                 for key, job in table_jobs(plan_, group, plan_.points(group), count, records)]
         planned = sum(len(group.grid.points) + 1 for plan_, group, _, _ in jobs)
@@ -121,6 +144,12 @@ def run(build: Path, sample: bool, pending: Path = PENDING) -> dict:
                          if owner is plan_ and own_group is group}
                 arcs.append(arc_tables(plan_, group, found))
             model = cell_model(plan_, arcs, capacitance)
+            errors = kit_points_errors(plan_, arcs)
+            summary["kit_points"].append({"cell": plan_.cell, "corner": name, "entries": len(errors),
+                                          "median_pct": float(np.median(errors)), "worst_pct": max(errors),
+                                          "left_out": (plan_.cell, name) in leave})
+            print(f"char {name}: {plan_.cell} median error against the kit at its own index points "
+                  f"{np.median(errors):.2f}% of {len(errors)} entries", flush=True)
             if (plan_.cell, name) in leave:
                 summary["left_out"].append({"cell": plan_.cell, "corner": name, "reason": leave[plan_.cell, name]})
                 print(f"left out: {plan_.cell} at {name}: {leave[plan_.cell, name]}", file=sys.stderr)

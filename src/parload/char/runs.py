@@ -17,9 +17,10 @@ TEMPLATE = ROOT / "decks" / "char" / "table.sp"
 RELTOL = 1e-4
 START_S = 20e-12
 
-# every run stops once the output has passed nine tenths of its swing; the stop time only
-# bounds a run whose output never gets there
+# every run stops once the related pin has reached its final rail and the output has passed nine
+# tenths of its swing; the stop time only bounds a run whose output never gets there
 STOP_SHARE = 0.9
+RAIL_SHARE = 0.01
 STOP_S = 200e-9
 CALIBRATION_STEP_S = 10e-12
 
@@ -60,10 +61,18 @@ def thresholds(edge: str, vdd: float) -> tuple[float, float]:
     return (0.2 * vdd, 0.8 * vdd) if edge == "rise" else (0.8 * vdd, 0.2 * vdd)
 
 
-def stop_condition(edge: str, vdd: float) -> str:
-    if edge == "rise":
-        return f"v(out) > {number(STOP_SHARE * vdd)}"
-    return f"v(out) < {number((1.0 - STOP_SHARE) * vdd)}"
+def done_expression(arc: Arc, vdd: float) -> str:
+    """1 once the related pin is within RAIL_SHARE of its final rail and the output has passed STOP_SHARE of its
+    swing, else 0, so that a delay below zero still sees the input's 50% crossing."""
+    if arc.output_edge == "rise":
+        output = f"u(v(out) - {number(STOP_SHARE * vdd)})"
+    else:
+        output = f"u({number((1.0 - STOP_SHARE) * vdd)} - v(out))"
+    if arc.input_edge == "rise":
+        related = f"u(v(related) - {number((1.0 - RAIL_SHARE) * vdd)})"
+    else:
+        related = f"u({number(RAIL_SHARE * vdd)} - v(related))"
+    return f"{output} * {related}"
 
 
 def calibration_point(points: list[Point]) -> Point:
@@ -85,7 +94,7 @@ def table_deck(setting: Setting, arc: Arc, points: list[Point], calibration: Poi
 
     calibration_lines = [
         f"alterparam ramp={number(calibration.ramp_s)}", f"alterparam cload={number(calibration.load_f)}", "reset",
-        "delete all", f"stop when {stop_condition(cross, vdd)}",
+        "delete all", "stop when v(done) > 0.5",
         f"tran {number(CALIBRATION_STEP_S)} {number(STOP_S)} 0 {number(CALIBRATION_STEP_S)}",
         f"meas tran calfirst when v(out)={number(low)} {cross}=1",
         f"meas tran calsecond when v(out)={number(high)} {cross}=1",
@@ -102,14 +111,14 @@ def table_deck(setting: Setting, arc: Arc, points: list[Point], calibration: Poi
         expected = (f"sqrt(({number(LN4)} * $calres * {number(point.load_f)})^2 + "
                     f"({number(RAMP_SHARE * point.ramp_s)})^2 + ({number(FLOOR_S)})^2)")
         runs += [f"alterparam ramp={number(point.ramp_s)}", f"alterparam cload={number(point.load_f)}", "reset",
-                 f"let step = {expected} / {number(divisor)}", "delete all", f"stop when {stop_condition(cross, vdd)}",
+                 f"let step = {expected} / {number(divisor)}", "delete all", "stop when v(done) > 0.5",
                  f"tran $&step {number(STOP_S)} 0 $&step", f"wrdata {data} v(related) v(out)"]
 
     text = TEMPLATE.read_text().format(
         cell=setting.cell, arc=arc.label, corner=setting.corner, header=Path(setting.header).resolve(),
         netlist=Path(setting.netlist).resolve(), v_from=number(v_from), v_to=number(v_to),
         first_ramp_s=number(calibration.ramp_s), first_load_f=number(calibration.load_f), vdd=number(vdd),
-        start_s=number(START_S), instance=instance(setting, "dut", nodes),
+        start_s=number(START_S), instance=instance(setting, "dut", nodes), done=done_expression(arc, vdd),
         reltol=f"{RELTOL:g}", calibration="\n".join(calibration_lines), runs="\n".join(runs))
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("point*.data"):
@@ -183,6 +192,13 @@ def run_points(setting: Setting, arc: Arc, points: list[Point], calibration: Poi
     return measured
 
 
+def method() -> dict:
+    """Every setting of the table runs that can move a measured value."""
+    return {"reltol": RELTOL, "start": START_S, "stop": [STOP_SHARE, RAIL_SHARE, STOP_S],
+            "step": [STEP_DIVISOR, RAMP_SHARE, FLOOR_S, CALIBRATION_STEP_S], "samples": MIN_SAMPLES,
+            "refinements": MAX_REFINEMENTS}
+
+
 def simulate_table(setting: Setting, arc: Arc, points: list[Point], derate: float,
                    count: spice.RunCount | None = None) -> list[Measured]:
     """Every point of one arc, state and edge in one ngspice process; thin points are run again finer."""
@@ -190,9 +206,7 @@ def simulate_table(setting: Setting, arc: Arc, points: list[Point], derate: floa
         raise CharError(f"{_what(setting, arc)}: no point to simulate")
     calibration = calibration_point(points)
     parameters = {"arc": arc.label, "points": [(number(p.slew_s), number(p.ramp_s), number(p.load_f)) for p in points],
-                  "reltol": RELTOL, "start": START_S, "stop": [STOP_SHARE, STOP_S], "derate": derate,
-                  "step": [STEP_DIVISOR, RAMP_SHARE, FLOOR_S, CALIBRATION_STEP_S], "samples": MIN_SAMPLES,
-                  "refinements": MAX_REFINEMENTS}
+                  "derate": derate, "method": method()}
     key = cache_key(setting, "char-table", TEMPLATE, parameters)
     path = _cache(setting, key)
     if path.is_file():

@@ -6,9 +6,9 @@ import numpy as np
 from parload import kitfiles, kitlib, logic, netlists, spice
 from parload.char.runs import Measured, Point, simulate_table
 from parload.char.study import with_added
-from parload.char.tables import DELAY, TRANSITION, ArcTables, CellModel, CharError, Grid
+from parload.char.tables import DELAY, TABLES, TRANSITION, ArcTables, CellModel, CharError, Grid
 from parload.config import Corner, load_cell_config, split_cell
-from parload.driver.runs import Arc, DriverError, simulate_caps
+from parload.driver.runs import Arc, DriverError, cache_key, simulate_caps
 from parload.driver.stage import load_index, setting_for
 from parload.driver.table import EDGES
 
@@ -23,6 +23,7 @@ class Group:
     when: str | None
     states: list[logic.State]
     grid: Grid
+    kit_arc: kitlib.KitArc | None = None
 
 
 @dataclass
@@ -76,14 +77,20 @@ def groups_of(kit: kitlib.KitLibrary, kit_cell: kitlib.KitCell, pin: str,
         grid = kit_grid(kit, kit_cell, pin, arc.related_pin)
         if arc.related_pin in added:
             grid = with_added(grid, *added[arc.related_pin])
-        groups.append(Group(pin, arc.related_pin, arc.timing_sense, arc.when, states, grid))
+        groups.append(Group(pin, arc.related_pin, arc.timing_sense, arc.when, states, grid, arc))
     if not groups:
         raise CharError(f"{kit_cell.name}: output {pin} has no timing group in the kit")
+    for related in {group.related_pin for group in groups}:
+        every = logic.sensitizing_states(function, related, inputs)
+        covered = {state for group in groups if group.related_pin == related for state in group.states}
+        left = [state.label() for state in every if state not in covered]
+        if left:
+            raise CharError(f"{kit_cell.name}: the states {', '.join(left)} let {related} switch {pin}, and no kit "
+                            f"timing group of {related} allows them")
     return groups
 
 
-def plan(cell: str, netlist: Path, header: Path, corner: Corner, build: Path,
-         added: dict[tuple[str, str, str], tuple[list[float], list[float]]]) -> CellPlan:
+def plan(cell: str, netlist: Path, header: Path, corner: Corner, build: Path, added: dict) -> CellPlan:
     library, _ = split_cell(cell)
     kit = kitlib.read(library, corner.name, build=build)
     kit_cell = kit.cell(cell)
@@ -91,10 +98,21 @@ def plan(cell: str, netlist: Path, header: Path, corner: Corner, build: Path,
         setting = setting_for(cell, netlist, header, corner, kit_cell, build)
     except (DriverError, netlists.NetlistError) as error:
         raise CharError(f"{error} (corner {corner.name})") from None
-    mine = {related: points for (name, corner_name, related), points in added.items()
+    mine = {related: (entry.slews_s, entry.loads_f) for (name, corner_name, related), entry in added.items()
             if name == cell and corner_name == corner.name}
     return CellPlan(cell, library, corner, kit, kit_cell, setting,
                     groups_of(kit, kit_cell, setting.output, mine))
+
+
+def study_inputs(plan: CellPlan, group: Group) -> str:
+    """The hash of what a group's midpoint study ran on: netlist, models, deck, method, states and kit grid."""
+    from parload.char import runs, study
+
+    grid = kit_grid(plan.kit, plan.kit_cell, group.pin, group.related_pin)
+    return cache_key(plan.setting, "char-study", runs.TEMPLATE, {
+        "group": [group.related_pin, group.when, [state.label() for state in group.states]],
+        "grid": [list(grid.slews_s), list(grid.loads_f)], "derate": plan.kit.slew_derate,
+        "method": runs.method(), "study": [study.STUDY_SHARE, study.MAX_ROUNDS]})[:16]
 
 
 def arc_of(plan: CellPlan, group: Group, state: logic.State, edge: str) -> Arc:
@@ -167,6 +185,26 @@ def pin_capacitances(plan: CellPlan, count: spice.RunCount | None = None) -> dic
         raise CharError(f"{plan.cell}: no state lets {' '.join(missing)} switch the output, so no capacitance "
                         f"is measured (corner {plan.corner.name})")
     return found
+
+
+def kit_points_errors(plan: CellPlan, arcs: list[ArcTables]) -> list[float]:
+    """100 |own - kit| / |kit| of every delay and slew entry at the kit's own index points, the second
+    computation of the kit median beside the sign-off's, which also compares at added points."""
+    errors = []
+    for group, arc in zip(plan.groups, arcs):
+        for name in TABLES:
+            kit_table = group.kit_arc.tables.get(name) if group.kit_arc else None
+            if kit_table is None:
+                raise CharError(f"{plan.cell} {arc.label} at {plan.corner.name}: the kit has no {name}")
+            rows = [arc.grid.slews_s.index(value * plan.kit.time_unit_s) for value in kit_table.index_1]
+            columns = [arc.grid.loads_f.index(value * plan.kit.capacitance_unit_f) for value in kit_table.index_2]
+            for row, kit_row in zip(rows, kit_table.values):
+                for column, kit_value in zip(columns, kit_row):
+                    if kit_value == 0:
+                        raise CharError(f"{plan.cell} {arc.label} {name} at {plan.corner.name}: a kit entry is zero")
+                    own = arc.tables[name][row, column] / plan.kit.time_unit_s
+                    errors.append(100.0 * abs(own - kit_value) / abs(kit_value))
+    return errors
 
 
 def cell_area(plan: CellPlan) -> tuple[float, str]:
