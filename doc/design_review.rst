@@ -320,8 +320,8 @@ The first fifteen cases were found in the plan before design work began. Cases 1
    * - 62
      - CI on two cores cannot hold nand2_8 and xor2_1 of both libraries at three corners with a midpoint study.
      - high
-     - klu, a window that ends once the output passes 90% of its swing, and a maximum step from a calibrated resistance cut a 7 by 7 table of hdll nand2_8 at tt to 40.0 core-seconds for both edges (0.110% from a 0.5 ps, reltol 1e-5 reference). The midpoint study runs in the full build, its points are committed in ``config/char_grid.toml``, and the CI sample characterises that grid.
-     - ``scripts/benchmark.py --stage point`` and ``--stage char --sample``; the CI time of this issue's landing
+     - klu, a window that ends once the output passes 90% of its swing, and a maximum step from a calibrated resistance cut a 7 by 7 table of hdll nand2_8 at tt to 30.2 core-seconds for both edges (0.110% from a 0.5 ps, reltol 1e-5 reference). The midpoint study runs in the full build, its points are committed in ``config/char_grid.toml``, and the CI sample characterises that grid.
+     - ``scripts/benchmark.py --stage point`` and ``--stage char --sample``; ``.ci/run`` of commit 43c415a on two cores, 26 min 54 s, of which the char stage 750 core-seconds in 2,156 runs
    * - 63
      - The char stage would simulate a C-only netlist of a cell missing from ``[library] cells`` with no error.
      - high

@@ -33,7 +33,7 @@ Each run stops once the related pin is within 1% of its final rail and the outpu
 
 The maximum step of each point follows its expected 20-80% time. The first run of the process, at the smallest slew into the largest load, gives the edge's effective resistance R from its 20-80% time divided by ln 4 times the load. Every point's expected time is then the root sum of squares of ln 4 R C, 5% of the ramp and 5 ps, and its maximum step is a thirtieth of that. A point with fewer than 12 accepted time points inside its 20-80% transition is run again with the step halved, at most twice, after which it is an error. Every run uses ``.option klu reltol=1e-4``. Results are kept under ``build/char/CORNER/CELL``, keyed by the hash of the subcircuit, the model header, the deck template and every parameter of the run.
 
-The table runs are checked three ways. A made-up cell of a 10 kohm resistor into 20 fF gives delays and 20-80% times within 0.5% of the closed form of a ramp into an RC node, for both edges (``tests/test_char.py``). A table of hdll nand2_8 at tt (A to Y with B high, both edges, the kit's 7 by 7 grid) was run by the benchmark (``scripts/benchmark.py --stage point``) against the same points without klu, with a fixed maximum step of 0.5 ps and reltol 1e-5: the worst difference was 0.110% on delay and 0.034% on transition, and the product table took 40.0 core-seconds for both edges against 73.3 and 64.5 for the reference's two edges. The sign-off's ``arcs`` check simulates every written table again at a grid point, a point between points and at any sharp bend.
+The table runs are checked three ways. A made-up cell of a 10 kohm resistor into 20 fF gives delays and 20-80% times within 0.5% of the closed form of a ramp into an RC node, for both edges (``tests/test_char.py``). A table of hdll nand2_8 at tt (A to Y with B high, both edges, the kit's 7 by 7 grid) was run by the benchmark (``scripts/benchmark.py --stage point``) against the same points without klu, with a fixed maximum step of 0.5 ps and reltol 1e-5: the worst difference was 0.110% on delay (0.73 ps of 663.6 ps) and 0.034% on transition, and the product table took 30.2 core-seconds for both edges against 60.4 and 59.2 for the reference's two edges (the benchmark on commit 43c415a, on three cores of eight beside a CI run). The sign-off's ``arcs`` check simulates every written table again at a grid point, a point between points and at any sharp bend.
 
 Points between the index
 ------------------------
@@ -184,50 +184,59 @@ Medians against the kit from ``signoff run`` of a configuration that holds both 
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 10 12 14 14 26
+   :widths: 16 8 9 10 10 33 14
 
    * - Cell
      - Corner
      - Entries
      - Median
      - At kit points
+     - Worst entry
      - Written
    * - hdll nand2_8
      - tt
      - 616
      - 4.04%
      - 4.17%
+     - 885% (A to Y cell_fall, index 9 0)
      - yes
    * - hd nand2_8
      - tt
      - 684
      - 3.89%
      - 3.81%
+     - 2651% (A to Y cell_fall, index 7 0)
      - yes
    * - hdll nand2_8
      - ss
      - 716
      - 12.44%
      - 13.50%
+     - 33.3% (A to Y cell_rise, index 0 0)
      - left out
    * - hd nand2_8
      - ss
      - 720
      - 11.64%
      - 12.26%
+     - 27.9% (A to Y cell_fall, index 9 0)
      - left out
    * - hdll nand2_8
      - ff
      - 760
      - 4.88%
      - 4.55%
+     - 2666% (B to Y cell_fall, index 7 4)
      - yes
    * - hd nand2_8
      - ff
      - 720
      - 15.76%
      - 15.71%
+     - 4482% (A to Y cell_fall, index 6 1)
      - left out
+
+At tt and ff the worst entries lie at an added slew, where the kit's cell_fall, interpolated between its own index points, is within 3.3 ps of zero or below it (1.35 ps against the char run's 37.0 ps for hd nand2_8 at tt), so a difference of tens of ps is a large share. At ss the worst are full-size entries, 60.5 ps against the kit's 90.7 ps (hdll) and 716 ps against 992 ps (hd).
 
 The library figures of that run were 3.97% at tt, 12.07% at ss and 12.04% at ff. The cells left out stand on ``signoff/pending``: hd nand2_8 at ff under the sign-off's key, and both cells at ss as ``plan:0.3:left_out:CELL/ss``, because ss then has no lib in either configuration and the sign-off fails no item for a corner without lib in a configuration with spec rows.
 
@@ -270,5 +279,7 @@ Builds and cost
 ---------------
 
 ``parload run --sample`` characterises the CI sample on the committed grid, and ``parload run`` runs the study first and rewrites ``config/char_grid.toml``. Both print the planned runs of each corner before simulating and the count after, write ``build/char/summary.json`` with the count of every table process, and print each left-out cell. A run is one transient, and each table process adds its calibration run. ``scripts/benchmark.py --stage char [--sample]`` runs the stage in a fresh build folder and prints processes, runs and core-seconds per corner and per table.
+
+In ``.ci/run`` on a fresh clone of commit 43c415a, on two cores, the char stage of the CI sample ran 666, 734 and 756 runs (660, 728 and 750 transients and the capacitance runs) in 10 ngspice processes a corner, for 231.4, 244.1 and 274.9 core-seconds at tt, ss and ff. The sample build (wire model, driver tables and char stage) took 1,222 s, the tests 169 s and the sign-off 223 s, and the whole run 26 min 54 s.
 
 ``parload samples`` copies the built Liberty of hdll nand2_8 at tt to ``samples/lib/tt/``, which the sign-off's ``rebuilt`` check compares with every fresh build.
