@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first fifteen cases were found in the plan before design work began. Cases 16 to 19 come from a second reading of the plan and the specification, made without simulation. Cases 20 to 27 come from one reader who was given only the requirements, the plan and the wire model as built (``doc/wire_model.rst``), after the isolated line and the cross-validated split had changed the plan. Cases 28 to 37 come from a second such reader, given the requirements of met2, met3 and the release's proof, the plan and the manual of the three layers. Cases 38 to 47 come from a third, given the requirements of the solver, the plan and the manual of the solver and RC lines (``doc/solver.rst``). Cases 48 to 50 are findings D2, D4 and D5 of the plan's review of the driver and first Liberty issues. Cases 51 to 60 come from a fourth reader, given the requirements of the driver stage, the plan and its review, and the manual of the driver stage (``doc/driver.rst``). Cases 61 to 63 are findings D1, D3 and D4 of the plan's review of the driver and first Liberty issues, as the first Liberty issue meets them. Cases 64 to 73 come from a fifth reader, given the requirements of the first Liberty issue, the plan and the manual of the char stage and the Liberty view (``doc/liberty.rst``). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
+The first fifteen cases were found in the plan before design work began. Cases 16 to 19 come from a second reading of the plan and the specification, made without simulation. Cases 20 to 27 come from one reader who was given only the requirements, the plan and the wire model as built (``doc/wire_model.rst``), after the isolated line and the cross-validated split had changed the plan. Cases 28 to 37 come from a second such reader, given the requirements of met2, met3 and the release's proof, the plan and the manual of the three layers. Cases 38 to 47 come from a third, given the requirements of the solver, the plan and the manual of the solver and RC lines (``doc/solver.rst``). Cases 48 to 50 are findings D2, D4 and D5 of the plan's review of the driver and first Liberty issues. Cases 51 to 60 come from a fourth reader, given the requirements of the driver stage, the plan and its review, and the manual of the driver stage (``doc/driver.rst``). Cases 61 to 63 are findings D1, D3 and D4 of the plan's review of the driver and first Liberty issues, as the first Liberty issue meets them. Cases 64 to 73 come from a fifth reader, given the requirements of the first Liberty issue, the plan and the manual of the char stage and the Liberty view (``doc/liberty.rst``). Case 74 was found while reading a figure of that issue's tests. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -377,3 +377,8 @@ The first fifteen cases were found in the plan before design work began. Cases 1
      - low
      - Every state in which a related pin switches the output must stand in a kit group of that pin, or the char stage stops naming the states. Cells with more than one state come with xor2_1.
      - ``tests/test_char.py`` (a kit cell with one ``when`` of two), ``tests/test_char_tables.py`` (the slowest state, both orders)
+   * - 74
+     - ``pytest.approx`` keeps its absolute tolerance of 1e-12 when only ``rel`` is given, so a comparison of seconds or farads passed within 1 ps or 1 pF whatever its relative bound. The falling pin capacitance by a resistor read 15.8 fF against 20.4 fF and passed a 15% bound.
+     - high
+     - Every such comparison in the char tests and the earlier ones found by a search of the suite (cellwire stop time, driver output capacitance, table corners, settling times and Thevenin fit, crossing times, playback capacitance, the hdll transition conversion) now sets ``abs=0``. The resistor check of the pin capacitance is timed from 10% to 90%, which holds the output's switching on both edges. Every test passed with the tolerance in force.
+     - ``tests/test_char.py``, ``tests/test_cellwire.py``, ``tests/test_driver.py``, ``tests/test_driver_table.py``, ``tests/test_measure.py``, ``tests/test_playback.py``, ``tests/test_kitlib.py``

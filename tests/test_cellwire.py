@@ -43,7 +43,7 @@ def test_met1_average_current_is_line_charge(xor2, slow_met1):
     vdd = xor2.setting.vdd
     wave = spice.read_data(folder / "ngspice" / spice.RUN_DATA, ["related", "drv", "in", "far"], ["vsense"])
     start_s, stop_s = window_s(wave, "far", vdd)
-    assert read_deck(folder / "solver.sp").tran.stop_s == pytest.approx(stop_s, rel=1e-9)
+    assert read_deck(folder / "solver.sp").tran.stop_s == pytest.approx(stop_s, rel=1e-9, abs=0)
 
     hand = 2.0 * result["line_f"] * vdd / (stop_s - start_s)
     print(f"xor2_1 slow case into {MET1['name']}: line {result['line_f'] * 1e15:.3f} fF, window "

@@ -72,8 +72,9 @@ def test_linear_cell_against_the_closed_form(tmp_path, edge):
         tau = LINEAR_OHM * (LINEAR_F + point.load_f)
         delay = ramp_into_rc(point.ramp_s, tau, 0.5) - 0.5 * point.ramp_s
         transition = (ramp_into_rc(point.ramp_s, tau, 0.8) - ramp_into_rc(point.ramp_s, tau, 0.2)) / DERATE
-        assert entry.delay_s == pytest.approx(delay, rel=5e-3), point
-        assert entry.transition_s == pytest.approx(transition, rel=5e-3), point
+        # abs=0, because pytest's default absolute tolerance of 1e-12 would pass any picosecond figure
+        assert entry.delay_s == pytest.approx(delay, rel=5e-3, abs=0), point
+        assert entry.transition_s == pytest.approx(transition, rel=5e-3, abs=0), point
         assert entry.samples >= runs.MIN_SAMPLES
 
 
@@ -160,7 +161,7 @@ def test_when_states_follow_the_kit():
 
 @ngspice
 def test_pin_capacitance_against_a_resistor_charging_the_pin(tmp_path):
-    """Charge over swing of hdll nand2_8 pin A (B high) against the 50% time of 10 kohm charging it."""
+    """Charge over swing of hdll nand2_8 pin A (B high) against the time 10 kohm takes to charge and discharge it."""
     corner = tt_corner()
     header = driver_build.header(tmp_path, corner)
     netlist = netlists.extract([NAND2], netlists.SAMPLE_CONFIG, tmp_path)[NAND2]
@@ -176,13 +177,19 @@ def test_pin_capacitance_against_a_resistor_charging_the_pin(tmp_path):
         ohm=number(ohm), vdd=number(corner.vdd), instance=instance(plan_.setting, "dut", nodes)))
     spice.run_ngspice(folder / "pin_rc.sp", "pin capacitance by a resistor")
     wave = spice.read_data(folder / "pin_rc.data", ["pin"], [])
-    up = crossing_s(wave.time_s, wave.voltage("pin"), 0.5 * corner.vdd, "rise") - 20.5e-12
-    down = crossing_s(wave.time_s, wave.voltage("pin"), 0.5 * corner.vdd, "fall", after_s=2e-9) - 2.0005e-9
-    by_resistor = [half / (ohm * math.log(2.0)) for half in (up, down)]
+    # the 10-90% time of each step, R C ln 9 for a linear capacitance; the output switches inside that
+    # span on both edges, so its charge counts as it does in charge over swing
+    volts = wave.voltage("pin")
+    by_resistor = []
+    for edge, after in (("rise", 0.0), ("fall", 2e-9)):
+        first, second = (0.1, 0.9) if edge == "rise" else (0.9, 0.1)
+        start = crossing_s(wave.time_s, volts, first * corner.vdd, edge, after_s=after)
+        stop = crossing_s(wave.time_s, volts, second * corner.vdd, edge, after_s=start)
+        by_resistor.append((stop - start) / (ohm * math.log(9.0)))
     print(f"pin A: charge over swing {rise * 1e15:.3f} fF rising, {fall * 1e15:.3f} fF falling; "
-          f"10 kohm to half supply {by_resistor[0] * 1e15:.3f} fF rising, {by_resistor[1] * 1e15:.3f} fF falling")
-    assert rise == pytest.approx(by_resistor[0], rel=0.15)
-    assert fall == pytest.approx(by_resistor[1], rel=0.15)
+          f"10 kohm from 10% to 90% {by_resistor[0] * 1e15:.3f} fF rising, {by_resistor[1] * 1e15:.3f} fF falling")
+    assert rise == pytest.approx(by_resistor[0], rel=0.15, abs=0)
+    assert fall == pytest.approx(by_resistor[1], rel=0.15, abs=0)
 
 
 def test_a_c_only_netlist_is_refused():

@@ -100,7 +100,7 @@ def test_linear_output_capacitance(linear_build):
     outputs_f, _ = simulate_caps(setting, arcs, [])
     for arc in arcs:
         print(f"linear_cell output capacitance, {arc.label}: {outputs_f[arc.label] * 1e15:.4f} fF")
-        assert outputs_f[arc.label] == pytest.approx(LINEAR_F, rel=0.02)
+        assert outputs_f[arc.label] == pytest.approx(LINEAR_F, rel=0.02, abs=0)
 
 
 # xor2_1 at tt

@@ -75,7 +75,7 @@ def test_source_switches_tables_at_their_starts():
     first, second = small(arc="first"), DriverTable("second", "fall", VDD, 10e-12, 20e-12, TIMES, VOLTS,
                                                     -np.array(VALUES) * UNIT)
     source = DriverSource("drv", [(50e-12, first), (400e-12, second)])
-    assert source.corners_s == pytest.approx([50e-12, 62.5e-12, 400e-12, 420e-12], rel=1e-12)
+    assert source.corners_s == pytest.approx([50e-12, 62.5e-12, 400e-12, 420e-12], rel=1e-12, abs=0)
     assert source.current(0.0, 0.9) == first.current(-50e-12, 0.9)
     assert source.current(60e-12, 0.9) == first.current(60e-12 - 50e-12, 0.9)
     assert source.current(399e-12, 0.9) == first.current(399e-12 - 50e-12, 0.9)
@@ -85,7 +85,7 @@ def test_source_switches_tables_at_their_starts():
 
 def test_source_refuses_a_handover_before_the_table_settles():
     # the small table moves up to its last row, 30 ps after its start
-    assert small().settle_s() == pytest.approx(30e-12)
+    assert small().settle_s() == pytest.approx(30e-12, abs=0)
     DriverSource("drv", [(50e-12, small()), (80.1e-12, small("fall"))])
     with pytest.raises(TableError, match="before .* settles"):
         DriverSource("drv", [(50e-12, small()), (79.9e-12, small("fall"))])
@@ -95,7 +95,7 @@ def test_settle_time_of_a_table_that_settles_early():
     values = np.array(VALUES, dtype=float)
     values[2] = values[1] * (1.0 + 0.004 * 37.0 / 16.0 / 2.0)
     table = DriverTable("early", "rise", VDD, 10e-12, 12.5e-12, TIMES, VOLTS, values * UNIT)
-    assert table.settle_s() == pytest.approx(10e-12)
+    assert table.settle_s() == pytest.approx(10e-12, abs=0)
 
 
 @pytest.mark.parametrize("starts", [(50e-12, 50e-12), (400e-12, 50e-12)])
@@ -124,8 +124,8 @@ def synthetic(edge):
 def test_fit_thevenin_recovers_the_source(edge):
     fitted = fit_thevenin(synthetic(edge))
     assert fitted.resistance_ohm == pytest.approx(R_OHM, rel=0.01)
-    assert fitted.delay_s == pytest.approx(DELAY_S, rel=0.01)
-    assert fitted.ramp_s == pytest.approx(RAMP_S, rel=0.01)
+    assert fitted.delay_s == pytest.approx(DELAY_S, rel=0.01, abs=0)
+    assert fitted.ramp_s == pytest.approx(RAMP_S, rel=0.01, abs=0)
     assert (fitted.from_v, fitted.to_v) == ((0.0, VDD) if edge == "rise" else (VDD, 0.0))
 
 

@@ -40,7 +40,7 @@ def test_real_headers(kits):
 def test_real_ramps_from_one_library_transition(kits):
     assert kits[HDLL].ramp_s(1.5) == 1.875e-9
     assert kits[HD].ramp_s(1.5) == 2.5e-9
-    assert kits[HDLL].library_transition_s(1.125e-9) == pytest.approx(1.5e-9, rel=1e-15)
+    assert kits[HDLL].library_transition_s(1.125e-9) == pytest.approx(1.5e-9, rel=1e-15, abs=0)
     assert kits[HD].library_transition_s(1.5e-9) == 1.5e-9
 
 

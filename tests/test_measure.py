@@ -29,8 +29,8 @@ def pulse(times, levels, node="out", **more) -> Waveform:
 
 def test_ramp_crossing():
     time_s = [0.0, 1 * NS]
-    assert crossing_s(time_s, [0.0, VDD], 0.9, "rise") == pytest.approx(0.5 * NS, rel=1e-12)
-    assert crossing_s(time_s, [0.0, VDD], 0.3, "rise") == pytest.approx(NS / 6, rel=1e-12)
+    assert crossing_s(time_s, [0.0, VDD], 0.9, "rise") == pytest.approx(0.5 * NS, rel=1e-12, abs=0)
+    assert crossing_s(time_s, [0.0, VDD], 0.3, "rise") == pytest.approx(NS / 6, rel=1e-12, abs=0)
 
 
 def test_crossing_in_last_interval():

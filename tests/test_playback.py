@@ -153,7 +153,7 @@ def test_deck_line_values(tmp_path):
     capacitors = [line.split() for line in text.splitlines() if line.startswith("cr1_")]
     assert len(resistors) == 8 and len(capacitors) == 9
     assert sum(float(fields[3]) for fields in resistors) == pytest.approx(0.125 * 1000.0 / 0.14)
-    assert sum(float(fields[3]) for fields in capacitors) == pytest.approx(150e-15)
+    assert sum(float(fields[3]) for fields in capacitors) == pytest.approx(150e-15, abs=0)
     assert float(capacitors[0][3]) == pytest.approx(float(capacitors[1][3]) / 2)
     assert ".tran 50p 20200p" in text
 
