@@ -380,5 +380,5 @@ The first fifteen cases were found in the plan before design work began. Cases 1
    * - 74
      - ``pytest.approx`` keeps its absolute tolerance of 1e-12 when only ``rel`` is given, so a comparison of seconds or farads passed within 1 ps or 1 pF whatever its relative bound. The falling pin capacitance by a resistor read 15.8 fF against 20.4 fF and passed a 15% bound.
      - high
-     - Every such comparison in the char tests and the earlier ones found by a search of the suite (cellwire stop time, driver output capacitance, table corners, settling times and Thevenin fit, crossing times, playback capacitance, the hdll transition conversion) now sets ``abs=0``. The resistor check of the pin capacitance is timed from 10% to 90%, which holds the output's switching on both edges. Every test passed with the tolerance in force.
+     - Every such comparison in the char tests and the earlier ones found by a search of the suite (cellwire stop time, driver output capacitance, table corners, settling times and Thevenin fit, crossing times, playback capacitance, the hdll transition conversion) now sets ``abs=0``. The resistor check of the pin capacitance is timed from 10% to 90% of the swing, where a time to half supply counts only the charge moved by then. Every test passed with the tolerance in force.
      - ``tests/test_char.py``, ``tests/test_cellwire.py``, ``tests/test_driver.py``, ``tests/test_driver_table.py``, ``tests/test_measure.py``, ``tests/test_playback.py``, ``tests/test_kitlib.py``

@@ -145,7 +145,7 @@ The study cost 3,754 core-seconds over the three corners (1,017, 1,430 and 1,307
 Pin capacitance
 ---------------
 
-Each input's rise and fall capacitance is the charge that a 200 ps ramp of the pin draws, over the swing, with the output unloaded, taken in every state in which the pin switches the output and the largest kept (the capacitance deck of the driver stage). The Liberty ``capacitance`` is the mean of the two. At hdll nand2_8 pin A at tt, with B high, charge over swing gives 20.395 fF rising and 20.392 fF falling. A second simulation of another kind, a 1 ps step up and later down through 10 kohm into the pin, timed from 10% to 90% of the swing (C = t / (R ln 9)), gives 20.027 fF rising and 23.082 fF falling (``tests/test_char.py``, bound 15%). The 10-90% span holds the output's switching on both edges; a time to half supply holds it on the rising edge only, and gives 15.8 fF falling.
+Each input's rise and fall capacitance is the charge that a 200 ps ramp of the pin draws, over the swing, with the output unloaded, taken in every state in which the pin switches the output and the largest kept (the capacitance deck of the driver stage). The Liberty ``capacitance`` is the mean of the two. At hdll nand2_8 pin A at tt, with B high, charge over swing gives 20.395 fF rising and 20.392 fF falling. A second simulation of another kind, a 1 ps step up and later down through 10 kohm into the pin, timed from 10% to 90% of the swing (C = t / (R ln 9)), gives 20.027 fF rising and 23.082 fF falling (``tests/test_char.py``, bound 15%). A time to half supply counts only the charge that has moved by then, and gives 20.1 fF rising and 15.8 fF falling.
 
 Liberty view
 ------------

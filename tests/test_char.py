@@ -177,8 +177,8 @@ def test_pin_capacitance_against_a_resistor_charging_the_pin(tmp_path):
         ohm=number(ohm), vdd=number(corner.vdd), instance=instance(plan_.setting, "dut", nodes)))
     spice.run_ngspice(folder / "pin_rc.sp", "pin capacitance by a resistor")
     wave = spice.read_data(folder / "pin_rc.data", ["pin"], [])
-    # the 10-90% time of each step, R C ln 9 for a linear capacitance; the output switches inside that
-    # span on both edges, so its charge counts as it does in charge over swing
+    # the 10-90% time of each step, R C ln 9 for a linear capacitance; a time to half supply would count
+    # only the charge moved by then
     volts = wave.voltage("pin")
     by_resistor = []
     for edge, after in (("rise", 0.0), ("fall", 2e-9)):
