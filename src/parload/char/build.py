@@ -114,6 +114,7 @@ def run(build: Path, sample: bool, pending: Path = PENDING) -> dict:
         added = study.read_grid_file()
         summary["study"] = entries
         summary["study_counts"] = {name: count.as_dict() for name, count in counts.items()}
+        summary["study_tables"] = records
         for name, count in counts.items():
             print(count.line(), flush=True)
         for entry in entries:

@@ -8,13 +8,14 @@ from fractions import Fraction
 from functools import cached_property
 from pathlib import Path
 
+from parload.char.tables import TABLES
 from parload.pending import Row
 
 BOUND_PCT = 10.0
 AGREE_PCT = 0.001
 
 HEADER = ["cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps"]
-DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+DELAY_TABLES = TABLES
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 INDEX = re.compile(r"(\d+( \d+)*)?")
