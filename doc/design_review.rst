@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first fifteen cases were found in the plan before design work began. Cases 16 to 19 come from a second reading of the plan and the specification, made without simulation. Cases 20 to 27 come from one reader who was given only the requirements, the plan and the wire model as built (``doc/wire_model.rst``), after the isolated line and the cross-validated split had changed the plan. Cases 28 to 37 come from a second such reader, given the requirements of met2, met3 and the release's proof, the plan and the manual of the three layers. Cases 38 to 47 come from a third, given the requirements of the solver, the plan and the manual of the solver and RC lines (``doc/solver.rst``). Cases 48 to 50 are findings D2, D4 and D5 of the plan's review of the driver and first Liberty issues. Cases 51 to 60 come from a fourth reader, given the requirements of the driver stage, the plan and its review, and the manual of the driver stage (``doc/driver.rst``). Cases 61 to 63 are findings D1, D3 and D4 of the plan's review of the driver and first Liberty issues, as the first Liberty issue meets them. Cases 64 to 73 come from a fifth reader, given the requirements of the first Liberty issue, the plan and the manual of the char stage and the Liberty view (``doc/liberty.rst``). Case 74 was found while reading a figure of that issue's tests. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
+The first fifteen cases were found in the plan before design work began. Cases 16 to 19 come from a second reading of the plan and the specification, made without simulation. Cases 20 to 27 come from one reader who was given only the requirements, the plan and the wire model as built (``doc/wire_model.rst``), after the isolated line and the cross-validated split had changed the plan. Cases 28 to 37 come from a second such reader, given the requirements of met2, met3 and the release's proof, the plan and the manual of the three layers. Cases 38 to 47 come from a third, given the requirements of the solver, the plan and the manual of the solver and RC lines (``doc/solver.rst``). Cases 48 to 50 are findings D2, D4 and D5 of the plan's review of the driver and first Liberty issues. Cases 51 to 60 come from a fourth reader, given the requirements of the driver stage, the plan and its review, and the manual of the driver stage (``doc/driver.rst``). Cases 61 to 63 are findings D1, D3 and D4 of the plan's review of the driver and first Liberty issues, as the first Liberty issue meets them. Cases 64 to 73 come from a fifth reader, given the requirements of the first Liberty issue, the plan and the manual of the char stage and the Liberty view (``doc/liberty.rst``). Case 74 was found while reading a figure of that issue's tests. Cases 75 to 83 were found while building xor2_1 into both libraries and its cause study. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -382,3 +382,48 @@ The first fifteen cases were found in the plan before design work began. Cases 1
      - high
      - Every such comparison in the char tests and the earlier ones found by a search of the suite (cellwire stop time, driver output capacitance, table corners, settling times and Thevenin fit, crossing times, playback capacitance, the hdll transition conversion) now sets ``abs=0``. The resistor check of the pin capacitance is timed from 10% to 90% of the swing, where a time to half supply counts only the charge moved by then. Every test passed with the tolerance in force.
      - ``tests/test_char.py``, ``tests/test_cellwire.py``, ``tests/test_driver.py``, ``tests/test_driver_table.py``, ``tests/test_measure.py``, ``tests/test_playback.py``, ``tests/test_kitlib.py``
+   * - 75
+     - Two kit timing groups of one related pin, hdll xor2_1's ``(B)`` and ``(!B)`` of A and hd xor2_1's positive and negative groups of A without ``when``, shared one key of ``config/char_grid.toml`` and of the added points, so one group's study would have taken the other's place.
+     - high
+     - A group's key is its cell, corner, related pin, ``when`` (empty where the kit writes none) and timing sense, and the file writes all five.
+     - ``tests/test_char_tables.py`` (four groups of A in one file, a doubled entry, an entry without its ``when``), ``tests/test_char.py`` (added points go to the group of their sense only)
+   * - 76
+     - hd xor2_1 writes each input as two groups without ``when``, one positive_unate and one negative_unate, and the char stage stopped because a group's states did not all share its sense.
+     - medium
+     - A group without ``when`` takes the states of its own sense, a non_unate group every state, and the cover check still finds a state that no group takes.
+     - ``tests/test_char.py`` (``sense_groups_cell.lib``, and ``one_sense_cell.lib`` with one group missing)
+   * - 77
+     - The Liberty writer took two groups with the same related pin, ``when`` and timing type for one group given twice, which hd xor2_1's two groups of each input are.
+     - medium
+     - The timing sense is part of the key.
+     - ``tests/test_liberty.py`` (a group given twice names its sense)
+   * - 78
+     - A cell written at one corner and left out at another was covered only by the full build.
+     - medium
+     - Writing or leaving out a cell at a corner is one function, run by the build for every cell and corner.
+     - ``tests/test_liberty.py`` (``left_out_one_corner.pending``: hdll nand2_8 written at tt and ff, listed at ss)
+   * - 79
+     - The kit median report listed only the cells of each library, so the measured error of a cell left out stood only in its pending row.
+     - low
+     - The report lists every cell left out with the char stage's own median at the kit's index points, and a garbled summary is a problem.
+     - ``tests/test_median.py`` (a cell left out at ss, with and without the summary)
+   * - 80
+     - The sign-off reports 20 items of hdll xor2_1 at ss 5 to 14% slower than the waveforms its own decks write, read again here by linear interpolation, which agree with the tables.
+     - medium
+     - None in the project: the items stand on ``signoff/pending`` as tool rows, and a char run at a twentieth of the step stands in at three of the grid points.
+     - ``tests/test_char.py`` (``test_xor2_1_points_the_signoff_reads_apart``); ``signoff run`` in CI
+   * - 81
+     - The device comparison reports a transistor whose type differs between the CDL and the layout (hdll dfrtp_2 has four clocked ``nfet_01v8`` of the CDL drawn as ``special_nfet_01v8``) as one device on each side only, not as one type difference.
+     - low
+     - None yet: the cause study compares xor2_1, whose types agree. The pairing comes with dfrtp_2's characterisation.
+     - ``tests/test_devices.py`` (a device on one side only); ``plan:cells:sky130_fd_sc_hdll__dfrtp_2`` on ``signoff/pending``
+   * - 82
+     - A kit buffer cannot give every input transition of the cause study: at the middle transition its fastest output is slower than the target at some rising inputs, and at other rows one added capacitor does not hold the input within 1% across the output loads.
+     - low
+     - Such a row raises with its reason in the product's shaped runs, and the study leaves it out of its comparison and lists it (17 arc rows of 96), giving the number of points each median compared.
+     - ``tests/test_shaped.py`` (a target just past the reach, the halving count, a row point just inside and just past 1% in both orders)
+   * - 83
+     - The kit's CDL carries no drain or source areas, so a run of it leaves out the junction capacitance as well as the wiring, and its stress entries are not the extraction's.
+     - low
+     - The CDL's stress and area entries are dropped and its widths, lengths and multipliers kept, and the manual says that the CDL run lacks both capacitances.
+     - ``tests/test_cause.py`` (the CDL as ngspice devices, with a two-fold device and garbled cells)

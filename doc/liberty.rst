@@ -1,7 +1,7 @@
 Characterisation and the Liberty view
 =====================================
 
-The char stage (``parload.char``) takes the NLDM tables and input pin capacitances of each characterised cell from ngspice runs of its RC extraction, and writes one Liberty library per cell and corner, ``build/lib/CORNER/CELL.lib``. The tables are measured by the header conventions of the kit's Liberty of the same library and corner, so that they compare entry by entry with the kit's, and no value of the kit's tables is written. The characterised cells are ``char_cells`` of ``config/cells.toml`` (nand2_8 of sky130_fd_sc_hdll and sky130_fd_sc_hd), at tt, ss and ff. The sign-off judges the written libraries with its checks ``liberty``, ``logic``, ``arcs`` and ``reference``, and the project takes the kit median of each cell from the sign-off's report.
+The char stage (``parload.char``) takes the NLDM tables and input pin capacitances of each characterised cell from ngspice runs of its RC extraction, and writes one Liberty library per cell and corner, ``build/lib/CORNER/CELL.lib``. The tables are measured by the header conventions of the kit's Liberty of the same library and corner, so that they compare entry by entry with the kit's, and no value of the kit's tables is written. The characterised cells are ``char_cells`` of ``config/cells.toml`` (nand2_8 and xor2_1 of sky130_fd_sc_hdll and sky130_fd_sc_hd), at tt, ss and ff. The sign-off judges the written libraries with its checks ``liberty``, ``logic``, ``arcs`` and ``reference``, and the project takes the kit median of each cell from the sign-off's report.
 
 Netlists, models and headers
 ----------------------------
@@ -11,7 +11,23 @@ Every cell is simulated from the RC netlist that ``signoff extract`` writes for 
 Arcs and side states
 --------------------
 
-Each timing group of the kit's output pin gives one timing group of the written cell, with its related_pin, timing_sense and timing_type. The side states of a group are the levels of the other inputs under which the related pin switches the output, found from the pin's function. Where the kit writes the group with ``when``, only the states it allows are simulated and the group is written with the same ``when``; hdll nand2_8 carries ``(B)`` and ``(A)``, hd nand2_8 carries none. Where several states remain, every state is simulated and each table entry is the largest over the states, which is the slowest state entry by entry. Every state in which a related pin switches the output must stand in some kit group of that pin. A state that none allows, a state whose sense differs from the kit's timing_sense, and a timing type other than combinational are errors.
+Each timing group of the kit's output pin gives one timing group of the written cell, with its related_pin, timing_sense and timing_type. The side states of a group are the levels of the other inputs under which the related pin switches the output, found from the pin's function. Where the kit writes the group with ``when``, only the states it allows are simulated and the group is written with the same ``when``. A group without ``when`` takes the states of its own timing_sense, and a non_unate group every state. Where several states remain, every state is simulated and each table entry is the largest over the states, which is the slowest state entry by entry. Every state in which a related pin switches the output must stand in some kit group of that pin. A state that none allows, a ``when`` that allows a state of the other sense, and a timing type other than combinational are errors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Cell
+     - Groups of the kit, written the same way
+   * - hdll nand2_8
+     - A with ``(B)``, B with ``(A)``, both negative_unate
+   * - hd nand2_8
+     - A and B without ``when``, negative_unate
+   * - hdll xor2_1
+     - A with ``(!B)`` (positive_unate) and ``(B)`` (negative_unate), B with ``(!A)`` and ``(A)``
+   * - hd xor2_1
+     - A and B each twice without ``when``, one positive_unate (the other input low) and one negative_unate (the other input high)
+
 
 Table runs
 ----------
@@ -40,9 +56,9 @@ Points between the index
 
 The kit's grids are 7 by 7 (the ss files index slews to 5 ns), and bilinear interpolation between them misses the bound of 5% or 2 ps at some points. The full build (``parload run``) therefore runs a midpoint study for every group of every cell and corner before the tables (``parload.char.study``). It simulates the arithmetic midpoint of every slew interval at each grid load, of every load interval at each grid slew, and the centre of every cell of the grid, takes the slowest state as the tables do, and compares each of the four tables with bilinear interpolation of the grid. A midpoint misses where interpolation takes more than 80% of the bound, which leaves the rest for the difference between these runs and the sign-off's own. A slew interval with a missed midpoint at any grid load gets its midpoint as a new index point, and so does a load interval. A centre that misses adds the point on the axis whose edge midpoints beside it come nearer the bound. The study repeats on the refined grid, simulating only midpoints not yet simulated, until nothing misses. A group that still adds points after three rounds is an error naming the cell, pin, corner and midpoints. The interpolation is tested off the grid in both axes and in the last interval on a 3 by 3 table whose entries all differ (``tests/test_char_tables.py``).
 
-The added points are written to ``config/char_grid.toml``, which the full build generates and which is committed. Each entry holds the hash of what its study ran on: the subcircuit, the model header, the deck template, the settings of the table runs and the study, the states and the kit's grid. The CI sample (``parload run --sample``) characterises the kit's index plus these points without repeating the study, and stops when an entry of a characterised cell is missing or was made on other inputs. A point outside the kit's index is an error.
+The added points are written to ``config/char_grid.toml``, which the full build generates and which is committed. An entry belongs to one timing group, named by cell, corner, related pin, ``when`` (empty where the kit writes none) and timing sense, and holds the hash of what its study ran on: the subcircuit, the model header, the deck template, the settings of the table runs and the study, the states and the kit's grid. The CI sample (``parload run --sample``) characterises the kit's index plus these points without repeating the study, and stops when an entry of a characterised cell is missing or was made on other inputs. A point outside the kit's index is an error.
 
-Points added by the full build of this release (``parload run --stage char`` on eight cores), slews in ps and loads in fF, with the rounds and the largest share of the bound at any midpoint of the final grid:
+Points added by the full build (``parload run --stage char`` on six cores, the nand2_8 groups from the run of the first Liberty release, which this run took from the cache), slews in ps and loads in fF, with the rounds and the largest share of the bound at any midpoint of the final grid:
 
 .. list-table::
    :header-rows: 1
@@ -139,8 +155,85 @@ Points added by the full build of this release (``parload run --stage char`` on 
      - 16.06, 59.4, 219.7
      - 2
      - 0.71
+   * - hdll xor2_1
+     - tt
+     - A ``(B)``
+     - none
+     - none
+     - 1
+     - 0.78
+   * - hdll xor2_1
+     - tt
+     - B ``(A)``
+     - none
+     - none
+     - 1
+     - 0.80
+   * - hdll xor2_1
+     - ss
+     - B ``(A)``
+     - 151.5, 426.8
+     - none
+     - 2
+     - 0.77
+   * - hdll xor2_1
+     - ff
+     - A ``(B)``
+     - 1075.4
+     - none
+     - 2
+     - 0.68
+   * - hdll xor2_1
+     - ff
+     - B ``(A)``
+     - 1075.4
+     - none
+     - 2
+     - 0.76
+   * - hd xor2_1
+     - tt
+     - A negative
+     - 1075.4
+     - none
+     - 2
+     - 0.65
+   * - hd xor2_1
+     - tt
+     - B negative
+     - 1075.4
+     - none
+     - 2
+     - 0.76
+   * - hd xor2_1
+     - ss
+     - B negative
+     - 151.5, 1202.4
+     - none
+     - 2
+     - 0.79
+   * - hd xor2_1
+     - ff
+     - A negative
+     - 1075.4
+     - none
+     - 2
+     - 0.75
+   * - hd xor2_1
+     - ff
+     - B negative
+     - 466.5, 1075.4
+     - none
+     - 2
+     - 0.66
+   * - hd xor2_1
+     - ff
+     - B positive
+     - 1075.4
+     - none
+     - 2
+     - 0.47
 
-The study cost 3,754 core-seconds over the three corners (1,017, 1,430 and 1,307) in 120 ngspice processes and 10,762 runs. The CI sample then plans 658, 726 and 748 runs at tt, ss and ff in 8 ngspice processes each.
+The other xor2_1 groups added no point: their worst midpoint on the kit's grid took 0.41 to 0.69 of the bound. The nand2_8 study cost 3,754 core-seconds over the three corners in 120 ngspice processes and 10,762 runs, and the xor2_1 study 1,342 core-seconds (421, 446 and 475) in 140 processes and 9,957 runs. The CI sample then plans 1,486, 1,582 and 1,632 runs at tt, ss and ff in 24 ngspice processes each.
 
 Pin capacitance
 ---------------
@@ -180,7 +273,7 @@ The sign-off's ``reference`` figure is one median over a corner's library, in wh
 
 The sign-off compares the kit's tables, interpolated, at every index point of the written tables, so an added point also compares the kit's own interpolation error. The char stage therefore prints, for every cell and corner it characterises, left out or not, a second median at the kit's own index points alone (``kit_points`` in ``build/char/summary.json``), which keeps the figure of a left-out cell measured in every build.
 
-Medians against the kit from ``signoff run`` of a configuration that holds both cells at all three corners, on the libraries of the committed grid (the run that decided what is left out), with the char stage's median at the kit's own index points beside them:
+Medians against the kit from ``signoff run`` of a configuration that holds the four cells at all three corners, on the libraries of the committed grid (the run that decided what is left out, on the commit that added xor2_1), with the char stage's median at the kit's own index points beside them. The nand2_8 figures are those of the first Liberty release's run, unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -203,10 +296,24 @@ Medians against the kit from ``signoff run`` of a configuration that holds both 
    * - hd nand2_8
      - tt
      - 684
-     - 3.89%
+     - 3.88%
      - 3.81%
      - 2651% (A to Y cell_fall, index 7 0)
      - yes
+   * - hdll xor2_1
+     - tt
+     - 784
+     - 19.39%
+     - 19.39%
+     - 34.6% (B to X ``(A)`` cell_fall, index 6 0)
+     - left out
+   * - hd xor2_1
+     - tt
+     - 840
+     - 18.25%
+     - 18.69%
+     - 36.6% (B to X cell_fall, index 7 0)
+     - left out
    * - hdll nand2_8
      - ss
      - 716
@@ -221,6 +328,20 @@ Medians against the kit from ``signoff run`` of a configuration that holds both 
      - 12.26%
      - 27.9% (A to Y cell_fall, index 9 0)
      - left out
+   * - hdll xor2_1
+     - ss
+     - 840
+     - 8.36%
+     - 8.20%
+     - 23.6% (B to X ``(A)`` rise_transition, index 1 0)
+     - yes
+   * - hd xor2_1
+     - ss
+     - 840
+     - 9.60%
+     - 9.42%
+     - 26.8% (A to X rise_transition, index 1 0)
+     - yes
    * - hdll nand2_8
      - ff
      - 760
@@ -235,12 +356,26 @@ Medians against the kit from ``signoff run`` of a configuration that holds both 
      - 15.71%
      - 4482% (A to Y cell_fall, index 6 1)
      - left out
+   * - hdll xor2_1
+     - ff
+     - 840
+     - 29.65%
+     - 29.81%
+     - 18515% (B to X ``(A)`` cell_fall, index 7 2)
+     - left out
+   * - hd xor2_1
+     - ff
+     - 896
+     - 33.83%
+     - 34.49%
+     - 4741% (B to X cell_fall, index 7 1)
+     - left out
 
-At tt and ff the worst entries lie at an added slew, where the kit's cell_fall, interpolated between its own index points, is within 3.3 ps of zero or below it (1.35 ps against the char run's 37.0 ps for hd nand2_8 at tt), so a difference of tens of ps is a large share. At ss the worst are full-size entries, 60.5 ps against the kit's 90.7 ps (hdll) and 716 ps against 992 ps (hd).
+At tt and ff the nand2_8 worst entries lie at an added slew, where the kit's cell_fall, interpolated between its own index points, is within 3.3 ps of zero or below it (1.35 ps against the char run's 37.0 ps for hd nand2_8 at tt), so a difference of tens of ps is a large share, and the ff worst entries of xor2_1 are of the same kind (the kit's -0.47 ps against 86.9 ps for hdll). At ss the worst are full-size entries, 60.5 ps against the kit's 90.7 ps (hdll nand2_8) and 716 ps against 992 ps (hd nand2_8).
 
-The library figures of that run were 3.97% at tt, 12.07% at ss and 12.04% at ff. The cells left out stand on ``signoff/pending``: hd nand2_8 at ff under the sign-off's key, and both cells at ss as ``plan:0.3:left_out:CELL/ss``, because ss then has no lib in either configuration and the sign-off fails no item for a corner without lib in a configuration with spec rows.
+The library figures of that run were 11.97% at tt, 10.72% at ss and 20.25% at ff. In CI, with the cells left out, each corner's library holds what the table writes: both nand2_8 cells at tt, both xor2_1 cells at ss and hdll nand2_8 at ff. Every cell left out stands on ``signoff/pending`` under the sign-off's key, because no corner is left without a library. ``parload median`` lists them with the char stage's own median in ``build/char/kit_median.md``.
 
-The cause was measured at three kit points of each edge of hd nand2_8, A to Y with B high (index points 1, 4 and 7 of both axes), by running the same points with the models of ``libs.tech/ngspice`` (``.lib`` of the corner's section) in place of ``libs.tech/combined``. Delay against the kit's table:
+The cause of nand2_8's misses was measured at three kit points of each edge of hd nand2_8, A to Y with B high (index points 1, 4 and 7 of both axes), by running the same points with the models of ``libs.tech/ngspice`` (``.lib`` of the corner's section) in place of ``libs.tech/combined``. Delay against the kit's table:
 
 .. list-table::
    :header-rows: 1
@@ -273,7 +408,186 @@ The cause was measured at three kit points of each edge of hd nand2_8, A to Y wi
 
 At ss and ff the kit's tables lie nearer the ``libs.tech/ngspice`` models, while at tt the two model sets lie about as near. The sign-off simulates ``libs.tech/combined``, and its ``arcs`` check holds the tables to its own runs, so the tables stay on those models and the cells stay left out.
 
-In both sign-off runs the ``arcs`` check agreed with the written tables at every point it drew but a few, all at slow input ramps: two points between the index of hdll nand2_8 at ff, and five of hdll nand2_8 at ss in the run with every cell. At each of them the sign-off's own deck, run again here, gives waveforms whose crossings, read by linear interpolation, agree with the table within the bound (within 0.7 ps or 0.5% at the seven points), and so does a char run at a twentieth of the step, while the figure the sign-off reports lies 2 to 16% away. The two at ff stand on ``signoff/pending`` as tool rows, with ``tests/test_char.py`` (``test_points_the_signoff_reads_apart``) standing in, and the five at ss went with the corner.
+The ``arcs`` check agreed with the written tables at every point it drew but some at slow input ramps or slow outputs. Two points between the index of hdll nand2_8 at ff, and 20 items of hdll xor2_1 at ss (11 grid points, nine between), read 5 to 14% slower in the sign-off's report than in the waveforms its own decks write. At each of them the sign-off's deck, run again here, gives waveforms whose crossings, read by linear interpolation, agree with the table within the bound (within 1.5% at the 20 items of xor2_1), and so does a char run at a twentieth of the step. They stand on ``signoff/pending`` as tool rows, with ``tests/test_char.py`` (``test_points_the_signoff_reads_apart`` at ff, ``test_xor2_1_points_the_signoff_reads_apart`` at three of the ss grid points) standing in. hd xor2_1 at ss passed every item.
+
+xor2_1 against the kit
+----------------------
+
+xor2_1 is within the bound at ss in both libraries and misses it at tt and ff, where every one of its four tables reads slower than the kit's. The cause study, ``parload cause`` (``parload.char.cause``), measures the candidates one run at a time on the kit's own 7 by 7 index and writes its figures to ``build/cause/report.json``. Every figure below is from that command on the commit that added xor2_1, on six and eight cores, which ran about 1,800 core-seconds of new runs over three calls and took the RC tables from the char stage's cache.
+
+Netlists and models
+~~~~~~~~~~~~~~~~~~~
+
+The same tables were run on four set-ups: the RC extraction with ``libs.tech/combined`` (the product), the C-only extraction of the same layout (``signoff extract`` of a configuration under ``build/cause`` with ``parasitics = "c"``), the kit's CDL with its transistors as ngspice devices (widths, lengths and multipliers kept, the CDL's stress and area entries dropped as the extraction gives none), and the RC extraction on the ``libs.tech/ngspice`` models. The CDL has no drain or source areas, so its run also leaves out the junction capacitance. Median error against the kit over all four tables at the kit's index points (784 entries a cell and set-up), with the median of ours over the kit's:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 19 19 19 21
+
+   * - Cell
+     - Corner
+     - RC, combined
+     - C-only
+     - CDL
+     - RC, libs.tech/ngspice
+   * - hdll xor2_1
+     - tt
+     - 19.39% (1.194)
+     - 9.50% (1.095)
+     - 12.89% (0.871)
+     - 16.88% (1.169)
+   * - hd xor2_1
+     - tt
+     - 18.69% (1.187)
+     - 9.18% (1.092)
+     - 10.58% (0.897)
+     - 6.87% (1.069)
+   * - hdll xor2_1
+     - ss
+     - 8.20% (1.018)
+     - 7.13% (0.975)
+     - 23.86% (0.761)
+     - 24.99% (1.250)
+   * - hd xor2_1
+     - ss
+     - 9.42% (1.010)
+     - 9.66% (0.976)
+     - 20.74% (0.793)
+     - 12.92% (1.129)
+   * - hdll xor2_1
+     - ff
+     - 29.81% (1.297)
+     - 15.25% (1.151)
+     - 12.13% (0.946)
+     - 16.12% (1.160)
+   * - hd xor2_1
+     - ff
+     - 34.49% (1.341)
+     - 22.03% (1.215)
+     - 13.99% (0.998)
+     - 5.00% (1.048)
+
+Dropping the wiring resistance lowers the median ratio by 8% at tt, 3 to 4% at ss and 9 to 11% at ff. Dropping the wiring and junction capacitance as well lowers it by another 18 to 22%, past the kit's at every corner but hd at ff. The ``libs.tech/ngspice`` models bring the falling tables within 2.8% of the kit in hd and within 8.2% in hdll at every corner, and leave the rising tables 10 to 46% slower. No single set-up comes within the bound at all three corners, and the one that the sign-off simulates is the RC extraction on ``libs.tech/combined``, so the tables stay on it.
+
+Device sizes
+~~~~~~~~~~~~
+
+``parload.devices`` compares the transistors of the extracted layout with the kit's CDL. It joins the pieces of each extracted net that resistors connect, names a net by its port where it holds one, maps the internal nets by the devices on them, and sums parallel fingers. A device whose total width or length differs by more than 0.5%, or that stands on one side only, is named with both sizes. Both xor2_1 cells have ten transistors, and every width and length agrees with the CDL: nfets 0.65 by 0.15 um, pfets (pfet_01v8_hvt) 1.00 by 0.15 um in hd and 1.00 by 0.18 um in hdll.
+
+Internal nodes at the slowest slew
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the slowest kit slew and the smallest load, the output transition that lies furthest above the kit's is the rising one of A to X with B low (positive_unate) in both cells at every corner, 1.20 to 1.38 times the kit's. One run at that point (``decks/char/nodes.sp``, a maximum step of a 2,000th of the ramp) records one piece of each internal net on a gate. Crossings of 20, 50 and 80% of the supply at tt, in ps from the input's 50% point:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 36 16 16 16
+
+   * - Cell
+     - Node
+     - 20%
+     - 50%
+     - 80%
+   * - hdll xor2_1
+     - A (input), rising
+     - -562.5
+     - 0
+     - +562.5
+   * - hdll xor2_1
+     - inor (NOR of A and B), falling
+     - +168.9
+     - +107.8
+     - +9.8
+   * - hdll xor2_1
+     - X, rising
+     - +194.1
+     - +232.5
+     - +284.5
+   * - hd xor2_1
+     - A (input), rising
+     - -750.0
+     - 0
+     - +750.0
+   * - hd xor2_1
+     - a_35_297 (NOR of A and B), falling
+     - +168.9
+     - +94.9
+     - -23.1
+   * - hd xor2_1
+     - X, rising
+     - +175.3
+     - +213.2
+     - +258.1
+
+The other internal nets stay within 0.31 V of their rail (the stack nodes of the output stage) or float once their stack is cut (the pfet node between A and B of the NOR settles between 0.5 and 0.9 V). On this arc X is pulled up through the output stage that the NOR node drives, and X passes 20% of the supply within 40 ps of the NOR node's own 20% crossing at tt and ff, and 144 ps after it at ss. The output's 20-80% time is 90.4 ps (hdll) and 82.8 ps (hd) at tt, the table's 120.6 and 82.9 ps after the derate. The nodes show where the output's edge comes from, and no set-up that would move it toward the kit's, so they take no part in the finding below.
+
+The issue that opened this study quoted hd xor2_1 at 3.4 times the kit's output transition at the slowest slew with the other input high (0.168 ns against 0.049 ns). The kit writes hd xor2_1 as two groups of each input without ``when``, and 0.049 ns is the kit's entry of the positive group (the other input low), while 0.168 ns is the negative group's state. Taken group by group, the char stage's entries at that point are 168.4 ps against the kit's 160.2 ps (negative group) and 54.8 ps against 49.2 ps (positive group), and the cell's median is 18.7%, not the 25.9% quoted.
+
+Input waveform
+~~~~~~~~~~~~~~
+
+``parload.char.shaped`` drives the related pin through the same library's buf_1 (its RC extraction), whose input is a 10 ps ramp and whose output carries an added capacitor (``decks/char/shaped.sp``). For each input transition the capacitor is found by bisection inside one ngspice process, at most 30 halvings up to 1 pF, until the related pin's own transition, measured by the header's thresholds and derate, lies within 0.5% of the target at the middle load. Every load of the row is then run with that capacitor, and a point whose input lies more than 1% from its target is an error. The straight ramp at the same transition and load comes from the char stage's own runs. The points are the kit's slowest and middle input transitions (1.5 ns and 122 ps at tt and ff, 5 ns and 224 ps at ss) at all seven kit loads, both edges and every state, and each entry takes the slowest state as the tables do. Median error against the kit over the points compared, straight ramp / shaped, in percent, with the range over the four tables of the median change of the shaped entry over the straight one:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 7 15 15 15 15 19
+
+   * - Cell
+     - Corner
+     - cell_rise
+     - cell_fall
+     - rise_transition
+     - fall_transition
+     - Shaped over straight (%)
+   * - hdll xor2_1
+     - tt
+     - 19.8 / 21.8
+     - 14.5 / 17.6
+     - 22.3 / 23.0
+     - 9.4 / 12.9
+     - +0.5 to +0.9
+   * - hd xor2_1
+     - tt
+     - 19.6 / 21.3
+     - 12.7 / 14.4
+     - 25.0 / 24.9
+     - 12.5 / 12.8
+     - 0.0 to +1.8
+   * - hdll xor2_1
+     - ss
+     - 7.8 / 13.1
+     - 3.0 / 6.0
+     - 13.0 / 20.5
+     - 3.0 / 3.7
+     - +0.1 to +5.2
+   * - hd xor2_1
+     - ss
+     - 11.0 / 15.6
+     - 5.8 / 5.4
+     - 17.0 / 23.1
+     - 2.6 / 5.4
+     - +0.1 to +5.6
+   * - hdll xor2_1
+     - ff
+     - 33.0 / 36.6
+     - 20.6 / 22.8
+     - 30.2 / 32.6
+     - 13.9 / 15.3
+     - +0.2 to +2.1
+   * - hd xor2_1
+     - ff
+     - 36.3 / 39.1
+     - 17.6 / 18.8
+     - 39.2 / 41.9
+     - 14.0 / 14.1
+     - 0.0 to +1.6
+
+The shaped input leaves every table where it is or makes it slower, and moves 22 of the 24 medians further from the kit. Measured from its 50% point in units of its own 20-80% time, it runs near a straight line from 20% to 70% of the swing and has a long tail, its 98% point lying 1.2 to 1.8 units out where a straight ramp's lies 0.8. The added capacitor at the slowest transition is 65 to 535 fF. At the middle transition buf_1 could not drive every rising input. At hdll tt and ss, and at one hd ss arc, its fastest output with no added load (127 to 366 ps) is slower than the target. At the other rows the input's transition, with one capacitor, moves by more than 1% across the row's output loads (from 124.4 ps at 0.5 fF to 119.7 ps at 49 fF for hdll B to X with A high at tt), so that no one capacitor holds the whole row. Those 17 arc rows of 96 are left out of the comparison and listed with their reasons in the report, and the table gives the medians over the points compared (42 to 56 of 56 a table). A test holds the step: halving it moves a shaped point by under 0.5% (``tests/test_shaped.py``).
+
+Finding
+~~~~~~~
+
+No candidate brings xor2_1 within the bound at the corners where it misses without taking another corner out. The C-only extraction moves the tables toward the kit's by about 8% at tt (19.4 and 18.7% become 9.5 and 9.2%, within the bound) and by 9 to 11% at ff (to 15.3 and 22.0%), and it changes ss little. The kit's CDL moves them past the kit's by 10 to 13% at tt (12.9 and 10.6%) and by 24% at ss (23.9 and 20.7%), and nearest it at ff (12.1 and 14.0%). The ``libs.tech/ngspice`` models bring the falling tables within 2.8% (hd) and 8.2% (hdll) at every corner but not the rising ones, so hd comes within the bound at tt and ff (6.9 and 5.0%) and hdll at none. The layout's device sizes equal the CDL's, and a buffer-shaped input moves the tables away from the kit's. The kit's tables therefore agree with no one netlist and model set at all three corners. Which netlist and models the kit was characterised with is not stated in the kit, and none of the measured set-ups is the one the sign-off simulates, so the method stays on the RC extraction with ``libs.tech/combined`` and a straight ramp, no ``[models] waveform`` is declared, and xor2_1 stays left out at tt and ff with its measured errors on ``signoff/pending``.
 
 Builds and cost
 ---------------
@@ -282,4 +596,6 @@ Builds and cost
 
 In ``.ci/run`` on a fresh clone of commit 43c415a, on two cores, the char stage of the CI sample ran 666, 734 and 756 runs (660, 728 and 750 transients and the capacitance runs) in 10 ngspice processes a corner, for 231.4, 244.1 and 274.9 core-seconds at tt, ss and ff. The sample build (wire model, driver tables and char stage) took 1,222 s, the tests 169 s and the sign-off 223 s, and the whole run 26 min 54 s.
 
-``parload samples`` copies the built Liberty of hdll nand2_8 at tt to ``samples/lib/tt/``, which the sign-off's ``rebuilt`` check compares with every fresh build.
+``parload cause`` runs the cause study of xor2_1 (or of the cells given with ``--cell``) at every corner, and neither build runs it.
+
+``parload samples`` copies the built Liberty of hdll nand2_8 at tt and of hdll xor2_1 at ss to ``samples/lib/``, which the sign-off's ``rebuilt`` check compares with every fresh build.

@@ -233,11 +233,70 @@ def test_points_the_signoff_reads_apart(tmp_path, related, slews, loads):
     assert not misses(fine.delay_s, table)
 
 
+# the sign-off reports these grid points of hdll xor2_1 at ss 7 to 14% slower than its own waveforms, read
+# again here by linear interpolation, and than the table, so signoff/pending holds them as tool rows; this
+# check stands in: the table's run against the same point at a twentieth of the step, delay and transition
+XOR2_HDLL = "sky130_fd_sc_hdll__xor2_1"
+XOR_APART = [("A", "(!B)", "rise", 0.0793739e-9, 54.3694e-15), ("A", "(B)", "rise", 0.0281657e-9, 11.3909e-15),
+             ("B", "(!A)", "rise", 0.01e-9, 24.8922e-15)]
+
+
+@ngspice
+@pytest.mark.parametrize("related, when, edge, slew, load", XOR_APART, ids=[f"{case[0]}{case[1]}" for case in XOR_APART])
+def test_xor2_1_points_the_signoff_reads_apart(tmp_path, related, when, edge, slew, load):
+    corner = load_cell_config().corner("ss")
+    header = driver_build.header(tmp_path, corner)
+    netlist = netlists.extract([XOR2_HDLL], netlists.SAMPLE_CONFIG, tmp_path)[XOR2_HDLL]
+    plan_ = plan(XOR2_HDLL, netlist, header, corner, tmp_path, {})
+    group = next(group for group in plan_.groups if group.related_pin == related and group.when == when)
+    slew = min(plan_.groups[0].grid.slews_s, key=lambda value: abs(value - slew))
+    load = min(plan_.groups[0].grid.loads_f, key=lambda value: abs(value - load))
+    arc = Arc(XOR2_HDLL, "X", related, group.states[0], edge)
+    calibration = runs.calibration_point(plan_.points(group))
+    point = Point(slew, plan_.ramp_s(slew), load)
+    product, fine = (runs.run_points(plan_.setting, arc, [point], calibration, divisor, plan_.kit.slew_derate, key, 0,
+                                     None)[0]
+                     for divisor, key in ((runs.STEP_DIVISOR, "product"), (20 * runs.STEP_DIVISOR, "fine")))
+    print(f"hdll xor2_1 ss {related} to X {edge} when {when} at slew {slew * 1e12:.2f} ps, load {load * 1e15:.3f} fF: "
+          f"delay {product.delay_s * 1e12:.1f} ps, at a twentieth of the step {fine.delay_s * 1e12:.1f} ps; "
+          f"transition {product.transition_s * 1e12:.1f} and {fine.transition_s * 1e12:.1f} ps")
+    assert not misses(fine.delay_s, product.delay_s)
+    assert not misses(fine.transition_s, product.transition_s)
+
+
 def test_a_state_without_a_kit_group_is_an_error(tmp_path):
     header = (Path(__file__).parent / "cases" / "kitlib" / "good.lib").read_text().split('    cell ("nokit__inv_1")')[0]
     path = tmp_path / "nokit.lib"
     path.write_text(header + (CASES / "one_when_cell.lib").read_text())
     kit = kitlib.read("nokit", "tt", ["nokit__xor2_1"], build=tmp_path, path=path)
+    with pytest.raises(CharError, match="the states B let A switch X, and no kit timing group of A allows them"):
+        groups_of(kit, kit.cell("nokit__xor2_1"), "X", {})
+
+
+def kit_of(tmp_path, case):
+    header = (Path(__file__).parent / "cases" / "kitlib" / "good.lib").read_text().split('    cell ("nokit__inv_1")')[0]
+    path = tmp_path / "nokit.lib"
+    path.write_text(header + (CASES / case).read_text())
+    return kitlib.read("nokit", "tt", ["nokit__xor2_1"], build=tmp_path, path=path)
+
+
+def test_groups_without_when_take_the_states_of_their_sense(tmp_path):
+    """hd xor2_1: a positive and a negative group of each input, neither with `when`."""
+    kit = kit_of(tmp_path, "sense_groups_cell.lib")
+    groups = groups_of(kit, kit.cell("nokit__xor2_1"), "X", {})
+    found = [(group.related_pin, group.timing_sense, [state.label() for state in group.states]) for group in groups]
+    assert found == [("A", "positive_unate", ["!B"]), ("A", "negative_unate", ["B"]),
+                     ("B", "positive_unate", ["!A"]), ("B", "negative_unate", ["A"])]
+    # added points go to the group of their sense only
+    added = {("A", "", "negative_unate"): ((0.5e-9,), ())}
+    grids = {(group.related_pin, group.timing_sense): group.grid.slews_s
+             for group in groups_of(kit, kit.cell("nokit__xor2_1"), "X", added)}
+    assert grids["A", "negative_unate"] == pytest.approx((0.1e-9, 0.5e-9, 1e-9), rel=1e-12, abs=0)
+    assert grids["A", "positive_unate"] == pytest.approx((0.1e-9, 1e-9), rel=1e-12, abs=0)
+
+
+def test_a_sense_without_its_group_is_an_error(tmp_path):
+    kit = kit_of(tmp_path, "one_sense_cell.lib")
     with pytest.raises(CharError, match="the states B let A switch X, and no kit timing group of A allows them"):
         groups_of(kit, kit.cell("nokit__xor2_1"), "X", {})
 
@@ -251,9 +310,11 @@ def test_the_committed_grid_must_match_its_inputs(tmp_path):
     header = driver_build.header(tmp_path, corner)
     netlist = netlists.extract([NAND2], netlists.SAMPLE_CONFIG, tmp_path)[NAND2]
     plan_ = plan(NAND2, netlist, header, corner, tmp_path, {})
-    right = {(NAND2, "tt", group.related_pin): study.Added((), (), study_inputs(plan_, group)) for group in plan_.groups}
+    keys = {group.related_pin: study.grid_key(NAND2, "tt", group.related_pin, group.when, group.timing_sense)
+            for group in plan_.groups}
+    right = {keys[group.related_pin]: study.Added((), (), study_inputs(plan_, group)) for group in plan_.groups}
     assert grid_problems(plan_, right) == []
-    stale = dict(right) | {(NAND2, "tt", "B"): study.Added((), (), "0" * 16)}
+    stale = dict(right) | {keys["B"]: study.Added((), (), "0" * 16)}
     assert [problem for problem in grid_problems(plan_, stale) if "other inputs" in problem and " B to Y" in problem]
     missing = {key: value for key, value in right.items() if key[2] != "A"}
     assert [problem for problem in grid_problems(plan_, missing) if "no study" in problem and " A to Y" in problem]

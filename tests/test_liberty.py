@@ -230,7 +230,7 @@ ERRORS = [
     ({"capacitance_f": {"A": (math.nan, 1e-15), "B": (1e-15, 1e-15)}}, "pin A capacitance is nan, not a finite number"),
     ({"area_um2": math.inf}, "area is inf, not a finite number"),
     ({"area_source": "LEF */ SIZE"}, "area source 'LEF \\*/ SIZE' is empty or would end its comment early"),
-    ({"arcs": [arc("A", "(B)", SMALL, 1), arc("A", "(B)", LARGE, 2)]}, r"arc A-Y@\(B\) \(combinational\) is given twice"),
+    ({"arcs": [arc("A", "(B)", SMALL, 1), arc("A", "(B)", LARGE, 2)]}, r"arc A-Y@\(B\) \(negative_unate, combinational\) is given twice"),
 ]
 
 
@@ -304,3 +304,22 @@ def test_lef_faults(tmp_path):
     path.write_text(LEF.replace("END nokit__buf_1\n", ""))
     with pytest.raises(kitfiles.KitFileError, match="nokit.lef: MACRO nokit__buf_1 has no END$"):
         kitfiles.cell_size("nokit__buf_1", path)
+
+
+def test_a_cell_left_out_at_one_corner_is_written_at_the_others(tmp_path):
+    from parload.char.build import place
+    from parload.char.median import left_out, project_left_out
+    from parload.pending import read_pending
+
+    rows = read_pending(ROOT / "tests" / "cases" / "char" / "left_out_one_corner.pending")
+    corners = ["tt", "ss", "ff"]
+    leave = project_left_out(rows, corners) | left_out(rows, corners)
+    summary = {"left_out": [], "written": []}
+    for corner in corners:
+        place(tmp_path, kitlib.read(HDLL, corner, build=ROOT / "build"), make_model(corner=corner), leave, summary)
+    assert summary["written"] == [f"lib/tt/{CELL}.lib", f"lib/ff/{CELL}.lib"]
+    assert summary["left_out"] == [{"cell": CELL, "corner": "ss",
+                                    "reason": "left out at ss: median error against the kit 12.00%"}]
+    assert sorted(path.relative_to(tmp_path).as_posix() for path in tmp_path.rglob("*.lib")) == [
+        f"lib/ff/{CELL}.lib", f"lib/tt/{CELL}.lib"]
+    assert 'library ("parload_sky130_fd_sc_hdll__nand2_8_ff")' in (tmp_path / "lib" / "ff" / f"{CELL}.lib").read_text()

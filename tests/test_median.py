@@ -203,6 +203,23 @@ def test_the_cell_left_out_at_ss_passes():
     assert report.corners["ss"].library_pct == pytest.approx(5)
 
 
+def test_a_cell_left_out_is_listed_with_the_char_stage_median():
+    rows = read_pending(CASES / "left_out" / "pending")
+    summary = {"kit_points": [{"cell": XOR_HDLL, "corner": "ss", "entries": 196, "median_pct": 12.5},
+                              {"cell": XOR_HDLL, "corner": "tt", "entries": 196, "median_pct": 4.0}]}
+    report = check(CASES / "left_out", ["ss"], rows, char_summary=summary)
+    assert report.problems == []
+    assert report.left == [{"cell": XOR_HDLL, "corner": "ss", "entries": 196, "median_pct": 12.5,
+                            "reason": "left out at ss, median error against the kit 10.10%"}]
+    text = report_markdown(report)
+    assert f"| ss | {XOR_HDLL} | 196 | 12.500% | left out at ss, median error against the kit 10.10% |" in text
+    # without the summary the row still stands, with no figure of its own
+    assert "| ss | " + XOR_HDLL + " | - | - |" in report_markdown(check(CASES / "left_out", ["ss"], rows))
+    # a garbled summary is a problem, not a missing figure
+    garbled = check(CASES / "left_out", ["ss"], rows, char_summary={"kit_points": [{"cell": XOR_HDLL}]})
+    assert any("kit_points entry" in problem for problem in garbled.problems)
+
+
 def test_a_listed_cell_in_the_library_is_a_problem():
     problems = check(CASES / "three", CORNERS, [row(XOR_HDLL, "ss"), row(NAND_HDLL, "tt", line=2)]).problems
     assert len(problems) == 2

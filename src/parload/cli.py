@@ -32,6 +32,13 @@ def main(argv: list[str] | None = None) -> int:
     median.add_argument("--pending", type=Path, default=ROOT / "signoff" / "pending")
     median.add_argument("--report", type=Path, default=ROOT / "build" / "char" / "kit_median.md")
 
+    cause = commands.add_parser("cause", help="the cause study of a cell's difference from the kit: its tables on the "
+                                              "CDL, the C-only and the RC extraction and other models, its device sizes, "
+                                              "its internal nodes and a buffer-shaped input")
+    cause.add_argument("--cell", action="append", help="full cell name (default: both xor2_1 cells)")
+    cause.add_argument("--corner", action="append", help="corner (default: every corner of config/cells.toml)")
+    cause.add_argument("--build", type=Path, default=ROOT / "build")
+
     samples = commands.add_parser("samples", help="copy the built views that samples/ holds over the committed ones")
     samples.add_argument("--build", type=Path, default=ROOT / "build")
 
@@ -55,6 +62,14 @@ def main(argv: list[str] | None = None) -> int:
             from parload.char import build as char_build
             char_build.run(arguments.build, sample=arguments.sample)
         return status
+
+    if arguments.command == "cause":
+        from parload.char import cause
+        from parload.config import load_cell_config
+        cells = arguments.cell or load_cell_config().full_names(("xor2_1",))
+        corners = arguments.corner or list(load_cell_config().corners)
+        cause.run(cells, corners, arguments.build)
+        return 0
 
     if arguments.command == "bench":
         if arguments.name == "cellwire":
@@ -94,6 +109,7 @@ def print_pending(path: Path) -> int:
 
 
 def median_check(config_path: Path, pending_path: Path, report_path: Path) -> int:
+    import json
     import tomllib
 
     from parload.char.median import check, report_markdown
@@ -108,7 +124,9 @@ def median_check(config_path: Path, pending_path: Path, report_path: Path) -> in
     corners = list(load_cell_config().corners)
     unjudged = tuple(corner for corner in corners if corner not in judged)
     signoff_dir = ROOT / "build" / "signoff" / name
-    report = check(signoff_dir, corners, read_pending(pending_path), name, unjudged=unjudged)
+    summary_path = ROOT / "build" / "char" / "summary.json"
+    summary = json.loads(summary_path.read_text()) if summary_path.is_file() else None
+    report = check(signoff_dir, corners, read_pending(pending_path), name, unjudged=unjudged, char_summary=summary)
     text = report_markdown(report)
     report_path.parent.mkdir(parents=True, exist_ok=True)
     report_path.write_text(text)

@@ -97,6 +97,7 @@ class CellConfig:
     libraries: dict[str, str]
     corners: dict[str, Corner]
     lefs: dict[str, str] = field(default_factory=dict)
+    cdls: dict[str, str] = field(default_factory=dict)
 
     def full_names(self, cells: tuple[str, ...] | None = None) -> list[str]:
         return [f"{library}__{cell}" for library in self.libraries for cell in (cells or self.cells)]
@@ -118,6 +119,13 @@ class CellConfig:
         if library not in self.lefs:
             raise ValueError(f"library {library!r} has no lef entry in the cell configuration")
         return Path(self.lefs[library].replace("$PDK_ROOT", str(kitfiles.pdk_root())))
+
+    def cdl_path(self, library: str) -> Path:
+        if library not in self.libraries:
+            raise ValueError(f"library {library!r} is not in the cell configuration (known: {', '.join(self.libraries)})")
+        if library not in self.cdls:
+            raise ValueError(f"library {library!r} has no cdl entry in the cell configuration")
+        return Path(self.cdls[library].replace("$PDK_ROOT", str(kitfiles.pdk_root())))
 
 
 def split_cell(full_name: str) -> tuple[str, str]:
@@ -151,4 +159,5 @@ def load_cell_config(path: Path | None = None) -> CellConfig:
         libraries={entry["name"]: entry["liberty"] for entry in config["library"]},
         corners=corners,
         lefs={entry["name"]: entry["lef"] for entry in config["library"] if "lef" in entry},
+        cdls={entry["name"]: entry["cdl"] for entry in config["library"] if "cdl" in entry},
     )

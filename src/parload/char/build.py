@@ -61,7 +61,8 @@ def study_group(plan_: CellPlan, group: Group, count: spice.RunCount, records: l
                             f"{miss.load_f * 1e15:.4g} fF, {miss.share:.2f} of the bound" for miss in misses[:6])
         raise CharError(f"{plan_.cell} {group.related_pin} to {group.pin}, corner {plan_.corner.name}: the midpoint "
                         f"study still adds points after {study.MAX_ROUNDS} rounds ({listing})")
-    return {"cell": plan_.cell, "corner": plan_.corner.name, "related_pin": group.related_pin,
+    return {"cell": plan_.cell, "corner": plan_.corner.name, "related_pin": group.related_pin, "when": group.when or "",
+            "timing_sense": group.timing_sense,
             "added_slews_s": [value for value in grid.slews_s if value not in kit.slews_s],
             "added_loads_f": [value for value in grid.loads_f if value not in kit.loads_f],
             "rounds": rounds, "midpoints": len(between), "worst_share": worst,
@@ -72,14 +73,27 @@ def grid_problems(plan_: CellPlan, added: dict) -> list[str]:
     """Groups whose committed study is missing, or was made on other inputs than these."""
     problems = []
     for group in plan_.groups:
-        key = (plan_.cell, plan_.corner.name, group.related_pin)
-        where = f"{plan_.cell} {group.related_pin} to {group.pin} at {plan_.corner.name}"
+        key = study.grid_key(plan_.cell, plan_.corner.name, group.related_pin, group.when, group.timing_sense)
+        when = f" when {group.when}" if group.when else f" ({group.timing_sense})"
+        where = f"{plan_.cell} {group.related_pin} to {group.pin}{when} at {plan_.corner.name}"
         if key not in added:
             problems.append(f"{study.GRID_FILE.name} holds no study of {where}; run the full build (parload run)")
         elif added[key].inputs != study_inputs(plan_, group):
             problems.append(f"{study.GRID_FILE.name} holds a study of {where} made on other inputs (netlist, models, "
                             f"deck, method or kit grid); run the full build (parload run)")
     return problems
+
+
+def place(build: Path, kit, model, leave: dict[tuple[str, str], str], summary: dict) -> Path | None:
+    """Write the cell's library at its corner, or list it as left out where a pending row says so."""
+    if (model.cell, model.corner) in leave:
+        reason = leave[model.cell, model.corner]
+        summary["left_out"].append({"cell": model.cell, "corner": model.corner, "reason": reason})
+        print(f"left out: {model.cell} at {model.corner}: {reason}", file=sys.stderr)
+        return None
+    path = write_library(library_path(build, model.corner, model.cell), kit, model)
+    summary["written"].append(str(path.relative_to(build)))
+    return path
 
 
 def run(build: Path, sample: bool, pending: Path = PENDING) -> dict:
@@ -118,7 +132,9 @@ def run(build: Path, sample: bool, pending: Path = PENDING) -> dict:
         for name, count in counts.items():
             print(count.line(), flush=True)
         for entry in entries:
-            print(f"study {entry['cell']} {entry['corner']} {entry['related_pin']}: {len(entry['added_slews_s'])} slews and "
+            print(f"study {entry['cell']} {entry['corner']} {entry['related_pin']} {entry['when']} "
+                  f"{entry['timing_sense']}: "
+                  f"{len(entry['added_slews_s'])} slews and "
                   f"{len(entry['added_loads_f'])} loads added in {entry['rounds']} rounds, worst midpoint "
                   f"{entry['worst_share']:.2f} of the bound", flush=True)
 
@@ -151,12 +167,7 @@ def run(build: Path, sample: bool, pending: Path = PENDING) -> dict:
                                           "left_out": (plan_.cell, name) in leave})
             print(f"char {name}: {plan_.cell} median error against the kit at its own index points "
                   f"{np.median(errors):.2f}% of {len(errors)} entries", flush=True)
-            if (plan_.cell, name) in leave:
-                summary["left_out"].append({"cell": plan_.cell, "corner": name, "reason": leave[plan_.cell, name]})
-                print(f"left out: {plan_.cell} at {name}: {leave[plan_.cell, name]}", file=sys.stderr)
-                continue
-            path = write_library(library_path(build, name, plan_.cell), plan_.kit, model)
-            summary["written"].append(str(path.relative_to(build)))
+            place(build, plan_.kit, model, leave, summary)
         print(count.line(), flush=True)
         summary["corners"][name] = {"count": count.as_dict(), "budget_runs": planned, "tables": records}
 

@@ -87,9 +87,9 @@ class _Writer:
         for arc in model.arcs:
             if arc.pin != model.output or arc.related_pin not in model.inputs:
                 self.fail(f"arc {arc.label} does not run from an input to output {model.output}")
-            key = (arc.related_pin, arc.when, arc.timing_type)
+            key = (arc.related_pin, arc.when, arc.timing_sense, arc.timing_type)
             if key in seen:
-                self.fail(f"arc {arc.label} ({arc.timing_type}) is given twice")
+                self.fail(f"arc {arc.label} ({arc.timing_sense}, {arc.timing_type}) is given twice")
             seen.add(key)
 
     # numbers and strings

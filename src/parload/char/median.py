@@ -91,6 +91,7 @@ class Report:
     corners: dict[str, CornerMedians] = field(default_factory=dict)
     problems: list[str] = field(default_factory=list)
     unjudged: list[str] = field(default_factory=list)
+    left: list[dict] = field(default_factory=list)
 
     @property
     def ok(self) -> bool:
@@ -258,8 +259,23 @@ def _read_signoff(path: Path, problems: list[str]) -> dict:
     return report
 
 
+def char_medians(summary: dict | None) -> dict[tuple[str, str], dict]:
+    """The char stage's own median at the kit's index points, by cell and corner, from its summary."""
+    if summary is None:
+        return {}
+    found = {}
+    for entry in summary.get("kit_points", []):
+        try:
+            found[entry["cell"], entry["corner"]] = {"median_pct": float(entry["median_pct"]),
+                                                     "entries": int(entry["entries"])}
+        except (KeyError, TypeError, ValueError):
+            raise MedianError(f"the char summary's kit_points entry {entry!r} is not cell, corner, median_pct "
+                              "and entries") from None
+    return found
+
+
 def check(signoff_dir: Path, corners: list[str], pending_rows: list[Row], name: str = "parload",
-          bound_pct: float = BOUND_PCT, unjudged: tuple[str, ...] = ()) -> Report:
+          bound_pct: float = BOUND_PCT, unjudged: tuple[str, ...] = (), char_summary: dict | None = None) -> Report:
     signoff_dir = Path(signoff_dir)
     report = Report(bound_pct)
     signoff = _read_signoff(signoff_dir / "report.json", report.problems)
@@ -268,6 +284,15 @@ def check(signoff_dir: Path, corners: list[str], pending_rows: list[Row], name: 
     except MedianError as error:
         report.problems.append(str(error))
         listed = {}
+    try:
+        own = char_medians(char_summary)
+    except MedianError as error:
+        report.problems.append(str(error))
+        own = {}
+
+    # cells left out, with the char stage's median where it characterised them
+    for (cell, corner), reason in sorted(listed.items(), key=lambda item: (corners.index(item[0][1]), item[0][0])):
+        report.left.append({"cell": cell, "corner": corner, "reason": reason, **own.get((cell, corner), {})})
 
     # a corner with no lib in the configuration has no csv and no figure
     for corner in unjudged:
@@ -361,6 +386,16 @@ def report_markdown(report: Report) -> str:
         lines.append("")
     for corner in report.unjudged:
         lines += [f"### {corner}", "", "no lib in the configuration, so no cell is judged here", ""]
+    if report.left:
+        lines += ["### cells left out", "",
+                  "the median is the char stage's own, at the kit's index points of the committed run; the reason "
+                  "is the pending row's up to its first semicolon", "",
+                  "| corner | cell | entries | median | reason |", "|---|---|---|---|---|"]
+        for entry in report.left:
+            median = _percent(entry.get("median_pct"))
+            lines.append(f"| {entry['corner']} | {entry['cell']} | {entry.get('entries', '-')} | {median} | "
+                         f"{entry['reason'].split(';')[0]} |")
+        lines.append("")
     if report.problems:
         lines += ["### problems", ""] + [f"- {problem}" for problem in report.problems] + [""]
     return "\n".join(lines)

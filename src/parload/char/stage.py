@@ -54,9 +54,10 @@ def kit_grid(kit: kitlib.KitLibrary, kit_cell: kitlib.KitCell, pin: str, related
 
 
 def groups_of(kit: kitlib.KitLibrary, kit_cell: kitlib.KitCell, pin: str,
-              added: dict[str, tuple[list[float], list[float]]]) -> list[Group]:
+              added: dict[tuple[str, str, str], tuple[list[float], list[float]]]) -> list[Group]:
     """One group per kit timing group: a `when` of the kit narrows the states to those it allows, and a
-    group without one takes the slowest of every state in which the related pin switches the output."""
+    group without one takes the slowest of every state of its timing sense in which the related pin
+    switches the output (every such state where the sense is non_unate)."""
     function = kit_cell.pins[pin].function
     if not function:
         raise CharError(f"{kit_cell.name}: output {pin} has no function")
@@ -71,12 +72,21 @@ def groups_of(kit: kitlib.KitLibrary, kit_cell: kitlib.KitCell, pin: str,
             raise CharError(f"{kit_cell.name}: {arc.related_pin} to {pin} when {arc.when!r} allows no state in "
                             f"which {arc.related_pin} switches {pin}")
         senses = {state.sense for state in states}
-        if senses != {arc.timing_sense}:
+        if arc.when and senses != {arc.timing_sense}:
             raise CharError(f"{kit_cell.name}: {arc.related_pin} to {pin} when {arc.when!r} is "
                             f"{arc.timing_sense} in the kit, and its states are {', '.join(sorted(senses))}")
+        if not arc.when and arc.timing_sense != "non_unate":
+            # a kit group without `when` of one sense (hd xor2_1 writes a positive and a negative group of
+            # each input) takes the states of that sense, and the cover check below finds any it leaves
+            states = [state for state in states if state.sense == arc.timing_sense]
+            if not states:
+                raise CharError(f"{kit_cell.name}: {arc.related_pin} to {pin} is {arc.timing_sense} in the kit, "
+                                f"and no state in which {arc.related_pin} switches {pin} is "
+                                f"({', '.join(sorted(senses))})")
         grid = kit_grid(kit, kit_cell, pin, arc.related_pin)
-        if arc.related_pin in added:
-            grid = with_added(grid, *added[arc.related_pin])
+        key = (arc.related_pin, arc.when or "", arc.timing_sense)
+        if key in added:
+            grid = with_added(grid, *added[key])
         groups.append(Group(pin, arc.related_pin, arc.timing_sense, arc.when, states, grid, arc))
     if not groups:
         raise CharError(f"{kit_cell.name}: output {pin} has no timing group in the kit")
@@ -98,7 +108,8 @@ def plan(cell: str, netlist: Path, header: Path, corner: Corner, build: Path, ad
         setting = setting_for(cell, netlist, header, corner, kit_cell, build)
     except (DriverError, netlists.NetlistError) as error:
         raise CharError(f"{error} (corner {corner.name})") from None
-    mine = {related: (entry.slews_s, entry.loads_f) for (name, corner_name, related), entry in added.items()
+    mine = {(related, when, sense): (entry.slews_s, entry.loads_f)
+            for (name, corner_name, related, when, sense), entry in added.items()
             if name == cell and corner_name == corner.name}
     return CellPlan(cell, library, corner, kit, kit_cell, setting,
                     groups_of(kit, kit_cell, setting.output, mine))
@@ -187,10 +198,24 @@ def pin_capacitances(plan: CellPlan, count: spice.RunCount | None = None) -> dic
     return found
 
 
-def kit_points_errors(plan: CellPlan, arcs: list[ArcTables]) -> list[float]:
-    """100 |own - kit| / |kit| of every delay and slew entry at the kit's own index points, the second
-    computation of the kit median beside the sign-off's, which also compares at added points."""
-    errors = []
+@dataclass(frozen=True)
+class KitPair:
+    """One delay or slew entry at a kit index point, own and kit in library time units."""
+    arc: str
+    table: str
+    slew: float
+    load: float
+    own: float
+    kit: float
+
+    @property
+    def error_pct(self) -> float:
+        return 100.0 * abs(self.own - self.kit) / abs(self.kit)
+
+
+def kit_pairs(plan: CellPlan, arcs: list[ArcTables]) -> list[KitPair]:
+    """Every delay and slew entry of the tables at the kit's own index points beside the kit's value."""
+    pairs = []
     for group, arc in zip(plan.groups, arcs):
         for name in TABLES:
             kit_table = group.kit_arc.tables.get(name) if group.kit_arc else None
@@ -198,13 +223,20 @@ def kit_points_errors(plan: CellPlan, arcs: list[ArcTables]) -> list[float]:
                 raise CharError(f"{plan.cell} {arc.label} at {plan.corner.name}: the kit has no {name}")
             rows = [arc.grid.slews_s.index(value * plan.kit.time_unit_s) for value in kit_table.index_1]
             columns = [arc.grid.loads_f.index(value * plan.kit.capacitance_unit_f) for value in kit_table.index_2]
-            for row, kit_row in zip(rows, kit_table.values):
-                for column, kit_value in zip(columns, kit_row):
+            label = f"{arc.label} {arc.timing_sense}"
+            for row, slew, kit_row in zip(rows, kit_table.index_1, kit_table.values):
+                for column, load, kit_value in zip(columns, kit_table.index_2, kit_row):
                     if kit_value == 0:
                         raise CharError(f"{plan.cell} {arc.label} {name} at {plan.corner.name}: a kit entry is zero")
                     own = arc.tables[name][row, column] / plan.kit.time_unit_s
-                    errors.append(100.0 * abs(own - kit_value) / abs(kit_value))
-    return errors
+                    pairs.append(KitPair(label, name, slew, load, float(own), float(kit_value)))
+    return pairs
+
+
+def kit_points_errors(plan: CellPlan, arcs: list[ArcTables]) -> list[float]:
+    """100 |own - kit| / |kit| of every delay and slew entry at the kit's own index points, the second
+    computation of the kit median beside the sign-off's, which also compares at added points."""
+    return [pair.error_pct for pair in kit_pairs(plan, arcs)]
 
 
 def cell_area(plan: CellPlan) -> tuple[float, str]:
