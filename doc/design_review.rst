@@ -391,7 +391,7 @@ The first fifteen cases were found in the plan before design work began. Cases 1
      - hd xor2_1 writes each input as two groups without ``when``, one positive_unate and one negative_unate, and the char stage stopped because a group's states did not all share its sense.
      - medium
      - A group without ``when`` takes the states of its own sense, a non_unate group every state, and the cover check still finds a state that no group takes.
-     - ``tests/test_char.py`` (``sense_groups_cell.lib``, and ``one_sense_cell.lib`` with one group missing)
+     - ``tests/test_char.py`` (``sense_groups_cell.lib``, ``one_sense_cell.lib`` with one group missing, and ``wrong_sense_cell.lib`` with a sense that no state has)
    * - 77
      - The Liberty writer took two groups with the same related pin, ``when`` and timing type for one group given twice, which hd xor2_1's two groups of each input are.
      - medium

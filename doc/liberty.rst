@@ -594,7 +594,7 @@ Builds and cost
 
 ``parload run --sample`` characterises the CI sample on the committed grid, and ``parload run`` runs the study first and rewrites ``config/char_grid.toml``. Both print the planned runs of each corner before simulating and the count after, write ``build/char/summary.json`` with the count of every table process, and print each left-out cell. A run is one transient, and each table process adds its calibration run. ``scripts/benchmark.py --stage char [--sample]`` runs the stage in a fresh build folder and prints processes, runs and core-seconds per corner and per table.
 
-In ``.ci/run`` on a fresh clone of commit 43c415a, on two cores, the char stage of the CI sample ran 666, 734 and 756 runs (660, 728 and 750 transients and the capacitance runs) in 10 ngspice processes a corner, for 231.4, 244.1 and 274.9 core-seconds at tt, ss and ff. The sample build (wire model, driver tables and char stage) took 1,222 s, the tests 169 s and the sign-off 223 s, and the whole run 26 min 54 s.
+In ``.ci/run`` on a fresh clone of commit 0ccd93d, on two cores, the char stage of the CI sample ran 1,510, 1,621 and 1,656 runs (1,492, 1,603 and 1,638 transients and the capacitance runs) in 30, 34 and 30 ngspice processes, for 325.0, 338.0 and 364.0 core-seconds at tt, ss and ff. The sample build (wire model, driver tables and char stage) took 1,290 s, the tests 226 s and the sign-off 265 s, and the whole run 29 min 42 s. The sign-off ended in SIGNOFF OPEN: ``liberty`` passed 27 of 34 items and ``arcs`` 100 of 122, every other item stood on ``signoff/pending`` (the cells left out and the tool rows), and ``reference`` passed at all three corners with library medians of 3.97% at tt, 9.06% at ss and 4.88% at ff.
 
 ``parload cause`` runs the cause study of xor2_1 (or of the cells given with ``--cell``) at every corner, and neither build runs it.
 

@@ -273,11 +273,11 @@ def test_a_state_without_a_kit_group_is_an_error(tmp_path):
         groups_of(kit, kit.cell("nokit__xor2_1"), "X", {})
 
 
-def kit_of(tmp_path, case):
+def kit_of(tmp_path, case, cell="nokit__xor2_1"):
     header = (Path(__file__).parent / "cases" / "kitlib" / "good.lib").read_text().split('    cell ("nokit__inv_1")')[0]
     path = tmp_path / "nokit.lib"
     path.write_text(header + (CASES / case).read_text())
-    return kitlib.read("nokit", "tt", ["nokit__xor2_1"], build=tmp_path, path=path)
+    return kitlib.read("nokit", "tt", [cell], build=tmp_path, path=path)
 
 
 def test_groups_without_when_take_the_states_of_their_sense(tmp_path):
@@ -299,6 +299,13 @@ def test_a_sense_without_its_group_is_an_error(tmp_path):
     kit = kit_of(tmp_path, "one_sense_cell.lib")
     with pytest.raises(CharError, match="the states B let A switch X, and no kit timing group of A allows them"):
         groups_of(kit, kit.cell("nokit__xor2_1"), "X", {})
+
+
+def test_a_group_of_a_sense_that_no_state_has_is_an_error(tmp_path):
+    kit = kit_of(tmp_path, "wrong_sense_cell.lib", "nokit__nand2_1")
+    with pytest.raises(CharError, match="A to X is positive_unate in the kit, and the states in which A switches X "
+                                        "are negative_unate"):
+        groups_of(kit, kit.cell("nokit__nand2_1"), "X", {})
 
 
 def test_the_committed_grid_must_match_its_inputs(tmp_path):

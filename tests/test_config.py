@@ -81,3 +81,18 @@ def test_magic_entries_missing_fail(tmp_path):
         kitfiles.magic_gds_layer("MET1", path)
     with pytest.raises(kitfiles.KitFileError, match="allm1"):
         kitfiles.magic_resistance("allm1", path)
+
+
+def test_kit_files_of_the_cell_configuration(tmp_path):
+    from parload.config import CONFIG_DIR, load_cell_config
+
+    config = load_cell_config()
+    assert config.cdl_path("sky130_fd_sc_hd").name == "sky130_fd_sc_hd.cdl"
+    assert config.lef_path("sky130_fd_sc_hdll").name == "sky130_fd_sc_hdll_merged.lef"
+    with pytest.raises(ValueError, match="'nokit' is not in the cell configuration"):
+        config.cdl_path("nokit")
+    text = (CONFIG_DIR / "cells.toml").read_text()
+    path = tmp_path / "cells.toml"
+    path.write_text(text.replace('cdl = "$PDK_ROOT/sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl"\n', ""))
+    with pytest.raises(ValueError, match="sky130_fd_sc_hdll' has no cdl entry"):
+        load_cell_config(path).cdl_path("sky130_fd_sc_hdll")

@@ -3,13 +3,12 @@ from pathlib import Path
 import pytest
 
 from parload import devices, netlists
+from parload.config import load_cell_config
 from parload.devices import DeviceError, compare
 
 CASES = Path(__file__).parent / "cases" / "devices"
 CDL = CASES / "nokit.cdl"
 NAND2 = "nokit__nand2_1"
-KIT_CDL = {"sky130_fd_sc_hd": Path("/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl"),
-           "sky130_fd_sc_hdll": Path("/opt/pdk/sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl")}
 XOR2 = ["sky130_fd_sc_hd__xor2_1", "sky130_fd_sc_hdll__xor2_1"]
 
 
@@ -90,13 +89,12 @@ def test_search_that_runs_out_of_steps_fails(monkeypatch):
 
 @pytest.fixture(scope="module")
 def xor2_netlists(tmp_path_factory):
-    # the full configuration, because the sample one extracts hd xor2_1 without resistors
     return netlists.extract(XOR2, netlists.FULL_CONFIG, tmp_path_factory.mktemp("xor2"))
 
 
 @pytest.mark.parametrize("cell", XOR2)
 def test_kit_xor2_1_against_its_cdl(xor2_netlists, cell):
-    comparison = compare(KIT_CDL[cell.split("__")[0]], xor2_netlists[cell], cell)
+    comparison = compare(load_cell_config().cdl_path(cell.split("__")[0]), xor2_netlists[cell], cell)
     print("\n" + comparison.report())
     assert len(comparison.rows) == 10
     assert all(row.cdl and row.extracted for row in comparison.rows)

@@ -113,19 +113,18 @@ class CellConfig:
         text = self.libraries[library].replace("{kit_corner}", self.corner(corner).kit_corner)
         return Path(text.replace("$PDK_ROOT", str(kitfiles.pdk_root())))
 
-    def lef_path(self, library: str) -> Path:
+    def _kit_file(self, library: str, entries: dict[str, str], key: str) -> Path:
         if library not in self.libraries:
             raise ValueError(f"library {library!r} is not in the cell configuration (known: {', '.join(self.libraries)})")
-        if library not in self.lefs:
-            raise ValueError(f"library {library!r} has no lef entry in the cell configuration")
-        return Path(self.lefs[library].replace("$PDK_ROOT", str(kitfiles.pdk_root())))
+        if library not in entries:
+            raise ValueError(f"library {library!r} has no {key} entry in the cell configuration")
+        return Path(entries[library].replace("$PDK_ROOT", str(kitfiles.pdk_root())))
+
+    def lef_path(self, library: str) -> Path:
+        return self._kit_file(library, self.lefs, "lef")
 
     def cdl_path(self, library: str) -> Path:
-        if library not in self.libraries:
-            raise ValueError(f"library {library!r} is not in the cell configuration (known: {', '.join(self.libraries)})")
-        if library not in self.cdls:
-            raise ValueError(f"library {library!r} has no cdl entry in the cell configuration")
-        return Path(self.cdls[library].replace("$PDK_ROOT", str(kitfiles.pdk_root())))
+        return self._kit_file(library, self.cdls, "cdl")
 
 
 def split_cell(full_name: str) -> tuple[str, str]:

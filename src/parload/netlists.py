@@ -53,10 +53,8 @@ def digest(path: Path, cell: str) -> str:
     return hashlib.sha256(check_rc(path, cell).encode()).hexdigest()
 
 
-def extract(cells: list[str], config: Path, build: Path) -> dict[str, Path]:
-    """RC netlists of the cells by `signoff extract`, the very netlists that the sign-off simulates."""
-    folder = Path(build) / "extracted"
-    logs = Path(build) / "extract"
+def run_extract(cells: list[str], config: Path, folder: Path, logs: Path) -> None:
+    """`signoff extract` of the cells as the configuration lists them, CELL.spice into folder."""
     command = ["signoff", "extract", str(config), *cells, "--to", str(folder), "--out", str(logs)]
     try:
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -65,6 +63,12 @@ def extract(cells: list[str], config: Path, build: Path) -> dict[str, Path]:
     if result.returncode != 0:
         raise NetlistError(f"{' '.join(command)} ended with status {result.returncode}: "
                            f"{(result.stdout + result.stderr).strip()[-2000:]}")
+
+
+def extract(cells: list[str], config: Path, build: Path) -> dict[str, Path]:
+    """RC netlists of the cells by `signoff extract`, the very netlists that the sign-off simulates."""
+    folder = Path(build) / "extracted"
+    run_extract(cells, config, folder, Path(build) / "extract")
     netlists = {}
     for cell in cells:
         path = folder / f"{cell}.spice"

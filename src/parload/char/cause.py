@@ -3,7 +3,6 @@ import hashlib
 import json
 import re
 import statistics
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -101,15 +100,10 @@ def c_only_netlists(cells: list[str], build: Path) -> dict[str, Path]:
     config.write_text('# written by parload cause: the C-only extraction of the cause study\n'
                       'include = "signoff/parload.limits.toml"\n\n'
                       f'[library]\ncells = [{listed}]\nparasitics = "c"\n')
-    command = ["signoff", "extract", str(config.resolve()), *cells, "--to", str((folder / "c").resolve()),
-               "--out", str((folder / "c_log").resolve())]
     try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise CauseError("signoff is not on PATH") from None
-    if result.returncode != 0:
-        raise CauseError(f"{' '.join(command)} ended with status {result.returncode}: "
-                         f"{(result.stdout + result.stderr).strip()[-2000:]}")
+        netlists.run_extract(cells, config.resolve(), (folder / "c").resolve(), (folder / "c_log").resolve())
+    except netlists.NetlistError as error:
+        raise CauseError(str(error)) from None
     found = {}
     for cell in cells:
         path = folder / "c" / f"{cell}.spice"

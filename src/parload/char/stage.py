@@ -81,8 +81,8 @@ def groups_of(kit: kitlib.KitLibrary, kit_cell: kitlib.KitCell, pin: str,
             states = [state for state in states if state.sense == arc.timing_sense]
             if not states:
                 raise CharError(f"{kit_cell.name}: {arc.related_pin} to {pin} is {arc.timing_sense} in the kit, "
-                                f"and no state in which {arc.related_pin} switches {pin} is "
-                                f"({', '.join(sorted(senses))})")
+                                f"and the states in which {arc.related_pin} switches {pin} are "
+                                f"{', '.join(sorted(senses))}")
         grid = kit_grid(kit, kit_cell, pin, arc.related_pin)
         key = (arc.related_pin, arc.when or "", arc.timing_sense)
         if key in added:

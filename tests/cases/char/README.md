@@ -9,3 +9,4 @@ These files are written for the tests of the char stage. The made-up cells of th
 | sense_groups_cell.lib | The same cell written as the hd library writes xor2_1: two timing groups of each input without `when`, one positive_unate and one negative_unate, each with its own round values. |
 | one_sense_cell.lib | sense_groups_cell.lib without the negative_unate group of A, so that the state with B high has no kit group. |
 | left_out_one_corner.pending | A pending list that leaves hdll nand2_8 out at ss by the sign-off's key and hd nand2_8 out at ff by the project's key, so that hdll nand2_8 is written at tt and ff and listed at ss. |
+| wrong_sense_cell.lib | sense_groups_cell.lib with the function of a nand2 (nokit__nand2_1), so that its positive_unate groups name a sense that no state of the function has. |
