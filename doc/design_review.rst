@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first fifteen cases were found in the plan before design work began. Cases 16 to 19 come from a second reading of the plan and the specification, made without simulation. Cases 20 to 27 come from one reader who was given only the requirements, the plan and the wire model as built (``doc/wire_model.rst``), after the isolated line and the cross-validated split had changed the plan. Cases 28 to 37 come from a second such reader, given the requirements of met2, met3 and the release's proof, the plan and the manual of the three layers. Cases 38 to 47 come from a third, given the requirements of the solver, the plan and the manual of the solver and RC lines (``doc/solver.rst``). Cases 48 to 50 are findings D2, D4 and D5 of the plan's review of the driver and first Liberty issues. Cases 51 to 60 come from a fourth reader, given the requirements of the driver stage, the plan and its review, and the manual of the driver stage (``doc/driver.rst``). Cases 61 to 63 are findings D1, D3 and D4 of the plan's review of the driver and first Liberty issues, as the first Liberty issue meets them. Cases 64 to 73 come from a fifth reader, given the requirements of the first Liberty issue, the plan and the manual of the char stage and the Liberty view (``doc/liberty.rst``). Case 74 was found while reading a figure of that issue's tests. Cases 75 to 83 were found while building xor2_1 into both libraries and its cause study. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
+The first fifteen cases were found in the plan before design work began. Cases 16 to 19 come from a second reading of the plan and the specification, made without simulation. Cases 20 to 27 come from one reader who was given only the requirements, the plan and the wire model as built (``doc/wire_model.rst``), after the isolated line and the cross-validated split had changed the plan. Cases 28 to 37 come from a second such reader, given the requirements of met2, met3 and the release's proof, the plan and the manual of the three layers. Cases 38 to 47 come from a third, given the requirements of the solver, the plan and the manual of the solver and RC lines (``doc/solver.rst``). Cases 48 to 50 are findings D2, D4 and D5 of the plan's review of the driver and first Liberty issues. Cases 51 to 60 come from a fourth reader, given the requirements of the driver stage, the plan and its review, and the manual of the driver stage (``doc/driver.rst``). Cases 61 to 63 are findings D1, D3 and D4 of the plan's review of the driver and first Liberty issues, as the first Liberty issue meets them. Cases 64 to 73 come from a fifth reader, given the requirements of the first Liberty issue, the plan and the manual of the char stage and the Liberty view (``doc/liberty.rst``). Case 74 was found while reading a figure of that issue's tests. Cases 75 to 83 were found while building xor2_1 into both libraries and its cause study. Cases 84 to 87 are findings E1, E2, E3 and E5 of the plan's review of the limits and buffered-output issues, as the limits issue meets them, cases 88 to 95 were found while building the limits stage, and cases 96 to 105 come from a sixth reader, given the requirements of the limits issue, the plan and the manual of the limits stage (``doc/limits.rst``). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -226,7 +226,7 @@ The first fifteen cases were found in the plan before design work began. Cases 1
      - N is converged on delay alone, for one drive.
      - medium
      - The criterion also holds the far-end slew and the RMS and peak of the line's current. N holds for the drive it was found with, so the driver stage must converge with its own tables.
-     - ``tests/test_rcline.py`` (segment doubling); the cellwire comparison doubles the segments with the driver tables in the solver (``parload.cellwire.converge``), run by the sign-off benches ``cellwire_*``
+     - ``tests/test_rcline.py`` (segment doubling); the cellwire comparison doubles the segments with the driver tables in the solver (``parload.benches.cellwire.converge``), run by the sign-off benches ``cellwire_*``
    * - 44
      - A card on the first line of an included file could be dropped as a title.
      - medium
@@ -427,3 +427,113 @@ The first fifteen cases were found in the plan before design work began. Cases 1
      - low
      - The CDL's stress and area entries are dropped and its widths, lengths and multipliers kept, and the manual says that the CDL run lacks both capacitances.
      - ``tests/test_cause.py`` (the CDL as ngspice devices, with a two-fold device and garbled cells)
+   * - 84
+     - max_capacitance taken as the least of the slew limit and the met1 path's EM limit puts a net that goes on to met2 through one via (0.29 mA) over its limit: at 1000 MT/s the met1 path allows about 190 fF and the met2 path about 150 fF (hdll nand2_8, tt).
+     - high
+     - ``max_capacitance`` is the least of the slew-limited load and the EM-limited loads of the met1, met2 and met3 paths at 1000 MT/s (``parload.limits.pick``); the report names the binding one. Every nand2_8 pin at tt and ff is now bound by the met2 path's via.
+     - ``tests/test_limits_pick.py`` (``test_max_capacitance_least_both_orders``, ``test_binding_path_both_orders``), ``tests/test_limits_rules.py`` (``test_binding_element_both_orders``, ``test_met3_bound_by_its_via``), and the sign-off fault ``greatest_load``
+   * - 85
+     - An EM search that stops where the output no longer swings within 10% of a rail reads the toggle limit as the EM limit: hdll xor2_1 at tt stops swinging at 1000 MT/s near 22 fF, where its average current is about a tenth of the mcon's limit.
+     - high
+     - The EM-limited load is searched up to the slew-limited load, counting the current whether or not the swing completes; a path that meets every limit there is reported as not EM-limited with its shares; the toggle limit is a figure of its own and never enters ``max_capacitance``. The em bench runs at the smaller of the EM-limited and slew-limited loads and gates RMS and peak current.
+     - ``tests/test_limits_em.py`` (``test_pin_not_em_limited_below_its_slew_limit``, ``test_toggle_limit``, ``test_just_past_the_em_limit``), the sign-off rows ``em_*_rms_pct`` and ``em_*_peak_pct``
+   * - 86
+     - The slew-limited load takes the worse of two edges and nothing tested the pick: on every sample pin the rising edge binds, at a third to a fifth of the falling edge's load on xor2_1 (hd xor2_1 at tt 58.6 against 183.2 fF), so a pick of the better edge would write up to five times the value.
+     - high
+     - The edge with the smaller load binds (``parload.limits.slew.binding_edge``), and the NLDM check takes the larger of the rise and fall transitions of every timing group at the found load.
+     - ``tests/test_limits_slew.py`` (``test_the_smaller_load_binds`` in both orders, ``test_the_larger_of_rise_and_fall_is_checked`` in both orders), ``tests/test_limits_stage.py`` (every sample pin and corner)
+   * - 87
+     - CI on two cores has no room for a larger sample once the limits stage and its benches are added.
+     - high
+     - The CI sample stays nand2_8 and xor2_1 of both libraries; the limits stage runs its slew bisections as one ngspice process a round for every candidate of a pin and its EM searches in the solver, in worker processes (922 ngspice runs in 182 core-seconds and 628 solver runs in 85 core-seconds for the four sample cells at three corners, in the first run here); every long stage prints its progress against its budget by count; the benchmark holds the sample's ngspice runs against the plan's cap and fails over it; ``.ci/run`` prints its time per step.
+     - ``tests/test_progress.py``, ``tests/test_benchmark.py``, the CI time of this issue's landing (closing note); the sample's count over the cap stands on ``signoff/pending`` (``plan:budget:ci_sample_runs``)
+   * - 88
+     - The slew-limited load of hdll nand2_8 at tt (652.8 fF) and of nand2_8 at ss (884.7 and 1193.1 fF) lies past the last load of the kit's index (635.8, 706.1 and 933.1 fF), so the NLDM table has no entry to check it against and the written table would be extrapolated at ``max_capacitance``.
+     - medium
+     - The full build adds a load point 10% past such a load, to three digits, to every timing group of that cell and corner (``config/limits_grid.toml``, generated with its generator) and runs the char and limits stages once more; the CI sample characterises the committed points and fails where a load lies past them. The midpoint study does not judge the interval such a point adds.
+     - ``tests/test_limits_slew.py`` (``test_the_table_agrees_with_the_search_at_the_binding_edge``, ``test_the_last_load_point_is_read_and_one_past_it_fails``), ``tests/test_flow.py`` (a second char and limits run, and a failure when points are still missing)
+   * - 89
+     - A first bracket centred on the table's estimate returns the estimate itself wherever ngspice keeps the low end there, so the NLDM check reads 0.00% by construction (4 of 9 cases inside the grid in the first run of the search).
+     - medium
+     - The first bracket runs from the estimate over 1.2 to the estimate times 1.1, so the found load is never the table's own inverse.
+     - ``tests/test_limits_slew.py`` (``test_the_first_bracket_is_not_centred_on_the_estimate``), ``tests/test_limits_stage.py``
+   * - 90
+     - A toggle run judged settled on its peak current as well never repeats a period within 0.5% in ngspice, whose time points fall differently in every period.
+     - low
+     - A period repeats when its average and RMS currents move by less than 0.5% and its extremes by less than 0.5% of the supply; the peak is read over the last period and compared by the em bench, not used to judge settling.
+     - ``tests/test_limits_em.py`` (``test_repeat_rule_at_the_share``, ``test_repeat_rule_leaves_out_the_peak``)
+   * - 91
+     - The hand figure of the average current into a wire, the line's total capacitance times f times half its far end's variation, reads 2.67% under the solver into 1 mm of met1 at 50 MT/s, past the 2% bound, because the line near the driver overshoots the rails further than its far end.
+     - low
+     - None to the product: the sum over the line's capacitors of C f times half each node's variation, which is the same hand calculation node by node, agrees within 0.001%, and the far-end figure stays in the tests as a listed miss.
+     - ``tests/test_limits_em.py`` (``test_wire_average_against_the_line_charge``; ``test_wire_average_against_hand`` is the listed miss)
+   * - 92
+     - The temperature marks, which the Liberty writer (char stage) needs, read their range from the limits stage's configuration reader, so the char stage would import the stage above it.
+     - low
+     - The reader of ``config/limits.toml`` lives in ``parload.config``, which every stage may import, and ``parload.marking`` uses it.
+     - ``tests/test_layering.py``, ``tests/test_marking.py``
+   * - 93
+     - The EM search scans five loads a factor of 2 apart and bisects only between a load that meets the limits and the first that breaks them, so a current that rose above a limit and fell back between two scanned loads would be missed.
+     - low
+     - None: the average current rises with the load and levels off once the swing no longer completes, and the RMS current falls by under 1% past its largest value (hdll nand2_8 at ss, 1000 MT/s, 55 to 885 fF), which the manual states as the search's assumption.
+     - the scanned runs kept in ``build/limits/CORNER/CELL/em-*.json``; no test
+   * - 94
+     - The load point added past the kit's index is not judged by the midpoint study, so the interval between the kit's last load and the added point has no between-points check of its own.
+     - low
+     - None yet: the interval is short (635.8 to 717 fF in hdll nand2_8 at tt) and the sign-off's ``arcs`` check judges one point between grid points of each table.
+     - the sign-off ``arcs`` check of the CI sample
+   * - 95
+     - The CI sample's ngspice runs (1,564 for the driver tables and about 4,800 for the char tables before this issue, plus the limits stage) exceed the plan's cap of 5,000 runs.
+     - medium
+     - None in this issue: CI still ends within 60 minutes on two cores, the benchmark prints the count against the cap and fails over it, and the excess stands on ``signoff/pending``.
+     - ``tests/test_benchmark.py``; ``plan:budget:ci_sample_runs`` on ``signoff/pending``
+   * - 96
+     - The em bench gated RMS and peak current only, on the ground that the charge fixes the average; past the toggle limit the swing does not complete and the average comes from the driver model alone, and every xor2_1 pin and nand2_8 at ss run there at their max_capacitance (nand2_8 at ss takes 85% of the via's limit), so a driver table that read the average 18% low would hide a via-limited pin.
+     - high
+     - The em bench gates the average current too, within 10% (rows ``em_*_average_pct``); its largest error is 1.62% (hdll xor2_1 at ss).
+     - the sign-off rows ``em_*_average_pct``; ``tests/test_handover.py`` (two edges 1 ns apart into 832 fF, past the toggle limit: average -0.007% against ngspice)
+   * - 97
+     - The EM driver takes one input switching in one state; an inverter made of nand2_8 with its inputs joined, as the plan's small design maps it, switches both pull-ups at once and couples both inputs into the output, so its edge may carry more current than any single-input arc.
+     - medium
+     - None yet: the driver tables take one related pin, and the joined-input case is not measured. It stands on ``signoff/pending``.
+     - ``plan:0.3:em_joined_inputs`` on ``signoff/pending``
+   * - 98
+     - The manual stated no run count, core-seconds or CI time for the limits stage.
+     - medium
+     - The counts per cell and corner are printed by the stage, written to ``build/limits/summary.json`` and read by the benchmark; case 87 gives the first run's figures and the closing note the CI run's.
+     - ``tests/test_benchmark.py``; the CI log
+   * - 99
+     - The manual read as if the xor2_1 pins' max_capacitance were written at every corner, though xor2_1 is left out at tt and ff.
+     - low
+     - The manual says that the limits of a cell left out of a corner are reported and written in no Liberty, and names the left-out cells of the sample.
+     - ``doc/limits.rst``, section max_capacitance
+   * - 100
+     - The hand figure of the average current into a wire, with the far end's variation, cannot meet 2%.
+     - low
+     - As case 91; the average into 1 mm of met1 is also compared with ngspice of the cell and line (+0.25% and +0.20% against 2 C V over the window, hdll xor2_1 at tt).
+     - ``tests/test_limits_em.py``, ``tests/test_cellwire.py``
+   * - 101
+     - The ff Liberty carries an EM-bound max_capacitance (hdll nand2_8, 138.3 fF) with no mark that its EM figures lie beyond the LEF's Tj of 90 C, and the extrapolated mark was tested in the Liberty only.
+     - medium
+     - The Liberty writer puts the EM marks (beyond Tj, keyed on the corner's temperature above 90 C, and extrapolated) in the library's ``comment``; the limits report carries them at its head. The limits are not derated above Tj, because the kit gives no temperature dependence of its entries; the manual says so.
+     - ``tests/test_liberty.py`` (90.0 C unmarked, 90.1, 100 and 125.0 C marked, 125.1 C both), ``tests/test_limits_report.py`` (-40.1, -40, 25, 90.1, 125 and 125.1 C)
+   * - 102
+     - The manual did not describe the flow module, the layering or the progress lines, and read as if the limits stage wrote a file that the char stage reads.
+     - low
+     - The manual's section on flow and progress says that the flow writes ``config/limits_grid.toml`` from the limits stage's result and reruns the char and limits stages, and what each stage prints.
+     - ``tests/test_flow.py``, ``tests/test_layering.py``, ``tests/test_progress.py``
+   * - 103
+     - The load point added past the kit's index widens the last interval at ss by 38% (hdll, 706.1 to 973 fF) and 40% (hd, 933.1 to 1310 fF), and max_capacitance lies inside it without a midpoint check.
+     - low
+     - As case 94; the NLDM check at the slew-limited load inside that interval reads -0.01% in both libraries.
+     - ``tests/test_limits_stage.py``
+   * - 104
+     - The toggle limit is that of the EM driver at the smallest slew, so a slower arc or input stops swinging at a smaller load than the one reported.
+     - low
+     - None: the toggle limit stands beside the EM limits of the same driver and never enters max_capacitance; the manual says whose limit it is and that a limit beyond the largest load tried is reported as lying above it.
+     - ``doc/limits.rst``, section EM-limited load
+   * - 105
+     - Smaller accuracy points: a period compared with the one before can pass a slow drift of the output's level; the met3 path leaves out the met1 and met2 landings it crosses; a scan can miss a limit crossed between two scanned loads; the peak read by ngspice depends on its step.
+     - low
+     - None to the product: the plan's paths and repeat rule are kept, the met1 and met2 wires' limits do not bind on any sample path, and the peak's step dependence is measured and stated (ngspice's peak of hd xor2_1 at ss moves from 55.9 to 58.1 uA when its largest step goes from 20 ps to 2 ps).
+     - ``doc/limits.rst``; the em bench rows

@@ -1,5 +1,6 @@
 import argparse
 import json
+import math
 import re
 import resource
 import subprocess
@@ -9,8 +10,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# the plan's cap on the CI sample, in runs
+# the plan's cap on the CI sample, in ngspice runs of these stages
 SAMPLE_CAP_RUNS = 5000
+SAMPLE_STAGES = ("driver", "char", "limits")
+
+# each entry of the limits stage's counts, with the kind of its value
+LIMITS_KEYS = {"cell": str, "corner": str, "ngspice_processes": int, "ngspice_runs": int,
+               "ngspice_core_seconds": float, "solver_runs": int, "solver_core_seconds": float}
 
 # the aim for one table: hdll nand2_8 at tt, A to Y with B high, on the kit's 7 by 7 grid
 POINT_CELL = "sky130_fd_sc_hdll__nand2_8"
@@ -19,6 +25,10 @@ POINT_AIM_CORE_SECONDS = 60.0
 POINT_AIM_PCT = 0.5
 REFERENCE_OPTION = ".option reltol=1e-5"
 REFERENCE_STEP = "let step = 0.5e-12"
+
+
+class BenchmarkError(RuntimeError):
+    pass
 
 
 def child_seconds() -> float:
@@ -32,7 +42,8 @@ def wire_stage(corner: str) -> int:
     with tempfile.TemporaryDirectory(prefix="parload-bench-") as scratch:
         build = Path(scratch) / "build"
         before = child_seconds()
-        subprocess.run([sys.executable, "-m", "parload", "run", "--build", str(build)], cwd=ROOT, check=True)
+        subprocess.run([sys.executable, "-m", "parload", "run", "--stage", "wire", "--build", str(build)], cwd=ROOT,
+                       check=True)
         total = child_seconds() - before
         for summary_path in sorted((build / "wire" / "report").glob("*_summary.json")):
             summary = json.loads(summary_path.read_text())
@@ -95,26 +106,23 @@ def solver_stage() -> int:
     return 0
 
 
-def driver_stage(sample: bool, runs: dict[str, int]) -> int:
-    # a fresh build folder, so that no table comes from the cache; the wire model is the checkout's
+def driver_stage(sample: bool, runs: dict[str, int], build: Path) -> int:
+    # the wire model is the checkout's
     wire = ROOT / "build" / "wire"
     if not (wire / "sky130_met1.json").is_file():
         print(f"{wire} holds no wire model; run parload run --stage wire first", file=sys.stderr)
         return 1
-    with tempfile.TemporaryDirectory(prefix="parload-bench-") as scratch:
-        build = Path(scratch) / "build"
-        build.mkdir()
-        (build / "wire").symlink_to(wire)
-        command = [sys.executable, "-m", "parload", "run", "--stage", "driver", "--build", str(build)]
-        before = child_seconds()
-        # a cell left out by the cellwire gate ends the run with status 1 after its summary is written
-        status = subprocess.run(command + (["--sample"] if sample else []), cwd=ROOT).returncode
-        total = child_seconds() - before
-        summary_path = build / "driver" / "summary.json"
-        if status not in (0, 1) or not summary_path.is_file():
-            print(f"the driver stage ended with status {status} and no summary", file=sys.stderr)
-            return 1
-        summary = json.loads(summary_path.read_text())
+    (build / "wire").symlink_to(wire)
+    command = [sys.executable, "-m", "parload", "run", "--stage", "driver", "--build", str(build)]
+    before = child_seconds()
+    # a cell left out by the cellwire gate ends the run with status 1 after its summary is written
+    status = subprocess.run(command + (["--sample"] if sample else []), cwd=ROOT).returncode
+    total = child_seconds() - before
+    summary_path = build / "driver" / "summary.json"
+    if status not in (0, 1) or not summary_path.is_file():
+        print(f"the driver stage ended with status {status} and no summary", file=sys.stderr)
+        return 1
+    summary = json.loads(summary_path.read_text())
     runs["driver"] = sum(entry["count"]["runs"] for entry in summary["corners"].values())
     print(f"{'corner':<8} {'ngspice runs':>12} {'transients':>11} {'processes':>10} {'ngspice core-s':>15}")
     for corner, entry in summary["corners"].items():
@@ -127,21 +135,17 @@ def driver_stage(sample: bool, runs: dict[str, int]) -> int:
     return status
 
 
-def char_stage(sample: bool, runs: dict[str, int]) -> int:
-    # a fresh build folder, so that no table comes from the cache; the char stage reads no wire model
-    with tempfile.TemporaryDirectory(prefix="parload-bench-") as scratch:
-        build = Path(scratch) / "build"
-        build.mkdir()
-        command = [sys.executable, "-m", "parload", "run", "--stage", "char", "--build", str(build)]
-        before = child_seconds()
-        status = subprocess.run(command + (["--sample"] if sample else []), cwd=ROOT).returncode
-        total = child_seconds() - before
-        summary_path = build / "char" / "summary.json"
-        if status != 0 or not summary_path.is_file():
-            found = "a summary" if summary_path.is_file() else "no summary"
-            print(f"the char stage ended with status {status} and {found}", file=sys.stderr)
-            return 1
-        summary = json.loads(summary_path.read_text())
+def char_stage(sample: bool, runs: dict[str, int], build: Path) -> int:
+    command = [sys.executable, "-m", "parload", "run", "--stage", "char", "--build", str(build)]
+    before = child_seconds()
+    status = subprocess.run(command + (["--sample"] if sample else []), cwd=ROOT).returncode
+    total = child_seconds() - before
+    summary_path = build / "char" / "summary.json"
+    if status != 0 or not summary_path.is_file():
+        found = "a summary" if summary_path.is_file() else "no summary"
+        print(f"the char stage ended with status {status} and {found}", file=sys.stderr)
+        return 1
+    summary = json.loads(summary_path.read_text())
     corners = summary["corners"]
 
     # per corner
@@ -199,6 +203,95 @@ def char_stage(sample: bool, runs: dict[str, int]) -> int:
 
     runs["char"] = total_runs
     print(f"whole char stage, {'sample' if sample else 'full build'}: {total:.1f} core-s with the kit parse")
+    return 0
+
+
+def limits_counts(path: Path) -> list[dict]:
+    """The limits stage's counts per cell and corner; a missing file, key or value fails."""
+    if not path.is_file():
+        raise BenchmarkError(f"{path} is missing")
+    try:
+        summary = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise BenchmarkError(f"{path} does not parse: {error}") from None
+    if not isinstance(summary, dict) or "counts" not in summary:
+        raise BenchmarkError(f"{path} has no key counts")
+    counts = summary["counts"]
+    if not isinstance(counts, list) or not counts:
+        raise BenchmarkError(f"{path}: counts is not a list of at least one entry")
+    for index, entry in enumerate(counts, start=1):
+        if not isinstance(entry, dict):
+            raise BenchmarkError(f"{path}: counts entry {index} is not a table of keys")
+        for key, kind in LIMITS_KEYS.items():
+            if key not in entry:
+                raise BenchmarkError(f"{path}: counts entry {index} has no key {key}")
+            value = entry[key]
+            if kind is str:
+                good = isinstance(value, str) and bool(value)
+            elif isinstance(value, bool) or not isinstance(value, (int, float)):
+                good = False
+            elif kind is int:
+                good = isinstance(value, int) and value >= 0
+            else:
+                good = math.isfinite(value) and value >= 0
+            if not good:
+                raise BenchmarkError(f"{path}: counts entry {index} has {key} {value!r}, which is not "
+                                     f"{'a name' if kind is str else 'a number not below 0'}"
+                                     f"{' and whole' if kind is int else ''}")
+    return counts
+
+
+def limits_stage(sample: bool, runs: dict[str, int], solver_runs: dict[str, int], build: Path) -> int:
+    # the char stage's tables come from the build's cache when the char stage ran in it before
+    command = [sys.executable, "-m", "parload", "run", "--stage", "limits", "--build", str(build)]
+    before = child_seconds()
+    status = subprocess.run(command + (["--sample"] if sample else []), cwd=ROOT).returncode
+    total = child_seconds() - before
+    if status != 0:
+        print(f"the limits stage ended with status {status}", file=sys.stderr)
+        return 1
+    try:
+        counts = limits_counts(build / "limits" / "summary.json")
+    except BenchmarkError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print_limits(counts)
+    runs["limits"] = sum(entry["ngspice_runs"] for entry in counts)
+    solver_runs["limits"] = sum(entry["solver_runs"] for entry in counts)
+    print(f"whole limits stage, {'sample' if sample else 'full build'}: {total:.1f} core-s with the char stage "
+          "from its cache")
+    return 0
+
+
+def print_limits(counts: list[dict]) -> None:
+    rows = [(entry["corner"], entry["cell"], entry["ngspice_processes"], entry["ngspice_runs"],
+             entry["ngspice_core_seconds"], entry["solver_runs"], entry["solver_core_seconds"]) for entry in counts]
+    rows.append(("total", "", *(sum(row[index] for row in rows) for index in range(2, 7))))
+    width = max(len(row[1]) for row in rows)
+    print(f"{'corner':<8} {'cell':<{width}} {'processes':>10} {'ngspice runs':>13} {'ngspice core-s':>15} "
+          f"{'solver runs':>12} {'solver core-s':>14}")
+    for corner, cell, processes, count, seconds, solver, solver_seconds in rows:
+        print(f"{corner:<8} {cell:<{width}} {processes:>10} {count:>13} {seconds:>15.1f} {solver:>12} "
+              f"{solver_seconds:>14.1f}")
+
+
+def cap_check(runs: dict[str, int], solver_runs: dict[str, int]) -> int:
+    """The ngspice runs of the sample's driver, char and limits stages against the cap; solver runs are shown
+    beside them and not counted."""
+    missing = [stage for stage in SAMPLE_STAGES if stage not in runs]
+    if missing:
+        named = missing[0] + " stage" if len(missing) == 1 else f"{', '.join(missing[:-1])} and {missing[-1]} stages"
+        print(f"error: the CI sample cannot be held against the cap of {SAMPLE_CAP_RUNS:,} ngspice runs, as the "
+              f"{named} gave no count", file=sys.stderr)
+        return 1
+    total = sum(runs[stage] for stage in SAMPLE_STAGES)
+    stages = ", ".join(f"{stage} {runs[stage]:,}" for stage in SAMPLE_STAGES)
+    print(f"CI sample: {stages} ngspice runs, {total:,} against the plan's cap of {SAMPLE_CAP_RUNS:,}; "
+          f"{sum(solver_runs.values()):,} solver runs beside them are not ngspice runs")
+    if total > SAMPLE_CAP_RUNS:
+        print(f"error: the CI sample's {total:,} ngspice runs are {total - SAMPLE_CAP_RUNS:,} over the cap of "
+              f"{SAMPLE_CAP_RUNS:,}", file=sys.stderr)
+        return 1
     return 0
 
 
@@ -304,8 +397,9 @@ def point_stage() -> int:
 def main() -> int:
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--stage", choices=("wire", "solver", "driver", "char", "point", "all"), default="all")
-    parser.add_argument("--sample", action="store_true", help="the driver and char stages of the CI sample")
+    parser.add_argument("--stage", choices=("wire", "solver", "driver", "char", "limits", "point", "all"),
+                        default="all")
+    parser.add_argument("--sample", action="store_true", help="the driver, char and limits stages of the CI sample")
     arguments = parser.parse_args()
     if arguments.stage == "point":
         return point_stage()
@@ -315,17 +409,24 @@ def main() -> int:
         return 1
 
     runs: dict[str, int] = {}
+    solver_runs: dict[str, int] = {}
     status = 0
-    if arguments.stage in ("driver", "all"):
-        status = driver_stage(arguments.sample, runs)
 
-    # a cell left out by the cellwire gate still lets the char stage run; a driver stage without a summary does not
-    if arguments.stage == "char" or (arguments.stage == "all" and "driver" in runs):
-        status = max(status, char_stage(arguments.sample, runs))
+    # one fresh build folder for these stages, so that no table comes from an earlier cache
+    with tempfile.TemporaryDirectory(prefix="parload-bench-") as scratch:
+        build = Path(scratch) / "build"
+        build.mkdir()
+        if arguments.stage in ("driver", "all"):
+            status = driver_stage(arguments.sample, runs, build)
 
-    if arguments.sample and "driver" in runs and "char" in runs:
-        print(f"CI sample: {runs['driver']} driver runs and {runs['char']} char runs, "
-              f"{runs['driver'] + runs['char']} against the plan's cap of {SAMPLE_CAP_RUNS:,} runs")
+        # a cell left out by the cellwire gate still lets the char stage run; a driver stage without a summary does not
+        if arguments.stage == "char" or (arguments.stage == "all" and "driver" in runs):
+            status = max(status, char_stage(arguments.sample, runs, build))
+        if arguments.stage == "limits" or (arguments.stage == "all" and "char" in runs):
+            status = max(status, limits_stage(arguments.sample, runs, solver_runs, build))
+
+    if arguments.sample and arguments.stage == "all":
+        status = max(status, cap_check(runs, solver_runs))
     return status
 
 

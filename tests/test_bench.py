@@ -1,9 +1,10 @@
 import numpy as np
 import pytest
 
+from parload.benches import wire as bench
 from parload.config import load_wire_config
 from parload.config import layer as config_layer
-from parload.wire import bench, report
+from parload.wire import report
 from parload.wire.grid import layer_grids
 
 

@@ -1,6 +1,7 @@
 import pytest
 
-from parload import cellwire, netlists, spice
+from parload import netlists, spice
+from parload.benches import cellwire
 from parload.config import ROOT, load_cell_config
 from parload.driver import DriverTable
 from parload.driver import build as driver_build

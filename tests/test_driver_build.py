@@ -1,7 +1,6 @@
 import pytest
 
-from parload.cellwire import BOUND_PCT
-from parload.driver.build import left_out_key, misses, report_table, unlisted
+from parload.benches.cellwire import BOUND_PCT, left_out_key, misses, report_table, unlisted
 
 
 def result(cell, worst_pct):
@@ -29,7 +28,7 @@ def test_report_table_marks_figures_that_were_not_judged():
 
 
 def test_bench_outside_the_sign_off_fails(monkeypatch, capsys, tmp_path):
-    from parload.cellwire import bench
+    from parload.benches.cellwire import bench
     for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
         monkeypatch.delenv(name, raising=False)
     assert bench("sky130_fd_sc_hdll__xor2_1", tmp_path) == 1
@@ -37,7 +36,7 @@ def test_bench_outside_the_sign_off_fails(monkeypatch, capsys, tmp_path):
 
 
 def test_bench_at_a_supply_other_than_the_corner_fails(monkeypatch, capsys, tmp_path):
-    from parload.cellwire import bench
+    from parload.benches.cellwire import bench
     for name, value in (("SIGNOFF_NETLIST", "cells.spice"), ("SIGNOFF_HEADER", "header.spice"),
                         ("SIGNOFF_VDD", "1.7"), ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_CORNER", "tt")):
         monkeypatch.setenv(name, value)

@@ -1,6 +1,6 @@
 import pytest
 
-from parload import cellwire
+from parload.benches import cellwire
 from parload.driver.runs import Arc, DriverError, Pick
 from parload.driver.stage import MIDDLE, CellDriver, cell_states, fastest, load_index, product_plan, slowest
 from parload.kitlib import KitArc, KitCell, KitPin, KitTable

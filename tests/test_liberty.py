@@ -6,9 +6,9 @@ import pytest
 from liberty.parser import parse_liberty
 
 from parload import kitfiles, kitlib
-from parload.char.liberty import library_text, number, write_library
+from parload.char.liberty import INDENT, library_text, number, write_library
 from parload.char.tables import TABLES, ArcTables, CellModel, CharError, Grid
-from parload.config import ROOT, load_cell_config
+from parload.config import ROOT, Corner, load_cell_config
 
 HDLL = "sky130_fd_sc_hdll"
 HD = "sky130_fd_sc_hd"
@@ -43,6 +43,7 @@ def make_model(**changes):
         capacitance_f={"A": (17.125e-15, 16.375e-15), "B": (18.125e-15, 16.25e-15)},
         max_transition_s={"A": 1.5e-9, "Y": 1.4961e-9},
         arcs=[arc("A", "(B)", SMALL, 1), arc("B", None, LARGE, 2)],
+        max_capacitance_f={"Y": 173.25e-15},
     )
     return dataclasses.replace(model, **changes)
 
@@ -168,8 +169,9 @@ def test_output_pin(written):
     assert y["direction"] == "output"
     assert y["function"] == "(!A) | (!B)"
     assert y["max_transition"] == 1.4961
+    assert y["max_capacitance"] == 0.17325
+    assert text.count("max_capacitance") == 1
     assert (y["related_power_pin"], y["related_ground_pin"]) == ("VPWR", "VGND")
-    assert "max_capacitance" not in text
     assert group_names(library) == {"library", "operating_conditions", "lu_table_template", "cell", "pg_pin", "pin",
                                     "timing", *TABLES}
 
@@ -227,6 +229,11 @@ ERRORS = [
     ({"inputs": ("A",), "capacitance_f": {"A": (1e-15, 1e-15)}}, "the kit cell's pins B are not in the model"),
     ({"capacitance_f": {"A": (1e-15, 1e-15)}}, "capacitances are given for A, the inputs are A, B"),
     ({"max_transition_s": {"A": 1e-9}}, "output Y has no max_transition"),
+    ({"max_capacitance_f": {}}, "output Y has no max_capacitance"),
+    ({"max_capacitance_f": {"Y": 0.1e-12, "A": 0.1e-12}}, "max_capacitance is given for A, which is not the output"),
+    ({"max_capacitance_f": {"Y": 0.0}}, "output Y max_capacitance is 0.0, not a positive load"),
+    ({"max_capacitance_f": {"Y": math.nan}}, "output Y max_capacitance is nan, not a positive load"),
+    ({"max_capacitance_f": {"Y": math.inf}}, "pin Y max_capacitance is inf, not a finite number"),
     ({"capacitance_f": {"A": (math.nan, 1e-15), "B": (1e-15, 1e-15)}}, "pin A capacitance is nan, not a finite number"),
     ({"area_um2": math.inf}, "area is inf, not a finite number"),
     ({"area_source": "LEF */ SIZE"}, "area source 'LEF \\*/ SIZE' is empty or would end its comment early"),
@@ -239,6 +246,58 @@ def test_model_errors_name_cell_and_corner(kit, changes, message):
     model = make_model(**changes)
     with pytest.raises(CharError, match=f"cell {model.cell} at corner {model.corner}: {message}"):
         library_text(kit, model)
+
+
+# corner marks
+
+TJ_MARK = ("The EM figures of corner {name} at {temp} C lie beyond the technology LEF's Tj of 90 C, at which "
+           "its current limits are stated.")
+
+
+def test_corners_within_range_and_tj_carry_no_comment(kit, written):
+    text, library = written
+    assert "comment" not in text
+    assert library.get_attributes("comment") == []
+    warm = Corner("tt", "tt", 1.8, 90.0, "tt_025C_1v80")
+    assert library_text(kit, make_model(), warm) == text
+    assert "comment" not in library_text(dataclasses.replace(kit, corner="ss"), make_model(corner="ss"))
+
+
+def test_a_corner_past_tj_is_marked(kit, written):
+    text, _ = written
+    for name, corner in (("ff", None), ("tt", Corner("tt", "tt", 1.8, 90.1, "tt_025C_1v80")),
+                         ("tt", Corner("tt", "tt", 1.8, 125.0, "tt_025C_1v80"))):
+        marked = library_text(dataclasses.replace(kit, corner=name), make_model(corner=name), corner)
+        temp = "100" if corner is None else f"{corner.temp:g}"
+        assert parse_liberty(marked)["comment"] == TJ_MARK.format(name=name, temp=temp)
+
+
+def test_extrapolated_corner_is_marked(kit, written):
+    text, _ = written
+    hot = Corner("tt", "tt", 1.8, 125.1, "tt_025C_1v80")
+    marked = library_text(kit, make_model(), hot)
+    mark = ("Corner tt at 125.1 C lies outside -40 to 125 C and is extrapolated. "
+            + TJ_MARK.format(name="tt", temp="125.1"))
+    assert parse_liberty(marked)["comment"] == mark
+    lines = marked.splitlines(keepends=True)
+    assert lines[2] == f'{INDENT}comment : "{mark}";\n'
+    assert "".join(lines[:2] + lines[3:]) == text
+
+
+def test_extrapolated_corner_by_its_own_name(kit):
+    cold = Corner("cold", "ss", 1.44, -40.1, "ss_n40C_1v44")
+    library = parse_liberty(library_text(dataclasses.replace(kit, corner="cold"), make_model(corner="cold"), cold))
+    assert library.args == ["parload_sky130_fd_sc_hdll__nand2_8_cold"]
+    assert library["comment"] == "Corner cold at -40.1 C lies outside -40 to 125 C and is extrapolated."
+
+
+def test_corner_faults(kit):
+    with pytest.raises(CharError, match=f"cell {CELL} at corner cold: corner 'cold' is not in the cell configuration"):
+        library_text(dataclasses.replace(kit, corner="cold"), make_model(corner="cold"))
+    with pytest.raises(CharError, match=f"cell {CELL} at corner tt: the corner given is ss, not the model's"):
+        library_text(kit, make_model(), load_cell_config().corner("ss"))
+    with pytest.raises(CharError, match=f"cell {CELL} at corner tt: temperature nan C is not a finite number"):
+        library_text(kit, make_model(), Corner("tt", "tt", 1.8, math.nan, "tt_025C_1v80"))
 
 
 # cell sizes from the kit's cell LEF

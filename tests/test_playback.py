@@ -3,9 +3,9 @@ from pathlib import Path
 import pytest
 
 from parload import kitfiles
+from parload.benches import playback as pb
+from parload.benches.playback import PlaybackError, playback, playback_error_pct
 from parload.spice import RunCount
-from parload.wire import playback as pb
-from parload.wire.playback import PlaybackError, playback, playback_error_pct
 
 CASES = Path(__file__).parent / "cases" / "playback"
 NETLIST = Path(__file__).parent / "fixtures" / "playback" / "sky130_fd_sc_hdll__xor2_1.spice"

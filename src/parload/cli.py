@@ -9,18 +9,22 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="parload")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    run = commands.add_parser("run", help="build the wire model, the driver tables, the Liberty and their reports")
+    run = commands.add_parser("run", help="build the wire model, the driver tables, the char tables, the load "
+                                          "limits, the Liberty and their reports")
     run.add_argument("--sample", action="store_true",
                      help="the CI sample: the wire model, the driver tables that the cellwire bench reads, and "
-                          "the char stage on the committed grid without the midpoint study")
-    run.add_argument("--stage", choices=["wire", "driver", "char", "all"], default="all")
+                          "the char and limits stages on the committed grid without the midpoint study")
+    run.add_argument("--stage", choices=["wire", "driver", "char", "limits", "all"], default="all",
+                     help="wire: the wire model; driver: the driver tables and, in the full build, the cellwire "
+                          "comparisons; char: the char tables alone, which writes no Liberty; limits: the char stage "
+                          "from its cache, the load limits and the Liberty; all: every stage and the Liberty")
     run.add_argument("--layer", action="append", help="layer to build (default: every layer of config/wire.toml)")
     run.add_argument("--fit-only", action="store_true", help="refit from the store; a structure missing from it is an error")
     run.add_argument("--build", type=Path, default=ROOT / "build")
 
     bench = commands.add_parser("bench", help="a sign-off bench command")
-    bench.add_argument("name", choices=["wire", "cellwire"])
-    bench.add_argument("--cell", help="the cell of the cellwire bench")
+    bench.add_argument("name", choices=["wire", "cellwire", "em"])
+    bench.add_argument("--cell", help="the cell of the cellwire or em bench")
     bench.add_argument("--build", type=Path, default=ROOT / "build")
 
     pending = commands.add_parser("pending", help="print signoff/pending and fail on an accuracy row")
@@ -45,23 +49,8 @@ def main(argv: list[str] | None = None) -> int:
     arguments = parser.parse_args(argv)
 
     if arguments.command == "run":
-        if arguments.stage in ("wire", "all"):
-            from parload.wire import build
-            build.run(arguments.build, arguments.layer, fit_only=arguments.fit_only)
-        status = 0
-        if arguments.stage in ("driver", "all"):
-            from parload.driver import build as driver_build
-            from parload.pending import read_pending
-            summary = driver_build.run(arguments.build, sample=arguments.sample)
-            keys = {row.key for row in read_pending(ROOT / "signoff" / "pending")}
-            problems = driver_build.unlisted(summary, keys)
-            for problem in problems:
-                print(f"error: {problem}", file=sys.stderr)
-            status = 1 if problems else 0
-        if arguments.stage in ("char", "all"):
-            from parload.char import build as char_build
-            char_build.run(arguments.build, sample=arguments.sample)
-        return status
+        from parload import flow
+        return flow.run(arguments.build, arguments.sample, arguments.stage, arguments.layer, arguments.fit_only)
 
     if arguments.command == "cause":
         from parload.char import cause
@@ -72,13 +61,16 @@ def main(argv: list[str] | None = None) -> int:
         return 0
 
     if arguments.command == "bench":
+        if arguments.name in ("cellwire", "em") and not arguments.cell:
+            parser.error(f"bench {arguments.name} needs --cell")
         if arguments.name == "cellwire":
-            if not arguments.cell:
-                parser.error("bench cellwire needs --cell")
-            from parload import cellwire
+            from parload.benches import cellwire
             return cellwire.bench(arguments.cell, arguments.build)
-        from parload.wire import bench as wire_bench
-        return wire_bench.main(arguments.build)
+        if arguments.name == "em":
+            from parload.benches import em
+            return em.bench(arguments.cell, arguments.build)
+        from parload.benches import wire
+        return wire.main(arguments.build)
 
     if arguments.command == "pending":
         return print_pending(arguments.path)

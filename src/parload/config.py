@@ -1,4 +1,5 @@
 import math
+import numbers
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -160,3 +161,79 @@ def load_cell_config(path: Path | None = None) -> CellConfig:
         lefs={entry["name"]: entry["lef"] for entry in config["library"] if "lef" in entry},
         cdls={entry["name"]: entry["cdl"] for entry in config["library"] if "cdl" in entry},
     )
+
+
+# load limits
+
+PATH_LAYERS = ("met1", "met2", "met3")
+CUTS = {"met1": ("mcon",), "met2": ("mcon", "via"), "met3": ("mcon", "via", "via2")}
+SHARES = ("load_tolerance", "period_repeat", "toggle_rail_share")
+COUNTS = ("max_periods", "max_bisections")
+
+
+class LimitsError(ValueError):
+    pass
+
+
+def is_number(value) -> bool:
+    return isinstance(value, numbers.Real) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def positive(value) -> bool:
+    return is_number(value) and value > 0
+
+
+# configuration
+
+def load_limits_config(path: Path | None = None) -> dict:
+    path = Path(path or CONFIG_DIR / "limits.toml")
+    if not path.is_file():
+        raise LimitsError(f"limits configuration {path} is missing")
+    with open(path, "rb") as handle:
+        config = tomllib.load(handle)
+
+    def fail(message: str):
+        raise LimitsError(f"{path}: {message}")
+
+    # rates
+    rates = config.get("rates_mt_s")
+    if not isinstance(rates, list) or not rates or not all(positive(rate) for rate in rates):
+        fail(f"rates_mt_s {rates!r} is not a list of positive rates")
+    rate = config.get("max_capacitance_rate_mt_s")
+    if not positive(rate) or rate not in rates:
+        fail(f"max_capacitance_rate_mt_s {rate!r} is not one of the rates {rates}")
+
+    # search settings
+    for key in SHARES:
+        value = config.get(key)
+        if not (positive(value) and value < 1):
+            fail(f"{key} {value!r} is not a share between 0 and 1")
+    for key in COUNTS:
+        value = config.get(key)
+        if not (isinstance(value, int) and not isinstance(value, bool) and value > 0):
+            fail(f"{key} {value!r} is not a positive whole number")
+
+    # temperature
+    temperature = config.get("temperature")
+    if not isinstance(temperature, dict):
+        fail("section [temperature] is missing")
+    span = temperature.get("range_c")
+    if not (isinstance(span, list) and len(span) == 2 and all(is_number(value) for value in span) and span[0] < span[1]):
+        fail(f"temperature range_c {span!r} is not a rising pair of temperatures")
+    if not is_number(temperature.get("lef_tj_c")):
+        fail(f"temperature lef_tj_c {temperature.get('lef_tj_c')!r} is not a temperature")
+
+    # paths
+    entries = config.get("path")
+    layers = [entry.get("layer") if isinstance(entry, dict) else entry for entry in entries] \
+        if isinstance(entries, list) else entries
+    if layers != list(PATH_LAYERS):
+        fail(f"paths are given for {layers!r}, not for {', '.join(PATH_LAYERS)} in that order")
+    for entry in entries:
+        layer, cuts = entry["layer"], entry.get("cuts")
+        if not isinstance(cuts, dict) or set(cuts) != set(CUTS[layer]):
+            fail(f"path {layer} has the cuts {cuts!r}, not one count each of {', '.join(CUTS[layer])}")
+        for cut, count in cuts.items():
+            if not (isinstance(count, int) and not isinstance(count, bool) and count >= 1):
+                fail(f"path {layer} has {count!r} cuts of {cut}, not a whole number of at least 1")
+    return config

@@ -48,6 +48,9 @@ def _existing(path: Path) -> Path:
     return path
 
 
+CURRENT_NUMBER = r"[-+]?(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][-+]?[0-9]+)?"
+
+
 def lef_layer(name: str, path: Path | None = None) -> dict[str, Cited]:
     path = path or technology_lef()
     lines = path.read_text().splitlines()
@@ -60,6 +63,13 @@ def lef_layer(name: str, path: Path | None = None) -> dict[str, Cited]:
         text = lines[index].split("#", 1)[0].strip()
         if re.match(rf"^END\s+{re.escape(name)}$", text):
             break
+        # refuse a current density that is not one plain number, such as a FREQUENCY table, which
+        # the patterns below would otherwise pass over as a missing entry
+        current = re.match(r"^(DCCURRENTDENSITY|ACCURRENTDENSITY)\b", text)
+        if current and not re.match(rf"^{current.group(1)}\s+[A-Z]+\s+{CURRENT_NUMBER}\s*;$", text):
+            key = current.group(1)
+            raise KitFileError(f"{path} line {index + 1}: LAYER {name} {key} is not '{key} KIND number ;' "
+                               f"(found {text!r})")
         number = r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)"
         patterns = {
             "WIDTH": rf"^WIDTH\s+{number}\s*;",

@@ -198,7 +198,18 @@ class RunCount:
         self.transients = 0
         self.runs = 0
         self.core_seconds = 0.0
+        self.budget: tuple[int, int] | None = None
+        self._tenth = 0
         self._lock = threading.Lock()
+
+    def set_budget(self, processes: int, runs: int) -> None:
+        for name, value in (("processes", processes), ("runs", runs)):
+            if not (isinstance(value, int) and not isinstance(value, bool) and value > 0):
+                raise ValueError(f"{self.stage} {self.corner}: a budget of {value!r} {name} is not a whole number "
+                                 "above 0")
+        with self._lock:
+            self.budget = (processes, runs)
+            self._tenth = self.processes * 10 // processes
 
     def add(self, processes: int = 0, transients: int = 0, runs: int = 0, core_seconds: float = 0.0) -> None:
         for name, value in (("processes", processes), ("transients", transients), ("runs", runs)):
@@ -211,6 +222,24 @@ class RunCount:
             self.transients += transients
             self.runs += runs
             self.core_seconds += core_seconds
+            line = self._progress()
+        if line:
+            print(line, flush=True)
+
+    def _progress(self) -> str | None:
+        """A line each time the processes done cross another tenth of the budget, and none without one."""
+        if self.budget is None:
+            return None
+        processes, runs = self.budget
+        tenth = self.processes * 10 // processes
+        if tenth <= self._tenth:
+            return None
+        self._tenth = tenth
+        line = (f"{self.stage} {self.corner}: {self.processes} of {processes} processes, {self.runs} of {runs} runs, "
+                f"{self.core_seconds:.0f} core-s")
+        if self.processes > processes or self.runs > runs:
+            line += ", past the budget"
+        return line
 
     def as_dict(self) -> dict:
         with self._lock:

@@ -1,17 +1,20 @@
 import json
+import math
+import numbers
 import shutil
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from parload import netlists, spice
+from parload import kitlib, logic, netlists, spice
 from parload.char import study
 from parload.char.liberty import write_library
 from parload.char.median import left_out, project_left_out
 from parload.char.stage import (CellPlan, Group, arc_tables, cell_model, combine, kit_points_errors,
                                 pin_capacitances, plan, study_inputs, table_jobs)
-from parload.char.tables import TABLES, CharError
+from parload.char.tables import TABLES, CellModel, CharError
 from parload.config import ROOT, load_cell_config
 from parload.driver import build as driver_build
 from parload.pending import read_pending
@@ -20,6 +23,17 @@ PENDING = ROOT / "signoff" / "pending"
 
 # a cell left out of a corner in one configuration is left out of it in both
 CONFIGURATIONS = ("parload", "parload_full")
+
+
+@dataclass
+class CharResult:
+    models: dict[tuple[str, str], CellModel]
+    kits: dict[tuple[str, str], kitlib.KitLibrary]
+    leave: dict[tuple[str, str], str]
+    summary: dict
+    netlists: dict[str, Path]
+    headers: dict[str, Path]
+    plans: dict[tuple[str, str], CellPlan]
 
 
 def library_path(build: Path, corner: str, cell: str) -> Path:
@@ -96,7 +110,17 @@ def place(build: Path, kit, model, leave: dict[tuple[str, str], str], summary: d
     return path
 
 
-def run(build: Path, sample: bool, pending: Path = PENDING) -> dict:
+def capacitance_budget(plan_: CellPlan) -> tuple[int, int]:
+    """Processes and runs of pin_capacitances: one process for each state slot, a rise and a fall run for each
+    input in each of its states."""
+    function = plan_.kit_cell.pins[plan_.setting.output].function
+    inputs = list(plan_.setting.inputs)
+    states = [len(logic.sensitizing_states(function, pin, inputs)) for pin in inputs]
+    return max(states, default=0), 2 * sum(states)
+
+
+def run(build: Path, sample: bool, pending: Path = PENDING) -> CharResult:
+    """Tables and pin capacitances of every char cell and corner; the Liberty is written by write_libraries."""
     config = load_cell_config()
     build = Path(build)
     cells = config.full_names(config.char_cells)
@@ -112,6 +136,7 @@ def run(build: Path, sample: bool, pending: Path = PENDING) -> dict:
     driver_build.read_kit(build, sorted({(cell.split("__")[0], name) for cell in cells for name in corners}))
     headers = {name: driver_build.header(build, config.corner(name)) for name in corners}
     summary = {"sample": sample, "corners": {}, "study": [], "left_out": [], "written": [], "kit_points": []}
+    char_result = CharResult({}, {}, leave, summary, netlist_paths, headers, {})
 
     # midpoint study of the full build, which rewrites the grid that the sample reads
     if sample:
@@ -138,19 +163,25 @@ def run(build: Path, sample: bool, pending: Path = PENDING) -> dict:
                   f"{len(entry['added_loads_f'])} loads added in {entry['rounds']} rounds, worst midpoint "
                   f"{entry['worst_share']:.2f} of the bound", flush=True)
 
-    shutil.rmtree(build / "lib", ignore_errors=True)
+    # load points past the kit's index that the limits stage asked for
+    extensions = study.read_extensions()
     for name in corners:
         corner = config.corner(name)
         count = spice.RunCount("char", name)
         records = []
-        plans = [plan(cell, netlist_paths[cell], headers[name], corner, build, added) for cell in cells]
+        plans = [plan(cell, netlist_paths[cell], headers[name], corner, build, added, extensions) for cell in cells]
         stale = [problem for plan_ in plans for problem in grid_problems(plan_, added)]
         if stale:
             raise CharError("; ".join(stale))
         jobs = [(plan_, group, key, job) for plan_ in plans for group in plan_.groups
                 for key, job in table_jobs(plan_, group, plan_.points(group), count, records)]
         planned = sum(len(group.grid.points) + 1 for plan_, group, _, _ in jobs)
-        print(f"char {name}: budget {planned} runs in {len(jobs)} ngspice processes for {len(plans)} cells", flush=True)
+        parts = [capacitance_budget(plan_) for plan_ in plans]
+        capacitance_processes = sum(part[0] for part in parts)
+        capacitance_runs = sum(part[1] for part in parts)
+        print(f"char {name}: budget {planned} runs in {len(jobs)} ngspice processes for {len(plans)} cells, and "
+              f"{capacitance_runs} runs in {capacitance_processes} processes for their pin capacitances", flush=True)
+        count.set_budget(len(jobs) + capacitance_processes, planned + capacitance_runs)
         results = spice.run_all([job for _, _, _, job in jobs])
         capacitances = spice.run_all([lambda plan_=plan_: pin_capacitances(plan_, count) for plan_ in plans])
 
@@ -167,10 +198,56 @@ def run(build: Path, sample: bool, pending: Path = PENDING) -> dict:
                                           "left_out": (plan_.cell, name) in leave})
             print(f"char {name}: {plan_.cell} median error against the kit at its own index points "
                   f"{np.median(errors):.2f}% of {len(errors)} entries", flush=True)
-            place(build, plan_.kit, model, leave, summary)
+            char_result.models[plan_.cell, name] = model
+            char_result.kits[plan_.cell, name] = plan_.kit
+            char_result.plans[plan_.cell, name] = plan_
         print(count.line(), flush=True)
         summary["corners"][name] = {"count": count.as_dict(), "budget_runs": planned, "tables": records}
 
-    (build / "char").mkdir(parents=True, exist_ok=True)
-    (build / "char" / "summary.json").write_text(json.dumps(summary, indent=1, default=str))
-    return summary
+    write_summary(build, summary)
+    return char_result
+
+
+def write_summary(build: Path, summary: dict) -> Path:
+    path = Path(build) / "char" / "summary.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(summary, indent=1, default=str))
+    return path
+
+
+def write_libraries(build: Path, result: CharResult, max_capacitance_f: dict[tuple[str, str], dict[str, float]]
+                    ) -> list[Path]:
+    """Each model with its max_capacitance, written where no pending row leaves it out, and the summary again
+    with what was written and left out."""
+    build = Path(build)
+    problems = []
+    for (cell, corner), model in result.models.items():
+        limits = max_capacitance_f.get((cell, corner))
+        if limits is None:
+            if (cell, corner) not in result.leave:
+                problems.append(f"{cell} at {corner} has no max_capacitance")
+            continue
+        if model.output not in limits:
+            problems.append(f"{cell} at {corner} has no max_capacitance for its output {model.output}")
+        bad = [f"{pin} {value!r}" for pin, value in limits.items()
+               if not (isinstance(value, numbers.Real) and not isinstance(value, bool) and math.isfinite(value)
+                       and value > 0)]
+        if bad:
+            problems.append(f"{cell} at {corner} has a max_capacitance that is not a positive number of farads "
+                            f"({', '.join(bad)})")
+    if problems:
+        raise CharError("; ".join(problems))
+
+    # the old libraries go only once the new ones can be written
+    shutil.rmtree(build / "lib", ignore_errors=True)
+    result.summary["written"] = []
+    result.summary["left_out"] = []
+    written = []
+    for key, model in result.models.items():
+        if key in max_capacitance_f:
+            model.max_capacitance_f = dict(max_capacitance_f[key])
+        path = place(build, result.kits[key], model, result.leave, result.summary)
+        if path is not None:
+            written.append(path)
+    write_summary(build, result.summary)
+    return written

@@ -5,7 +5,7 @@ import numpy as np
 
 from parload import kitfiles, kitlib, logic, netlists, spice
 from parload.char.runs import Measured, Point, simulate_table
-from parload.char.study import with_added
+from parload.char.study import with_added, with_extension
 from parload.char.tables import DELAY, TABLES, TRANSITION, ArcTables, CellModel, CharError, Grid
 from parload.config import Corner, load_cell_config, split_cell
 from parload.driver.runs import Arc, DriverError, cache_key, simulate_caps
@@ -54,7 +54,8 @@ def kit_grid(kit: kitlib.KitLibrary, kit_cell: kitlib.KitCell, pin: str, related
 
 
 def groups_of(kit: kitlib.KitLibrary, kit_cell: kitlib.KitCell, pin: str,
-              added: dict[tuple[str, str, str], tuple[list[float], list[float]]]) -> list[Group]:
+              added: dict[tuple[str, str, str], tuple[list[float], list[float]]],
+              extension: tuple[float, ...] = ()) -> list[Group]:
     """One group per kit timing group: a `when` of the kit narrows the states to those it allows, and a
     group without one takes the slowest of every state of its timing sense in which the related pin
     switches the output (every such state where the sense is non_unate)."""
@@ -87,6 +88,8 @@ def groups_of(kit: kitlib.KitLibrary, kit_cell: kitlib.KitCell, pin: str,
         key = (arc.related_pin, arc.when or "", arc.timing_sense)
         if key in added:
             grid = with_added(grid, *added[key])
+        if extension:
+            grid = with_extension(grid, extension)
         groups.append(Group(pin, arc.related_pin, arc.timing_sense, arc.when, states, grid, arc))
     if not groups:
         raise CharError(f"{kit_cell.name}: output {pin} has no timing group in the kit")
@@ -100,7 +103,8 @@ def groups_of(kit: kitlib.KitLibrary, kit_cell: kitlib.KitCell, pin: str,
     return groups
 
 
-def plan(cell: str, netlist: Path, header: Path, corner: Corner, build: Path, added: dict) -> CellPlan:
+def plan(cell: str, netlist: Path, header: Path, corner: Corner, build: Path, added: dict,
+         extensions: dict | None = None) -> CellPlan:
     library, _ = split_cell(cell)
     kit = kitlib.read(library, corner.name, build=build)
     kit_cell = kit.cell(cell)
@@ -112,7 +116,7 @@ def plan(cell: str, netlist: Path, header: Path, corner: Corner, build: Path, ad
             for (name, corner_name, related, when, sense), entry in added.items()
             if name == cell and corner_name == corner.name}
     return CellPlan(cell, library, corner, kit, kit_cell, setting,
-                    groups_of(kit, kit_cell, setting.output, mine))
+                    groups_of(kit, kit_cell, setting.output, mine, (extensions or {}).get((cell, corner.name), ())))
 
 
 def study_inputs(plan: CellPlan, group: Group) -> str:

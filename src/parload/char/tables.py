@@ -123,3 +123,4 @@ class CellModel:
     max_transition_s: dict[str, float]
     arcs: list[ArcTables]
     notes: list[str] = field(default_factory=list)
+    max_capacitance_f: dict[str, float] = field(default_factory=dict)

@@ -1,14 +1,22 @@
 import json
-import sys
 from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
-from parload import cellwire, kitlib, netlists, spice
-from parload.config import load_cell_config
-from parload.driver.stage import prepare, run_product
+from parload import kitlib, netlists, spice
+from parload.config import load_cell_config, split_cell
+from parload.driver.stage import (CellDriver, arcs, budget, load_index, pick_loads, pick_slots, prepare,
+                                  product_plan, run_product)
 
 # the cells of the sign-off bench cellwire, at every corner
 BENCH_CELLS = ("sky130_fd_sc_hdll__xor2_1", "sky130_fd_sc_hdll__nand2_8", "sky130_fd_sc_hd__nand2_8")
+
+
+@dataclass
+class DriverResult:
+    drivers: dict[str, list[CellDriver]]
+    counts: dict[str, spice.RunCount]
+    summary: dict
 
 
 def header(build: Path, corner) -> Path:
@@ -25,45 +33,27 @@ def read_kit(build: Path, pairs: list[tuple[str, str]]) -> None:
             future.result()
 
 
-def report_table(results: list[dict]) -> str:
-    lines = ["| cell | corner | case | line | delay rise | delay fall | slew rise | slew fall | rms | peak |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
-    for result in results:
-        for entry in result["results"]:
-            errors = entry["error_pct"]
-            lines.append(f"| {result['cell']} | {result['corner']} | {entry['case']} | {entry['line']} | "
-                         + " | ".join(f"{errors[name]:+.2f}%" if name in errors else "-" for name in cellwire.FIGURES)
-                         + " |")
-    return "\n".join(lines)
+def pick_budget(cell: str, corner: str, build: Path) -> tuple[int, int]:
+    """Processes and runs of one cell's side-state picks, one process a kit slew that the picks take."""
+    library, _ = split_cell(cell)
+    kit_cell = kitlib.read(library, corner, build=build).cell(cell)
+    slots = set()
+    runs = 0
+    for pin in [name for name, entry in kit_cell.pins.items() if entry.direction == "output"]:
+        for arc in arcs(kit_cell, pin):
+            taken = pick_slots(len(kit_cell.index_1(arc.pin, arc.related_pin)))
+            slots.update(taken)
+            runs += len(taken) * len(pick_loads(len(load_index(kit_cell, arc.pin, arc.related_pin))))
+    return len(slots), runs
 
 
-def left_out_key(cell: str, corner: str) -> str:
-    return f"plan:0.2:left_out:{cell}/{corner}"
+def extend_budget(count: spice.RunCount, parts: list[tuple[int, int]]) -> None:
+    processes, runs = count.budget or (0, 0)
+    count.set_budget(processes + sum(part[0] for part in parts), runs + sum(part[1] for part in parts))
 
 
-def unlisted(summary: dict, keys: set[str]) -> list[str]:
-    """A miss that signoff/pending does not list, and a listed miss that this build found to pass, are errors."""
-    problems = []
-    missed = {(miss["cell"], miss["corner"]): miss for miss in summary.get("left_out", [])}
-    for (cell, corner), miss in missed.items():
-        if left_out_key(cell, corner) not in keys:
-            problems.append(f"{cell} at {corner} misses the cellwire bound ({miss['worst_pct']:.2f}%) and "
-                            f"signoff/pending has no row {left_out_key(cell, corner)}")
-    for result in summary.get("cellwire", []):
-        key = left_out_key(result["cell"], result["corner"])
-        if key in keys and (result["cell"], result["corner"]) not in missed:
-            problems.append(f"{result['cell']} at {result['corner']} passes the cellwire bound "
-                            f"({result['worst_pct']:.2f}%), so the row {key} must go")
-    return problems
-
-
-def misses(results: list[dict], bound_pct: float = cellwire.BOUND_PCT) -> list[dict]:
-    """Cells and corners whose worst cellwire error exceeds the bound; their tables must not be used."""
-    return [{"cell": result["cell"], "corner": result["corner"], "worst_pct": result["worst_pct"],
-             "worst": result["worst"]} for result in results if not result["worst_pct"] <= bound_pct]
-
-
-def run(build: Path, sample: bool) -> dict:
+def run(build: Path, sample: bool) -> DriverResult:
+    """The picks of every cell and corner, and in the full build the tables of the product plan."""
     config = load_cell_config()
     build = Path(build)
     if sample:
@@ -76,40 +66,31 @@ def run(build: Path, sample: bool) -> dict:
         plan = {name: (cells if name == "tt" else list(BENCH_CELLS)) for name in config.corners}
 
     read_kit(build, sorted({(cell.split("__")[0], name) for name, names in plan.items() for cell in names}))
-    summary = {"sample": sample, "corners": {}}
-    comparisons = []
+    result = DriverResult({}, {}, {"sample": sample, "corners": {}})
     for name, names in plan.items():
         corner = config.corner(name)
         count = spice.RunCount("driver", name)
+        extend_budget(count, [pick_budget(cell, name, build) for cell in names])
         models = header(build, corner)
         drivers = spice.run_all([lambda cell=cell: prepare(cell, netlist_paths[cell], models, corner, build, count)
                                  for cell in names])
         if sample:
-            # the bench reads the tables of its two cases and nothing more
-            spice.run_all([lambda driver=driver, case=case: cellwire.prepare_case(driver, case, count)
-                           for driver in drivers for case in cellwire.cases(driver)])
             entry = {"cells": names}
         else:
+            planned = budget(drivers, {driver.setting.cell: product_plan(driver) for driver in drivers})
+            extend_budget(count, [(planned["processes"], planned["runs"])])
             entry = run_product(drivers, count)
-            found = spice.run_all([lambda driver=driver: cellwire.compare_cell(
-                driver, build, build / "driver" / "cellwire" / name / driver.setting.cell, count)
-                for driver in drivers])
-            comparisons += found
-        print(count.line(), flush=True)
-        entry["count"] = count.as_dict()
-        summary["corners"][name] = entry
+        result.drivers[name] = drivers
+        result.counts[name] = count
+        result.summary["corners"][name] = entry
+    return result
 
-    if comparisons:
-        table = report_table(comparisons)
-        print("cellwire, solver with driver tables against ngspice of the extracted cell:")
-        print(table)
-        summary["cellwire"] = comparisons
-        summary["left_out"] = misses(comparisons)
-        (build / "driver" / "cellwire.md").write_text(table + "\n")
-    (build / "driver").mkdir(parents=True, exist_ok=True)
-    (build / "driver" / "summary.json").write_text(json.dumps(summary, indent=1, default=str))
-    for miss in summary.get("left_out", []):
-        print(f"left out: {miss['cell']} at {miss['corner']}, cellwire worst {miss['worst_pct']:.2f}% "
-              f"({miss['worst']['case']} {miss['worst']['line']} {miss['worst']['figure']}) over "
-              f"{cellwire.BOUND_PCT:g}%", file=sys.stderr)
-    return summary
+
+def write_summary(build: Path, result: DriverResult) -> Path:
+    for name, count in result.counts.items():
+        print(count.line(), flush=True)
+        result.summary["corners"][name]["count"] = count.as_dict()
+    path = Path(build) / "driver" / "summary.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(result.summary, indent=1, default=str))
+    return path

@@ -71,6 +71,23 @@ def fastest(picks: list[Pick]) -> Pick:
     return max(picks, key=lambda pick: pick.peak_a)
 
 
+def em_pair(driver: "CellDriver") -> tuple[str, logic.State]:
+    """The related pin and state whose toggling carries the most current: the largest sum of both edges' peak
+    currents at the smallest kit slew into the largest kit load. One pin toggling in one state makes both
+    output edges, so a periodic EM run takes both edges' tables from this pair."""
+    peaks: dict[tuple[str, logic.State], dict[str, float]] = {}
+    for pick in driver.picks:
+        related = pick.arc.related_pin
+        if pick.slew_s != driver.slews[related][0] or pick.load_f != driver.loads[related][-1]:
+            continue
+        peaks.setdefault((related, pick.arc.state), {})[pick.arc.output_edge] = pick.peak_a
+    complete = {pair: edges for pair, edges in peaks.items() if set(edges) == set(EDGES)}
+    if not complete:
+        raise DriverError(f"{driver.setting.cell}: no related pin and state has picks of both edges at the smallest "
+                          f"slew into the largest load")
+    return max(complete, key=lambda pair: sum(complete[pair].values()))
+
+
 @dataclass
 class CellDriver:
     setting: Setting

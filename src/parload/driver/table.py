@@ -72,7 +72,8 @@ class DriverTable:
 
 @dataclass
 class DriverSource:
-    """A driver at one node: each table takes over at its own start time, which is the start of its input ramp."""
+    """A driver at one node: each table takes over at its own start time, which is the start of its input ramp,
+    and no earlier than the table before it has settled (settle_s)."""
     node: str
     tables: list[tuple[float, DriverTable]]
     corners_s: list[float] = field(default_factory=list)
@@ -84,7 +85,9 @@ class DriverSource:
         if starts != sorted(starts) or len(set(starts)) != len(starts):
             raise TableError(f"driver at {self.node}: table starts {starts} are not strictly rising")
         for (start, table), (following, _) in zip(self.tables, self.tables[1:]):
-            # a table is the cell's answer to one edge from a settled state, so the next edge must wait for it
+            # a table's time dependence is that of the cell's internal nodes, because its output is held; once
+            # every held voltage's current has settled the internal nodes have too, and the next table may take
+            # over from the output wherever it is, settled or not
             if following < start + table.settle_s():
                 raise TableError(f"driver at {self.node}: the table starting at {following:.4g} s takes over before "
                                  f"{table.arc} settles at {start + table.settle_s():.4g} s")

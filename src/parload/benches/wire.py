@@ -3,6 +3,7 @@ import os
 import sys
 from pathlib import Path
 
+from parload.benches.playback import noload_delays, playback
 from parload.config import layer as config_layer
 from parload.spice import RunCount
 from parload.config import load_wire_config
@@ -11,7 +12,6 @@ from parload.wire.deck import Structure, structure_key
 from parload.wire.extract import tool_versions
 from parload.wire.grid import edge_tables, layer_grids, structures, tables
 from parload.wire.model import WireModel
-from parload.wire.playback import noload_delays, playback
 from parload.wire.store import Store
 
 PLAYBACK_LENGTH_UM = 1000.0

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from parload import kitfiles, rcline, spice
 from parload.config import ROOT
-from parload.driver.runs import Arc, instance, number, side_nodes, simulate_caps
+from parload.driver.runs import Arc, instance, number, side_nodes, simulate_caps, volt_grid
 from parload.driver.stage import MIDDLE, CellDriver, fastest, slowest, tables_for
 from parload.driver.table import EDGES, DriverSource, DriverTable
 from parload.measure import MeasureError, Waveform, crossing_s, line_current, slew_s, window_s
@@ -288,6 +288,44 @@ def compare_cell(driver: CellDriver, build: Path, folder: Path, count: spice.Run
             "worst": {"case": overall["case"], "line": overall["line"], **overall["worst"]}}
 
 
+def left_out_key(cell: str, corner: str) -> str:
+    return f"plan:0.2:left_out:{cell}/{corner}"
+
+
+def misses(results: list[dict], bound_pct: float = BOUND_PCT) -> list[dict]:
+    """Cells and corners whose worst cellwire error exceeds the bound; their tables must not be used."""
+    return [{"cell": result["cell"], "corner": result["corner"], "worst_pct": result["worst_pct"],
+             "worst": result["worst"]} for result in results if not result["worst_pct"] <= bound_pct]
+
+
+def unlisted(summary: dict, keys: set[str]) -> list[str]:
+    """A miss that signoff/pending does not list, and a listed miss that this build found to pass, are errors."""
+    problems = []
+    missed = {(miss["cell"], miss["corner"]): miss for miss in summary.get("left_out", [])}
+    for (cell, corner), miss in missed.items():
+        if left_out_key(cell, corner) not in keys:
+            problems.append(f"{cell} at {corner} misses the cellwire bound ({miss['worst_pct']:.2f}%) and "
+                            f"signoff/pending has no row {left_out_key(cell, corner)}")
+    for result in summary.get("cellwire", []):
+        key = left_out_key(result["cell"], result["corner"])
+        if key in keys and (result["cell"], result["corner"]) not in missed:
+            problems.append(f"{result['cell']} at {result['corner']} passes the cellwire bound "
+                            f"({result['worst_pct']:.2f}%), so the row {key} must go")
+    return problems
+
+
+def report_table(results: list[dict]) -> str:
+    lines = ["| cell | corner | case | line | delay rise | delay fall | slew rise | slew fall | rms | peak |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for result in results:
+        for entry in result["results"]:
+            errors = entry["error_pct"]
+            lines.append(f"| {result['cell']} | {result['corner']} | {entry['case']} | {entry['line']} | "
+                         + " | ".join(f"{errors[name]:+.2f}%" if name in errors else "-" for name in FIGURES)
+                         + " |")
+    return "\n".join(lines)
+
+
 def print_figures(result: dict) -> None:
     for entry in result["results"]:
         stem = f"{entry['case']}_{entry['line']}"
@@ -314,13 +352,33 @@ def prepare_case(driver: CellDriver, case: Case, count: spice.RunCount | None = 
     simulate_caps(driver.setting, arcs, [(case.related_pin, dict(case.state.levels))], count)
 
 
+def prepare_budget(driver: CellDriver, chosen: list[Case]) -> tuple[int, int]:
+    """Processes and runs of prepare_case over the cases with nothing in the cache. Cases of one related pin and
+    state share their capacitance process, and at one slew also their table process of each edge."""
+    tables = {(case.related_pin, case.state, case.slot) for case in chosen}
+    caps = {(case.related_pin, case.state) for case in chosen}
+    table_runs = len(volt_grid(driver.setting.vdd))
+    # a run for each output edge and a rise and a fall of the related pin
+    caps_runs = len(EDGES) + 2
+    return len(EDGES) * len(tables) + len(caps), len(EDGES) * table_runs * len(tables) + caps_runs * len(caps)
+
+
+def compare_budget(driver: CellDriver) -> tuple[int, int]:
+    """Processes and runs of compare_cell with nothing in the cache and no hold doubled; each reference is one
+    process of both edges."""
+    chosen = cases(driver)
+    processes, runs = prepare_budget(driver, chosen)
+    references = len(chosen) * len(LINES)
+    return processes + references, runs + len(EDGES) * references
+
+
 def bench(cell: str, build: Path) -> int:
     """The sign-off bench of one cell at the corner that the sign-off names."""
     import sys
 
     from parload.config import load_cell_config
     from parload.driver.stage import prepare
-    from parload.wire.bench import environment
+    from parload.benches.wire import environment
 
     try:
         env = environment()
