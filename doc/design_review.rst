@@ -466,7 +466,7 @@ The first fifteen cases were found in the plan before design work began. Cases 1
      - The hand figure of the average current into a wire, the line's total capacitance times f times half its far end's variation, reads 2.67% under the solver into 1 mm of met1 at 50 MT/s, past the 2% bound, because the line near the driver overshoots the rails further than its far end.
      - low
      - None to the product: the sum over the line's capacitors of C f times half each node's variation, which is the same hand calculation node by node, agrees within 0.001%, and the far-end figure stays in the tests as a listed miss.
-     - ``tests/test_limits_em.py`` (``test_wire_average_against_the_line_charge``; ``test_wire_average_against_hand`` is the listed miss)
+     - ``tests/test_limits_em.py`` (``test_wire_average_against_the_line_charge``; ``test_wire_average_against_hand`` is the listed miss); ``plan:0.3:em_wire_hand`` on ``signoff/pending``
    * - 92
      - The temperature marks, which the Liberty writer (char stage) needs, read their range from the limits stage's configuration reader, so the char stage would import the stage above it.
      - low

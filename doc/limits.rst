@@ -10,7 +10,7 @@ Slew-limited load
 
 The slew-limited load is the largest lumped load at which the output transition, at the largest input transition of the group's grid and in the slowest side state, equals the pin's ``max_transition``. ``max_transition`` is the kit pin's value, else the header's ``default_max_transition``, as the char stage reads it. The transition is measured by the char stage's own thresholds and derate, so that it is the figure the NLDM tables hold.
 
-Every timing group of the pin and every side state of the group is a candidate for each output edge. The search (``parload.limits.slew``) starts each candidate from the load at which its own transition table reaches ``max_transition`` at the largest slew, extrapolated linearly past the last load where it lies there. The first bracket runs from that estimate divided by 1.2 to the estimate times 1.1, off-centre so that the found load is never the table's own inverse. Both ends are run first, and a side that does not hold moves out by a factor of 2, at most six times. A geometric bisection then runs until the bracket is within 0.5% of its low end, for at most 24 rounds (``load_tolerance`` and ``max_bisections`` in ``config/limits.toml``); the low end is reported. One ngspice process per round runs every unfinished candidate as a copy of the RC-extracted cell with its own load (``decks/limits/slew.sp``). The least load over the candidates of an edge is that edge's limit, and the edge with the smaller load binds. A whole search is cached under ``build/limits/CORNER/CELL/``.
+Every timing group of the pin and every side state of the group is a candidate for each output edge. The search (``parload.limits.slew``) starts each candidate from the load at which its own transition table reaches ``max_transition`` at the largest slew, extrapolated linearly past the last load where it lies there. The first bracket runs from that estimate divided by 1.2 to the estimate times 1.1, off-centre so that the found load is not the table's own inverse. Both ends are run first, and a side that does not hold moves out by a factor of 2, at most six times. A geometric bisection then runs until the bracket is within 0.5% of its low end, for at most 24 rounds (``load_tolerance`` and ``max_bisections`` in ``config/limits.toml``); the low end is reported. One ngspice process per round runs every unfinished candidate as a copy of the RC-extracted cell with its own load (``decks/limits/slew.sp``). The least load over the candidates of an edge is that edge's limit, and the edge with the smaller load binds. A whole search is cached under ``build/limits/CORNER/CELL/``.
 
 The NLDM tables of the same cell are the second computation. The larger of the rise and fall transitions of every timing group of the pin, interpolated at the largest slew and the found load, must lie within 5% of ``max_transition`` (``tests/test_limits_stage.py``, every sample pin and corner). A found load past the last load point of a table has nothing to be checked against, so the full build adds a load point 10% past the slew-limited load, rounded to three digits, to every group of that cell and corner, writes it to ``config/limits_grid.toml`` and runs the char and limits stages once more. The CI sample characterises the committed points and fails where a slew-limited load lies past them. The midpoint study does not judge the interval that such a point adds.
 

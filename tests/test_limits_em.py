@@ -128,7 +128,8 @@ def test_wire_average_above_c_v_f_where_the_far_end_overshoots(case, wire_toggle
 
 
 @pytest.mark.xfail(strict=True, reason="measured +2.67% against the line's C times f times half the far end's "
-                                       "variation; the line nearer the driver overshoots more than its far end")
+                                       "variation; the line nearer the driver overshoots more than its far end; "
+                                       "row plan:0.3:em_wire_hand")
 def test_wire_average_against_hand(case, wire_toggle):
     line, _, _, last, _ = wire_toggle
     hand = em.hand_average_a(line.capacitance_f, SLOW_RATE, last["variation_v"])

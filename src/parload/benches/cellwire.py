@@ -376,15 +376,12 @@ def bench(cell: str, build: Path) -> int:
     """The sign-off bench of one cell at the corner that the sign-off names."""
     import sys
 
-    from parload.config import load_cell_config
+    from parload.benches.wire import environment, signoff_corner
     from parload.driver.stage import prepare
-    from parload.benches.wire import environment
 
     try:
         env = environment()
-        corner = load_cell_config().corner(env["SIGNOFF_CORNER"])
-        if not math.isclose(float(env["SIGNOFF_VDD"]), corner.vdd, rel_tol=1e-9):
-            raise CellwireError(f"SIGNOFF_VDD {env['SIGNOFF_VDD']} is not the {corner.name} supply {corner.vdd}")
+        corner = signoff_corner(env)
         count = spice.RunCount("cellwire", corner.name)
         driver = prepare(cell, Path(env["SIGNOFF_NETLIST"]), Path(env["SIGNOFF_HEADER"]), corner, build, count)
         folder = Path(env["SIGNOFF_DIR"]) / "cellwire"

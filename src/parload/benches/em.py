@@ -4,8 +4,7 @@ import sys
 from pathlib import Path
 
 from parload import spice
-from parload.benches.wire import environment
-from parload.config import load_cell_config
+from parload.benches.wire import environment, signoff_corner
 from parload.limits import em, rules
 from parload.limits.build import toggle_case
 
@@ -58,9 +57,7 @@ def bench(cell: str, build: Path) -> int:
     """The sign-off bench em of one cell at the corner that the sign-off names."""
     try:
         env = environment()
-        corner = load_cell_config().corner(env["SIGNOFF_CORNER"])
-        if not math.isclose(float(env["SIGNOFF_VDD"]), corner.vdd, rel_tol=1e-9):
-            raise EmBenchError(f"SIGNOFF_VDD {env['SIGNOFF_VDD']} is not the {corner.name} supply {corner.vdd}")
+        corner = signoff_corner(env)
         record = limits_record(build, cell, corner.name)
         settings = rules.load_limits_config()
         count = spice.RunCount("em", corner.name)

@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import sys
 from pathlib import Path
@@ -6,7 +7,7 @@ from pathlib import Path
 from parload.benches.playback import noload_delays, playback
 from parload.config import layer as config_layer
 from parload.spice import RunCount
-from parload.config import load_wire_config
+from parload.config import load_cell_config, load_wire_config
 from parload.wire import report
 from parload.wire.deck import Structure, structure_key
 from parload.wire.extract import tool_versions
@@ -27,6 +28,14 @@ def environment() -> dict:
     if missing:
         raise BenchError(f"the sign-off environment lacks {', '.join(missing)}")
     return {name: os.environ[name] for name in needed}
+
+
+def signoff_corner(env: dict):
+    """The configured corner that the sign-off names, whose supply must be the one it gives."""
+    corner = load_cell_config().corner(env["SIGNOFF_CORNER"])
+    if not math.isclose(float(env["SIGNOFF_VDD"]), corner.vdd, rel_tol=1e-9):
+        raise BenchError(f"SIGNOFF_VDD {env['SIGNOFF_VDD']} is not the {corner.name} supply {corner.vdd}")
+    return corner
 
 
 def stored_caps(store: Store, wanted: list[Structure]) -> dict[Structure, dict]:
