@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first fifteen cases were found in the plan before design work began. Cases 16 to 19 come from a second reading of the plan and the specification, made without simulation. Cases 20 to 27 come from one reader who was given only the requirements, the plan and the wire model as built (``doc/wire_model.rst``), after the isolated line and the cross-validated split had changed the plan. Cases 28 to 37 come from a second such reader, given the requirements of met2, met3 and the release's proof, the plan and the manual of the three layers. Cases 38 to 47 come from a third, given the requirements of the solver, the plan and the manual of the solver and RC lines (``doc/solver.rst``). Cases 48 to 50 are findings D2, D4 and D5 of the plan's review of the driver and first Liberty issues. Cases 51 to 60 come from a fourth reader, given the requirements of the driver stage, the plan and its review, and the manual of the driver stage (``doc/driver.rst``). Cases 61 to 63 are findings D1, D3 and D4 of the plan's review of the driver and first Liberty issues, as the first Liberty issue meets them. Cases 64 to 73 come from a fifth reader, given the requirements of the first Liberty issue, the plan and the manual of the char stage and the Liberty view (``doc/liberty.rst``). Case 74 was found while reading a figure of that issue's tests. Cases 75 to 83 were found while building xor2_1 into both libraries and its cause study. Cases 84 to 87 are findings E1, E2, E3 and E5 of the plan's review of the limits and buffered-output issues, as the limits issue meets them, cases 88 to 95 were found while building the limits stage, and cases 96 to 105 come from a sixth reader, given the requirements of the limits issue, the plan and the manual of the limits stage (``doc/limits.rst``). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
+The first fifteen cases were found in the plan before design work began. Cases 16 to 19 come from a second reading of the plan and the specification, made without simulation. Cases 20 to 27 come from one reader who was given only the requirements, the plan and the wire model as built (``doc/wire_model.rst``), after the isolated line and the cross-validated split had changed the plan. Cases 28 to 37 come from a second such reader, given the requirements of met2, met3 and the release's proof, the plan and the manual of the three layers. Cases 38 to 47 come from a third, given the requirements of the solver, the plan and the manual of the solver and RC lines (``doc/solver.rst``). Cases 48 to 50 are findings D2, D4 and D5 of the plan's review of the driver and first Liberty issues. Cases 51 to 60 come from a fourth reader, given the requirements of the driver stage, the plan and its review, and the manual of the driver stage (``doc/driver.rst``). Cases 61 to 63 are findings D1, D3 and D4 of the plan's review of the driver and first Liberty issues, as the first Liberty issue meets them. Cases 64 to 73 come from a fifth reader, given the requirements of the first Liberty issue, the plan and the manual of the char stage and the Liberty view (``doc/liberty.rst``). Case 74 was found while reading a figure of that issue's tests. Cases 75 to 83 were found while building xor2_1 into both libraries and its cause study. Cases 84 to 87 are findings E1, E2, E3 and E5 of the plan's review of the limits and buffered-output issues, as the limits issue meets them, cases 88 to 95 were found while building the limits stage, and cases 96 to 105 come from a sixth reader, given the requirements of the limits issue, the plan and the manual of the limits stage (``doc/limits.rst``), and case 106 was found in the CI run of the limits issue. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -445,7 +445,7 @@ The first fifteen cases were found in the plan before design work began. Cases 1
    * - 87
      - CI on two cores has no room for a larger sample once the limits stage and its benches are added.
      - high
-     - The CI sample stays nand2_8 and xor2_1 of both libraries; the limits stage runs its slew bisections as one ngspice process a round for every candidate of a pin and its EM searches in the solver, in worker processes (922 ngspice runs in 182 core-seconds and 628 solver runs in 85 core-seconds for the four sample cells at three corners, in the first run here); every long stage prints its progress against its budget by count; the benchmark holds the sample's ngspice runs against the plan's cap and fails over it; ``.ci/run`` prints its time per step.
+     - The CI sample stays nand2_8 and xor2_1 of both libraries; the limits stage runs its slew bisections as one ngspice process a round for every candidate of a pin and its EM searches in the solver, in worker processes (926 ngspice runs in 205 core-seconds and 628 solver runs in 95 core-seconds for the four sample cells at three corners, by the benchmark of the sample); every long stage prints its progress against its budget by count; the benchmark holds the sample's ngspice runs against the plan's cap and fails over it; ``.ci/run`` prints its time per step.
      - ``tests/test_progress.py``, ``tests/test_benchmark.py``, the CI time of this issue's landing (closing note); the sample's count over the cap stands on ``signoff/pending`` (``plan:budget:ci_sample_runs``)
    * - 88
      - The slew-limited load of hdll nand2_8 at tt (652.8 fF) and of nand2_8 at ss (884.7 and 1193.1 fF) lies past the last load of the kit's index (635.8, 706.1 and 933.1 fF), so the NLDM table has no entry to check it against and the written table would be extrapolated at ``max_capacitance``.
@@ -483,7 +483,7 @@ The first fifteen cases were found in the plan before design work began. Cases 1
      - None yet: the interval is short (635.8 to 717 fF in hdll nand2_8 at tt) and the sign-off's ``arcs`` check judges one point between grid points of each table.
      - the sign-off ``arcs`` check of the CI sample
    * - 95
-     - The CI sample's ngspice runs (1,564 for the driver tables and about 4,800 for the char tables before this issue, plus the limits stage) exceed the plan's cap of 5,000 runs.
+     - The CI sample's ngspice runs exceed the plan's cap of 5,000 runs: the benchmark of the sample counts 7,387 (driver tables 1,556, char tables 4,905, limits stage 926, with 628 solver runs beside them).
      - medium
      - None in this issue: CI still ends within 60 minutes on two cores, the benchmark prints the count against the cap and fails over it, and the excess stands on ``signoff/pending``.
      - ``tests/test_benchmark.py``; ``plan:budget:ci_sample_runs`` on ``signoff/pending``
@@ -537,3 +537,8 @@ The first fifteen cases were found in the plan before design work began. Cases 1
      - low
      - None to the product: the plan's paths and repeat rule are kept, the met1 and met2 wires' limits do not bind on any sample path, and the peak's step dependence is measured and stated (ngspice's peak of hd xor2_1 at ss moves from 55.9 to 58.1 uA when its largest step goes from 20 ps to 2 ps).
      - ``doc/limits.rst``; the em bench rows
+   * - 106
+     - With ``max_capacitance`` in the Liberty the sign-off's ``arcs`` check draws other points: in the first CI run of the limits issue it read three new items of hdll xor2_1 at ss and a new point of hdll nand2_8 at ff apart from its own waveforms, and no longer failed the other nand2_8 point, so the sign-off ended in FAIL on items that no row listed.
+     - medium
+     - The sign-off's decks of the new items, run again here and read by linear interpolation, agree with the tables (within 1.5% at xor2_1, within 0.6 ps at nand2_8), so the items stand as tool rows with that run's figures; the row under which nothing failed is removed, and the stand-in tests gained the new nand2_8 point and the new xor2_1 grid point.
+     - ``tests/test_char.py`` (``test_points_the_signoff_reads_apart``, ``test_xor2_1_points_the_signoff_reads_apart``); ``signoff run`` in CI

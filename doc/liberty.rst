@@ -410,6 +410,8 @@ At ss and ff the kit's tables lie nearer the ``libs.tech/ngspice`` models, while
 
 The ``arcs`` check agreed with the written tables at every point it drew but some at slow input ramps or slow outputs. Two points between the index of hdll nand2_8 at ff, and 20 items of hdll xor2_1 at ss (11 grid points, nine between), read 5 to 14% slower in the sign-off's report than in the waveforms its own decks write. At each of them the sign-off's deck, run again here, gives waveforms whose crossings, read by linear interpolation, agree with the table within the bound (within 1.5% at the 20 items of xor2_1), and so does a char run at a twentieth of the step. They stand on ``signoff/pending`` as tool rows, with ``tests/test_char.py`` (``test_points_the_signoff_reads_apart`` at ff, ``test_xor2_1_points_the_signoff_reads_apart`` at three of the ss grid points) standing in. hd xor2_1 at ss passed every item.
 
+Once the Liberty carries ``max_capacitance`` (Load limits), the check draws its points at other loads. In the CI run of the limits issue one point between the index of hdll nand2_8 at ff (slew 1288 ps, load 1.111 fF) and 23 items of hdll xor2_1 at ss (11 grid points, 12 between) were read apart, the 20 items above among them at the grid points and at new points between. The sign-off's decks of both cells, run again here and read by linear interpolation, agree with the table within 1.5% at every xor2_1 item and within 0.6 ps at the nand2_8 point, while the sign-off reports them 5 to 13% slower than the table (3.1 ps at the nand2_8 point). The rows on ``signoff/pending`` carry the figures of that run, and the stand-in tests gained the new nand2_8 point and one new xor2_1 grid point.
+
 xor2_1 against the kit
 ----------------------
 

@@ -124,6 +124,8 @@ Flow and progress
 
 ``parload.flow`` runs the stages in order (wire, driver, char, limits) and then writes the Liberty with the limits, and it calls the benches' comparisons (``parload.benches``). No stage imports a bench, the flow or a stage above it (``tests/test_layering.py``). Where the limits stage finds a slew-limited load past the load points the grid holds, the flow of the full build writes ``config/limits_grid.toml`` from the stage's result and runs the char and limits stages once more; the char stage reads that file as it reads ``config/char_grid.toml``. The limits stage prints its budget by count before it starts (at most 25 slew rounds and 6 driver processes for each cell and corner) and a line for each cell and corner as its ngspice part and its EM search end, with the processes and runs done so far, and the driver and char stages print a line at each tenth of their budget of processes.
 
+The benchmark of the CI sample (``scripts/benchmark.py --stage all --sample``, on this machine) counted 926 ngspice runs in 113 processes (205 core-seconds) and 628 solver runs (95 core-seconds) for the limits stage of the four cells at three corners. The slew searches take 7 to 10 rounds; hd xor2_1 costs the most (146 to 226 runs a corner), because the driver stage builds no tables of it and its picks and EM tables are taken here. With the driver tables (1,556 runs) and the char tables (4,905 runs), the sample's 7,387 ngspice runs exceed the plan's cap of 5,000, and the excess stands on ``signoff/pending``.
+
 Reports and checks
 ------------------
 

@@ -198,15 +198,17 @@ def test_a_c_only_netlist_is_refused():
         plan(NAND2, c_only, BUILD / "none.spice", tt_corner(), BUILD, {})
 
 
-# the sign-off reads these two points between the index of hdll nand2_8 at ff 2 to 4 ps apart from its own
-# waveforms, so signoff/pending holds them as tool rows; this check of the same figure stands in: the table
-# interpolated from its four corners against the point simulated at a twentieth of the step
+# the sign-off has read these points between the index of hdll nand2_8 at ff 2 to 4 ps apart from its own
+# waveforms, so signoff/pending holds those it still reads apart as tool rows; this check of the same figure
+# stands in: the table interpolated from its four corners against the point simulated at a twentieth of the step
 APART = [("A", (0.650743e-9, 1.0753715e-9), (0.5e-15, 1.7213e-15)),
-         ("B", (1.0753715e-9, 1.5e-9), (1.7213e-15, 5.9255e-15))]
+         ("B", (1.0753715e-9, 1.5e-9), (1.7213e-15, 5.9255e-15)),
+         ("B", (1.0753715e-9, 1.5e-9), (0.5e-15, 1.7213e-15))]
 
 
 @ngspice
-@pytest.mark.parametrize("related, slews, loads", APART, ids=[case[0] for case in APART])
+@pytest.mark.parametrize("related, slews, loads", APART,
+                         ids=[f"{case[0]}-{case[2][0] * 1e15:.4g}fF" for case in APART])
 def test_points_the_signoff_reads_apart(tmp_path, related, slews, loads):
     corner = load_cell_config().corner("ff")
     header = driver_build.header(tmp_path, corner)
@@ -238,11 +240,11 @@ def test_points_the_signoff_reads_apart(tmp_path, related, slews, loads):
 # check stands in: the table's run against the same point at a twentieth of the step, delay and transition
 XOR2_HDLL = "sky130_fd_sc_hdll__xor2_1"
 XOR_APART = [("A", "(!B)", "rise", 0.0793739e-9, 54.3694e-15), ("A", "(B)", "rise", 0.0281657e-9, 11.3909e-15),
-             ("B", "(!A)", "rise", 0.01e-9, 24.8922e-15)]
+             ("B", "(!A)", "rise", 0.01e-9, 24.8922e-15), ("B", "(!A)", "fall", 0.0793701e-9, 5.2139e-15)]
 
 
 @ngspice
-@pytest.mark.parametrize("related, when, edge, slew, load", XOR_APART, ids=[f"{case[0]}{case[1]}" for case in XOR_APART])
+@pytest.mark.parametrize("related, when, edge, slew, load", XOR_APART, ids=[f"{case[0]}{case[1]}-{case[2]}" for case in XOR_APART])
 def test_xor2_1_points_the_signoff_reads_apart(tmp_path, related, when, edge, slew, load):
     corner = load_cell_config().corner("ss")
     header = driver_build.header(tmp_path, corner)
