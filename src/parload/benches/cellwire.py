@@ -376,7 +376,7 @@ def bench(cell: str, build: Path) -> int:
     """The sign-off bench of one cell at the corner that the sign-off names."""
     import sys
 
-    from parload.benches.wire import environment, signoff_corner
+    from parload.benches.wire import environment, print_counts, signoff_corner
     from parload.driver.stage import prepare
 
     try:
@@ -388,9 +388,7 @@ def bench(cell: str, build: Path) -> int:
         result = compare_cell(driver, build, folder, count)
         write_result(folder / "result.json", result)
         print_figures(result)
-        counted = count.as_dict()
-        print(f"ngspice_processes = {counted['processes']}")
-        print(f"ngspice_runs = {counted['runs']}")
+        print_counts(count)
     except Exception as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from parload import spice
-from parload.benches.wire import environment, signoff_corner
+from parload.benches.wire import environment, print_counts, signoff_corner
 from parload.limits import em, rules
 from parload.limits.build import toggle_case
 
@@ -73,9 +73,7 @@ def bench(cell: str, build: Path) -> int:
         for name in FIGURES:
             print(f"{name.removesuffix('_a')}_pct = {result['error_pct'][name]:.4f}")
         print(f"worst_pct = {max(abs(result['error_pct'][name]) for name in ('rms_a', 'peak_a')):.4f}")
-        counted = count.as_dict()
-        print(f"ngspice_processes = {counted['processes']}")
-        print(f"ngspice_runs = {counted['runs']}")
+        print_counts(count)
     except Exception as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -30,6 +30,12 @@ def environment() -> dict:
     return {name: os.environ[name] for name in needed}
 
 
+def print_counts(count: RunCount) -> None:
+    counted = count.as_dict()
+    print(f"ngspice_processes = {counted['processes']}")
+    print(f"ngspice_runs = {counted['runs']}")
+
+
 def signoff_corner(env: dict):
     """The configured corner that the sign-off names, whose supply must be the one it gives."""
     corner = load_cell_config().corner(env["SIGNOFF_CORNER"])

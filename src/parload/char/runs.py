@@ -61,18 +61,18 @@ def thresholds(edge: str, vdd: float) -> tuple[float, float]:
     return (0.2 * vdd, 0.8 * vdd) if edge == "rise" else (0.8 * vdd, 0.2 * vdd)
 
 
-def done_expression(arc: Arc, vdd: float) -> str:
+def done_expression(arc: Arc, vdd: float, output: str = "out", related: str = "related") -> str:
     """1 once the related pin is within RAIL_SHARE of its final rail and the output has passed STOP_SHARE of its
     swing, else 0, so that a delay below zero still sees the input's 50% crossing."""
     if arc.output_edge == "rise":
-        output = f"u(v(out) - {number(STOP_SHARE * vdd)})"
+        passed = f"u(v({output}) - {number(STOP_SHARE * vdd)})"
     else:
-        output = f"u({number((1.0 - STOP_SHARE) * vdd)} - v(out))"
+        passed = f"u({number((1.0 - STOP_SHARE) * vdd)} - v({output}))"
     if arc.input_edge == "rise":
-        related = f"u(v(related) - {number((1.0 - RAIL_SHARE) * vdd)})"
+        arrived = f"u(v({related}) - {number((1.0 - RAIL_SHARE) * vdd)})"
     else:
-        related = f"u({number(RAIL_SHARE * vdd)} - v(related))"
-    return f"{output} * {related}"
+        arrived = f"u({number(RAIL_SHARE * vdd)} - v({related}))"
+    return f"{passed} * {arrived}"
 
 
 def calibration_point(points: list[Point]) -> Point:

@@ -124,14 +124,21 @@ def grid_key(cell: str, corner: str, related_pin: str, when: str | None, timing_
     return cell, corner, related_pin, when or "", timing_sense
 
 
-def read_grid_file(path: Path = GRID_FILE) -> dict[tuple[str, str, str, str, str], Added]:
+def _read_toml(path: Path) -> dict | None:
+    """A generated grid file, or None where there is none yet."""
     if not path.is_file():
-        return {}
+        return None
     with open(path, "rb") as handle:
         try:
-            data = tomllib.load(handle)
+            return tomllib.load(handle)
         except tomllib.TOMLDecodeError as error:
             raise CharError(f"{path}: {error}") from None
+
+
+def read_grid_file(path: Path = GRID_FILE) -> dict[tuple[str, str, str, str, str], Added]:
+    data = _read_toml(path)
+    if data is None:
+        return {}
     added = {}
     for number, entry in enumerate(data.get("table", []), start=1):
         try:
@@ -187,13 +194,9 @@ EXTENSION_HEADER = """\
 
 
 def read_extensions(path: Path = EXTENSION_FILE) -> dict[tuple[str, str], tuple[float, ...]]:
-    if not path.is_file():
+    data = _read_toml(path)
+    if data is None:
         return {}
-    with open(path, "rb") as handle:
-        try:
-            data = tomllib.load(handle)
-        except tomllib.TOMLDecodeError as error:
-            raise CharError(f"{path}: {error}") from None
     found = {}
     for number, entry in enumerate(data.get("extension", []), start=1):
         try:

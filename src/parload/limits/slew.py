@@ -212,15 +212,7 @@ def _what(setting: Setting, candidate: Candidate, load_f: float | None = None) -
 
 
 def done_term(index: int, arc: Arc, vdd: float) -> str:
-    if arc.output_edge == "rise":
-        output = f"u(v(out{index}) - {number(runs.STOP_SHARE * vdd)})"
-    else:
-        output = f"u({number((1.0 - runs.STOP_SHARE) * vdd)} - v(out{index}))"
-    if arc.input_edge == "rise":
-        related = f"u(v(in{index}) - {number((1.0 - runs.RAIL_SHARE) * vdd)})"
-    else:
-        related = f"u({number(runs.RAIL_SHARE * vdd)} - v(in{index}))"
-    return f"{output} * {related}"
+    return runs.done_expression(arc, vdd, f"out{index}", f"in{index}")
 
 
 def round_deck(setting: Setting, entries: list[tuple[Candidate, str, float]], step_s: float, round_: int,
