@@ -117,3 +117,17 @@ def test_worst_transition_in_either_order():
         assert group.related_pin == expected
         assert ratio == pytest.approx(4.0, rel=1e-12)
         assert (slew, load) == (pytest.approx(1.5e-9, rel=1e-12), pytest.approx(5e-16, rel=1e-12))
+
+
+def test_shaped_lines_with_and_without_compared_points():
+    study = {"buffer": "sky130_fd_sc_hdll__buf_1", "summary": {
+        "cell_rise": {"points": 56, "compared": 42, "straight_median_pct": 19.77, "shaped_median_pct": 21.8,
+                      "shift_median_pct": 0.91},
+        "cell_fall": {"points": 56, "compared": 0, "straight_median_pct": None, "shaped_median_pct": None,
+                      "shift_median_pct": None}}}
+    lines = cause.shaped_lines("tt", "sky130_fd_sc_hdll__nand2_8", study)
+    assert lines == [
+        "cause tt sky130_fd_sc_hdll__nand2_8 cell_rise: straight ramp 19.77%, shaped by sky130_fd_sc_hdll__buf_1 "
+        "21.80% over 42 of 56 points, shaped over straight +0.91%",
+        "cause tt sky130_fd_sc_hdll__nand2_8 cell_fall: sky130_fd_sc_hdll__buf_1 gave none of the 56 points its "
+        "target, so none is compared"]

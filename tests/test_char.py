@@ -10,7 +10,7 @@ from parload import kitlib, netlists, spice
 from parload.char import runs
 from parload.char.runs import Point, simulate_table
 from parload.char.stage import groups_of, pin_capacitances, plan
-from parload.char.tables import CharError, interpolate, misses
+from parload.char.tables import CharError
 from parload.config import ROOT, load_cell_config
 from parload.driver import build as driver_build
 from parload.driver.runs import Arc, Setting, instance, number
@@ -196,74 +196,6 @@ def test_a_c_only_netlist_is_refused():
     c_only = Path(__file__).parent / "fixtures" / "netlists" / f"{NAND2}_c_only.spice"
     with pytest.raises(CharError, match=f"{NAND2}.*no resistor.*corner tt"):
         plan(NAND2, c_only, BUILD / "none.spice", tt_corner(), BUILD, {})
-
-
-# the sign-off has read these points between the index of hdll nand2_8 at ff 2 to 4 ps apart from its own
-# waveforms, so signoff/pending holds those it still reads apart as tool rows; this check of the same figure
-# stands in: the table interpolated from its four corners against the point simulated at a twentieth of the step
-APART = [("A", (0.650743e-9, 1.0753715e-9), (0.5e-15, 1.7213e-15)),
-         ("B", (1.0753715e-9, 1.5e-9), (1.7213e-15, 5.9255e-15)),
-         ("B", (1.0753715e-9, 1.5e-9), (0.5e-15, 1.7213e-15))]
-
-
-@ngspice
-@pytest.mark.parametrize("related, slews, loads", APART,
-                         ids=[f"{case[0]}-{case[2][0] * 1e15:.4g}fF" for case in APART])
-def test_points_the_signoff_reads_apart(tmp_path, related, slews, loads):
-    corner = load_cell_config().corner("ff")
-    header = driver_build.header(tmp_path, corner)
-    netlist = netlists.extract([NAND2], netlists.SAMPLE_CONFIG, tmp_path)[NAND2]
-    plan_ = plan(NAND2, netlist, header, corner, tmp_path, {})
-    group = next(group for group in plan_.groups if group.related_pin == related)
-    arc = Arc(NAND2, "Y", related, group.states[0], "fall")
-    calibration = runs.calibration_point(plan_.points(group))
-    middle = (0.5 * sum(slews), 0.5 * sum(loads))
-    corners = [(slew, load) for slew in slews for load in loads]
-
-    def run(pairs, divisor, key):
-        points = [Point(slew, plan_.ramp_s(slew), load) for slew, load in pairs]
-        return runs.run_points(plan_.setting, arc, points, calibration, divisor, plan_.kit.slew_derate, key, 0, None)
-
-    around = run(corners, runs.STEP_DIVISOR, "corners")
-    product, fine = (run([middle], divisor, key)[0] for divisor, key in ((runs.STEP_DIVISOR, "product"),
-                                                                         (20 * runs.STEP_DIVISOR, "fine")))
-    table = interpolate(slews, loads, np.reshape([entry.delay_s for entry in around], (2, 2)), *middle)
-    print(f"hdll nand2_8 ff {related} fall to Y fall at slew {middle[0] * 1e12:.1f} ps, load {middle[1] * 1e15:.3f} fF: "
-          f"table {table * 1e12:.3f} ps, run {product.delay_s * 1e12:.3f} ps, at a twentieth of the step "
-          f"{fine.delay_s * 1e12:.3f} ps")
-    assert product.delay_s == pytest.approx(fine.delay_s, abs=0.1e-12)
-    assert not misses(fine.delay_s, table)
-
-
-# the sign-off reports these grid points of hdll xor2_1 at ss 7 to 14% slower than its own waveforms, read
-# again here by linear interpolation, and than the table, so signoff/pending holds them as tool rows; this
-# check stands in: the table's run against the same point at a twentieth of the step, delay and transition
-XOR2_HDLL = "sky130_fd_sc_hdll__xor2_1"
-XOR_APART = [("A", "(!B)", "rise", 0.0793739e-9, 54.3694e-15), ("A", "(B)", "rise", 0.0281657e-9, 11.3909e-15),
-             ("B", "(!A)", "rise", 0.01e-9, 24.8922e-15), ("B", "(!A)", "fall", 0.0793701e-9, 5.2139e-15)]
-
-
-@ngspice
-@pytest.mark.parametrize("related, when, edge, slew, load", XOR_APART, ids=[f"{case[0]}{case[1]}-{case[2]}" for case in XOR_APART])
-def test_xor2_1_points_the_signoff_reads_apart(tmp_path, related, when, edge, slew, load):
-    corner = load_cell_config().corner("ss")
-    header = driver_build.header(tmp_path, corner)
-    netlist = netlists.extract([XOR2_HDLL], netlists.SAMPLE_CONFIG, tmp_path)[XOR2_HDLL]
-    plan_ = plan(XOR2_HDLL, netlist, header, corner, tmp_path, {})
-    group = next(group for group in plan_.groups if group.related_pin == related and group.when == when)
-    slew = min(plan_.groups[0].grid.slews_s, key=lambda value: abs(value - slew))
-    load = min(plan_.groups[0].grid.loads_f, key=lambda value: abs(value - load))
-    arc = Arc(XOR2_HDLL, "X", related, group.states[0], edge)
-    calibration = runs.calibration_point(plan_.points(group))
-    point = Point(slew, plan_.ramp_s(slew), load)
-    product, fine = (runs.run_points(plan_.setting, arc, [point], calibration, divisor, plan_.kit.slew_derate, key, 0,
-                                     None)[0]
-                     for divisor, key in ((runs.STEP_DIVISOR, "product"), (20 * runs.STEP_DIVISOR, "fine")))
-    print(f"hdll xor2_1 ss {related} to X {edge} when {when} at slew {slew * 1e12:.2f} ps, load {load * 1e15:.3f} fF: "
-          f"delay {product.delay_s * 1e12:.1f} ps, at a twentieth of the step {fine.delay_s * 1e12:.1f} ps; "
-          f"transition {product.transition_s * 1e12:.1f} and {fine.transition_s * 1e12:.1f} ps")
-    assert not misses(fine.delay_s, product.delay_s)
-    assert not misses(fine.transition_s, product.transition_s)
 
 
 def test_a_state_without_a_kit_group_is_an_error(tmp_path):

@@ -9,7 +9,7 @@ from parload import netlists, spice
 from parload.config import ROOT, load_cell_config
 from parload.driver import DriverError, DriverSource, fit_thevenin
 from parload.driver import build as driver_build
-from parload.driver.runs import Arc, Setting, simulate_caps, simulate_picks, simulate_tables
+from parload.driver.runs import Arc, Setting, cache_key, simulate_caps, simulate_picks, simulate_tables
 from parload.driver.stage import MIDDLE, load_index, prepare, tables_for
 from parload.driver.table import EDGES
 from parload.logic import State
@@ -303,6 +303,54 @@ def test_cached_table_is_not_simulated_again(tmp_path, monkeypatch):
     half = 0.5 * first.vdd
     assert edited.settled(half) == pytest.approx(first.settled(half) / 2, rel=1e-3)
     assert len(list((build / "driver" / "tt" / LINEAR).glob("table-*.npz"))) == 2
+
+
+@ngspice
+def test_changed_init_misses_cache(tmp_path, monkeypatch):
+    netlist = tmp_path / "linear_cell.spice"
+    shutil.copy(LINEAR_NETLIST, netlist)
+    build = tmp_path / "build"
+    arc = linear_arc("rise")
+    combined = tmp_path / "pdk" / "sky130A" / "libs.tech" / "combined"
+    combined.mkdir(parents=True)
+    init = combined / "spinit"
+    init.write_text(spice.kit_init())
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    calls = []
+    run_ngspice = spice.run_ngspice
+
+    def counted(deck, what, handled=None):
+        calls.append(deck)
+        return run_ngspice(deck, what, handled)
+
+    monkeypatch.setattr(spice, "run_ngspice", counted)
+    simulate_tables(linear_setting(netlist, build), arc, [SLEW_S], [RAMP_S])
+    simulate_tables(linear_setting(netlist, build), arc, [SLEW_S], [RAMP_S])
+    assert len(calls) == 1
+
+    # one more line in the init, the same mode
+    init.write_text(init.read_text() + "set ngdebug=0\n")
+    simulate_tables(linear_setting(netlist, build), arc, [SLEW_S], [RAMP_S])
+    assert len(calls) == 2
+    assert len(list((build / "driver" / "tt" / LINEAR).glob("table-*.npz"))) == 2
+    assert (calls[-1].parent / ".spiceinit").read_text().startswith(init.read_text())
+
+
+def test_cache_key_follows_init(tmp_path, monkeypatch):
+    combined = tmp_path / "sky130A" / "libs.tech" / "combined"
+    combined.mkdir(parents=True)
+    init = combined / "spinit"
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    setting = linear_setting(LINEAR_NETLIST, tmp_path / "build")
+
+    init.write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    first = cache_key(setting, "table", LINEAR_NETLIST, {"ramp_s": RAMP_S})
+    assert cache_key(setting, "table", LINEAR_NETLIST, {"ramp_s": RAMP_S}) == first
+    init.write_text("set ngbehavior=hs\nset ng_nomodcheck\n")
+    assert cache_key(setting, "table", LINEAR_NETLIST, {"ramp_s": RAMP_S}) != first
+    init.unlink()
+    with pytest.raises(spice.SpiceError, match="spinit: the kit's ngspice init is missing"):
+        cache_key(setting, "table", LINEAR_NETLIST, {"ramp_s": RAMP_S})
 
 
 # netlists that the driver stage refuses

@@ -55,8 +55,8 @@ def stages(monkeypatch, tmp_path):
     calls = []
     state = SimpleNamespace(calls=calls, worst={NAND2: 2.0, XOR2: 3.0}, pending=tmp_path / "pending",
                             char=SimpleNamespace(name="char result"), count=None,
-                            limits=SimpleNamespace(max_capacitance_f={(NAND2, "tt"): {"Y": 50e-15}}, extensions={},
-                                                   extensions_changed=False))
+                            limits=SimpleNamespace(max_capacitance_f={(NAND2, "tt"): {"Y": 50e-15}}, incomplete={},
+                                                   extensions={}, extensions_changed=False))
     state.pending.write_text("# none\n")
 
     def driver_run(build, sample):
@@ -87,7 +87,8 @@ def stages(monkeypatch, tmp_path):
     monkeypatch.setattr(flow.cellwire, "compare_cell", compare_cell)
     monkeypatch.setattr(flow.char_build, "run", char_run)
     monkeypatch.setattr(flow.char_build, "write_libraries",
-                        lambda build, result, max_capacitance_f: calls.append(("libraries", result, max_capacitance_f)))
+                        lambda build, result, max_capacitance_f, incomplete: calls.append(("libraries", result,
+                                                                                           max_capacitance_f)))
     use_limits(monkeypatch, limits_run)
     return state
 
@@ -117,7 +118,7 @@ def extending(stages, monkeypatch, changed: list[bool]):
 
     def limits_run(build, sample, char):
         stages.calls.append(("limits", char))
-        return SimpleNamespace(max_capacitance_f=stages.limits.max_capacitance_f,
+        return SimpleNamespace(max_capacitance_f=stages.limits.max_capacitance_f, incomplete={},
                                extensions={(NAND2, "tt"): {"loads_f": [7.17e-13], "slew_limited_f": 6.52e-13}},
                                extensions_changed=next(results))
 
@@ -344,3 +345,22 @@ def test_a_left_out_cell_needs_no_max_capacitance(placed, tmp_path):
     paths = char_build.write_libraries(tmp_path, char_result(leave={(XOR2, "tt"): "listed"}),
                                        {(NAND2, "tt"): {"Y": 1e-18}})
     assert paths == [tmp_path / "lib" / "tt" / f"{NAND2}.lib"]
+
+
+def test_a_cell_whose_limits_leave_out_a_rate_must_be_left_out(placed, tmp_path):
+    limits = {(NAND2, "tt"): {"Y": 52e-15}}
+    incomplete = {(XOR2, "tt"): "no EM figure is computed at 1000 MT/s"}
+    with pytest.raises(CharError, match=rf"{XOR2} at tt has no max_capacitance that covers its stated rate \(no EM "
+                                        r"figure is computed at 1000 MT/s\); leave it out of that corner"):
+        char_build.write_libraries(tmp_path, char_result(), limits, incomplete)
+    assert placed.found == [] and placed.old.exists()
+    paths = char_build.write_libraries(tmp_path, char_result(leave={(XOR2, "tt"): "listed"}), limits, incomplete)
+    assert paths == [tmp_path / "lib" / "tt" / f"{NAND2}.lib"]
+
+
+def test_an_incomplete_cell_with_a_value_is_refused_all_the_same(placed, tmp_path):
+    limits = {(NAND2, "tt"): {"Y": 52e-15}, (XOR2, "tt"): {"X": 40e-15}}
+    incomplete = {(XOR2, "tt"): "no EM figure is computed at 1000 MT/s"}
+    with pytest.raises(CharError, match=rf"{XOR2} at tt has no max_capacitance that covers its stated rate"):
+        char_build.write_libraries(tmp_path, char_result(), limits, incomplete)
+    assert placed.found == [] and placed.old.exists()

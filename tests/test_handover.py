@@ -1,5 +1,6 @@
 import math
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -10,7 +11,9 @@ from parload.driver import build as driver_build
 from parload.driver.runs import instance, number, side_nodes, volt_grid
 from parload.driver.table import DriverSource, DriverTable, TableError
 from parload.limits import em, rules
+from parload.limits import build as limits_build
 from parload.limits.build import toggle_case
+from parload.logic import State
 from parload.solver import read_deck, simulate
 
 NAND2 = "sky130_fd_sc_hdll__nand2_8"
@@ -188,3 +191,62 @@ def test_edge_pair_handover_against_ngspice(nand2, tmp_path):
     assert abs(at_second["ngspice"] - rail) > case.rail_share * case.vdd, message
     for key in ("average_a", "rms_a"):
         assert abs(errors[key]) <= 10.0, message
+
+
+# the rates at which the EM driver holds
+
+def synthetic_case(rise_s: float, fall_s: float) -> em.ToggleCase:
+    state = State((("B", 1),), "negative_unate")
+    return em.ToggleCase("synthetic", "tt", VDD, "A", state,
+                         {"rise": synthetic("rise", rise_s, "rise table"), "fall": synthetic("fall", fall_s, "fall table")},
+                         5e-15, RAIL_SHARE, 0.005, 40)
+
+
+def rate_of(half_period_s: float) -> float:
+    return 1.0 / (half_period_s * 1e6)
+
+
+@pytest.mark.parametrize("rise_s, fall_s, late", [(LATE_S, EARLY_S, "rise"), (EARLY_S, LATE_S, "fall")])
+def test_a_rate_past_the_slower_table_is_not_modelled(rise_s, fall_s, late):
+    case = synthetic_case(rise_s, fall_s)
+    assert em.settle_s(case) == pytest.approx(LATE_S, rel=1e-12, abs=0)
+    assert em.unsettled(case, rate_of(LATE_S + JUST_S)) is None
+    em.source(case, rate_of(LATE_S + JUST_S), em.FIRST_PERIODS)
+    refused = em.unsettled(case, rate_of(LATE_S - JUST_S))
+    assert refused is not None and f"the {late} table settles 100 ps after its edge" in refused
+    # the solver's source refuses the same rate
+    with pytest.raises(TableError, match=f"before {late} table settles"):
+        em.source(case, rate_of(LATE_S - JUST_S), em.FIRST_PERIODS)
+    # the faster table alone would allow the rate
+    assert em.unsettled(synthetic_case(EARLY_S, EARLY_S), rate_of(LATE_S - JUST_S)) is None
+
+
+def test_the_search_runs_nothing_at_a_refused_rate(monkeypatch, tmp_path):
+    case = synthetic_case(LATE_S, EARLY_S)
+    refused_rate = rate_of(LATE_S - JUST_S)
+    held_rate = rate_of(2 * LATE_S)
+    searched = []
+    monkeypatch.setattr(limits_build.search, "path_limit",
+                        lambda runner, path, rate, slew_f, tolerance, rounds: searched.append(("path", rate)) or
+                        limits_build.search.PathLimit(path.layer, rate, None, "none", 0.1, 0.1))
+    monkeypatch.setattr(limits_build.search, "toggle_limit",
+                        lambda runner, rate, slew_f, tolerance, rounds: searched.append(("toggle", rate)) or
+                        limits_build.search.ToggleLimit(rate, None, slew_f))
+    paths = {layer: SimpleNamespace(layer=layer) for layer in ("met1", "met2", "met3")}
+    settings = {"rates_mt_s": [held_rate, refused_rate], "load_tolerance": 0.005, "max_bisections": 24}
+    found = limits_build.em_search(case, 50e-15, paths, settings, tmp_path)
+    assert {rate for _, rate in searched} == {held_rate}
+    assert len(searched) == 4
+    assert [entry["rate_mt_s"] for entry in found["unmodelled"]] == [refused_rate]
+    assert found["unmodelled"][0]["settle_s"] == pytest.approx(LATE_S, rel=1e-12, abs=0)
+    assert {entry["rate_mt_s"] for entry in found["paths"] + found["toggle"]} == {held_rate}
+
+
+def test_the_settled_share_joins_the_search_key(monkeypatch):
+    case = synthetic_case(LATE_S, EARLY_S)
+    paths = rules.read_paths()
+    settings = rules.load_limits_config()
+    key = limits_build.em_key(case, 50e-15, paths, settings)
+    assert limits_build.em_key(case, 50e-15, paths, settings) == key
+    monkeypatch.setattr(limits_build.driver_table, "SETTLED_SHARE", 0.01)
+    assert limits_build.em_key(case, 50e-15, paths, settings) != key

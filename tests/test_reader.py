@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from parload import spice
 from parload.solver import DeckError, read_deck
 
 DECKS = Path(__file__).parent / "cases" / "decks"
@@ -45,7 +46,7 @@ def run_ngspice(tmp_path: Path, deck_name: str, control: str) -> str:
     text = deck.read_text()
     assert text.endswith("\n.end\n")
     deck.write_text(text[:-len(".end\n")] + f".control\n{control}\n.endc\n.end\n")
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    (tmp_path / ".spiceinit").write_text(spice.spiceinit_text())
 
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr

@@ -2,6 +2,7 @@ import math
 import os
 import re
 import shutil
+import subprocess
 import threading
 import time
 from pathlib import Path
@@ -81,7 +82,7 @@ def test_line_charge(rc_run):
 def test_run_files_and_counts(rc_run):
     run_dir = rc_run.log_path.parent
     assert rc_run.log_path.name == "run.log"
-    assert (run_dir / ".spiceinit").read_text() == "set num_threads=1\n"
+    assert (run_dir / ".spiceinit").read_text() == spice.kit_init() + "set num_threads=1\n"
     assert f'.include "{RC_LINE.resolve()}"' in (run_dir / "run.sp").read_text()
     assert rc_run.timepoints == len(rc_run.waveform.time_s)
     assert rc_run.core_seconds > 0
@@ -358,7 +359,8 @@ def test_clean_deck(tmp_path):
     ramp_factor = 1e-9 / 10e-12 * math.expm1(10e-12 / 1e-9)
     assert float(settled.group(1)) == pytest.approx(1.8 * (1 - ramp_factor * math.exp(-4.0)), rel=1e-3)
     assert run.core_seconds > 0
-    assert (tmp_path / ".spiceinit").read_text() == "set num_threads=1\n"
+    assert (tmp_path / ".spiceinit").read_text() == spice.kit_init() + "set num_threads=1\n"
+    assert "Compatibility modes selected: hs a" in run.log
 
 
 def test_deck_with_error(tmp_path):
@@ -388,10 +390,135 @@ def test_exit_status_without_log_line(tmp_path, monkeypatch):
 
 
 def test_batch_mode_environment(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, 'echo "threads $OMP_NUM_THREADS in $(pwd)"\necho "arguments $*"\ncat\n')
+    fake_ngspice(tmp_path, monkeypatch, f'echo "{MODE_LINE}"\necho "threads $OMP_NUM_THREADS in $(pwd)"\n'
+                 'echo "arguments $*"\ncat\n')
     deck = deck_copy(tmp_path, "rc_line.sp")
     run = run_ngspice(deck, WHAT)
-    assert run.log.splitlines() == [f"threads 1 in {tmp_path}", "arguments -b rc_line.sp"]
+    assert run.log.splitlines() == [MODE_LINE, f"threads 1 in {tmp_path}", "arguments -b rc_line.sp"]
+
+
+# the kit's init
+
+MODE_LINE = "Note: Compatibility modes selected: hs a"
+KIT_INIT_TEXT = (
+    "* ngspice initialization for sky130\n"
+    "* assert BSIM compatibility mode with \"nf\" vs. \"W\"\n"
+    "set ngbehavior=hsa\n"
+    "* \"nomodcheck\" speeds up loading time\n"
+    "set ng_nomodcheck\n")
+
+
+def kit_root(tmp_path: Path, init: str | None) -> Path:
+    root = tmp_path / "pdk"
+    folder = root / "sky130A" / "libs.tech" / "combined"
+    folder.mkdir(parents=True)
+    if init is not None:
+        (folder / "spinit").write_text(init)
+    return root
+
+
+def test_run_folder_holds_kit_init_then_threads(tmp_path):
+    deck = deck_copy(tmp_path, "rc_measure.sp")
+    run_ngspice(deck, WHAT)
+    init = (kitfiles.pdk_root() / "sky130A/libs.tech/combined/spinit").read_text()
+    assert "set ngbehavior=hsa" in init
+    written = (tmp_path / ".spiceinit").read_text()
+    assert written.startswith(init)
+    assert written[len(init):].strip().splitlines() == ["set num_threads=1"]
+
+
+def test_init_without_newline_gets_one():
+    assert spice.spiceinit_text("set ngbehavior=hsa") == "set ngbehavior=hsa\nset num_threads=1\n"
+
+
+@pytest.mark.parametrize("log", [
+    "Note: No compatibility mode selected!\nall fine\n",
+    "all fine\n",
+    "",
+    "Note: Compatibility modes selected: hs\n",
+    "Note: Compatibility modes selected: hs a\nNote: Compatibility modes selected: ps\n",
+], ids=["no_mode", "no_line", "empty", "other_mode", "second_mode_differs"])
+def test_log_without_kit_mode_fails(tmp_path, monkeypatch, log):
+    fake_ngspice(tmp_path, monkeypatch, "printf '%s' \"$LOG\"\n")
+    monkeypatch.setenv("LOG", log)
+    deck = deck_copy(tmp_path, "rc_line.sp")
+    with pytest.raises(spice.CompatibilityModeError,
+                       match=rf"^{re.escape(WHAT)}: .*rc_line\.sp: the log shows .*ngbehavior=hsa \(log .*rc_line\.log\)"):
+        run_ngspice(deck, WHAT)
+
+
+def test_log_with_kit_mode_passes():
+    spice.check_mode(f"\n{MODE_LINE}\noption SCALE: Scale is set to 1e-06\n", "hsa")
+    spice.check_mode("Compatibility modes selected: hs a\n", "hsa")
+
+
+def test_exit_status_before_mode(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'Note: No compatibility mode selected!'\nexit 2\n")
+    deck = deck_copy(tmp_path, "rc_line.sp")
+    with pytest.raises(SpiceError, match="exit status 2"):
+        run_ngspice(deck, WHAT)
+
+
+def test_missing_kit_init(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(kit_root(tmp_path, None)))
+    deck = deck_copy(tmp_path, "rc_line.sp")
+    with pytest.raises(SpiceError, match=r"libs\.tech/combined/spinit: the kit's ngspice init is missing"):
+        run_ngspice(deck, WHAT)
+    assert not (tmp_path / ".spiceinit").exists()
+
+
+def test_init_without_behaviour(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(kit_root(tmp_path, KIT_INIT_TEXT.replace("set ngbehavior=hsa\n", ""))))
+    deck = deck_copy(tmp_path, "rc_line.sp")
+    with pytest.raises(spice.CompatibilityModeError, match="sets no ngbehavior"):
+        run_ngspice(deck, WHAT)
+
+
+# the device that shows the two modes apart: hdll's pfet_01v8_hvt of l = 0.18 um (xor2_1's) at ss and -40 C
+
+SS = Corner("ss", "ss", 1.44, -40.0, "ss_n40C_1v44")
+CURRENT = re.compile(r"^i\(vd\)\s*=\s*(\S+)\s*$", re.MULTILINE)
+
+
+def pfet_current(folder: Path, length_um: float, command: list[str] | None = None) -> tuple[float, str]:
+    folder.mkdir(parents=True)
+    header = folder / "models_ss.spice"
+    header.write_text(model_header(SS))
+    deck = folder / "pfet.sp"
+    deck.write_text((CASES / "pfet_hvt_current.sp").read_text().format(header=header, length=length_um, vdd=1.44))
+    if command is None:
+        log = run_ngspice(deck, f"pfet_01v8_hvt l={length_um:g} ss").log
+    else:
+        # no .spiceinit in the folder and none in an empty HOME, so the mode comes from the command line alone
+        home = folder / "home"
+        home.mkdir()
+        result = subprocess.run(command + ["-b", deck.name], cwd=folder, capture_output=True, text=True,
+                                env=dict(os.environ, HOME=str(home)))
+        assert result.returncode == 0, result.stdout + result.stderr
+        assert not (folder / ".spiceinit").exists()
+        log = result.stdout + result.stderr
+    found = CURRENT.findall(log)
+    assert len(found) == 1, log
+    return float(found[0]), log
+
+
+@pytest.mark.ngspice
+def test_kit_mode_against_ngspice_started_in_it(tmp_path):
+    current_a, log = pfet_current(tmp_path / "init", 0.18)
+    started_a, started_log = pfet_current(tmp_path / "started", 0.18, ["ngspice", "-D", "ngbehavior=hsa"])
+    shorter_a, _ = pfet_current(tmp_path / "shorter", 0.15)
+
+    assert "Compatibility modes selected: hs a" in log
+    assert "Compatibility modes selected: hs a" in started_log
+    assert current_a == pytest.approx(started_a, rel=1e-3, abs=0.0)
+    # without the init the 0.18 um device conducts more than the 0.15 um one (35.70 against 35.21 uA here)
+    assert 0 < current_a < shorter_a
+
+
+def test_init_mode_last_setting_counts():
+    assert spice.init_mode(KIT_INIT_TEXT) == "hsa"
+    assert spice.init_mode("set ngbehavior=ps\nset ngbehavior = HSA\n") == "hsa"
+    assert spice.init_mode("set ngbehavior=hsa\nset ngbehavior=ps\n") == "ps"
 
 
 def test_missing_deck_and_ngspice(tmp_path, monkeypatch):

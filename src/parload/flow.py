@@ -38,7 +38,7 @@ def run(build: Path, sample: bool, stage: str, layers: list[str] | None, fit_onl
                 if limits.extensions_changed:
                     raise RuntimeError(f"the load points of {study.EXTENSION_FILE.name} still do not hold every "
                                        f"slew-limited load after one more char and limits run")
-            char_build.write_libraries(build, char, limits.max_capacitance_f)
+            char_build.write_libraries(build, char, limits.max_capacitance_f, limits.incomplete)
     return status
 
 

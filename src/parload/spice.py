@@ -18,13 +18,16 @@ RUN_DECK = "run.sp"
 RUN_LOG = "run.log"
 RUN_DATA = "run.data"
 
-# one thread per ngspice process, as the cores are shared between runs
-SPICEINIT = "set num_threads=1\n"
+# the kit's ngspice init, as the sign-off runs it; then one thread per process, as the cores are shared
+KIT_INIT = Path("sky130A/libs.tech/combined/spinit")
+THREADS = "set num_threads=1\n"
 
 RELTOL = 1e-4
 
 LOG_FAILURES = re.compile(r"\berror\b|warning.*(singular|ignored)|timestep too small|aborted", re.IGNORECASE)
 ACCEPTED = re.compile(r"^\s*Accepted timepoints\s*=\s*(\d+)\s*$")
+BEHAVIOUR = re.compile(r"^\s*set\s+ngbehavior\s*=\s*(\S+)\s*$", re.IGNORECASE)
+MODES = re.compile(r"^\s*(?:Note:\s*)?Compatibility modes selected:\s*(.*?)\s*$")
 
 COMBINED_LIBRARY = Path("sky130A/libs.tech/combined/sky130.lib.spice")
 
@@ -32,6 +35,10 @@ Result = TypeVar("Result")
 
 
 class SpiceError(RuntimeError):
+    pass
+
+
+class CompatibilityModeError(SpiceError):
     pass
 
 
@@ -48,6 +55,39 @@ class NgspiceRun:
     log_path: Path
     log: str
     core_seconds: float
+
+
+# ngspice init
+
+def kit_init() -> str:
+    path = kitfiles.pdk_root() / KIT_INIT
+    if not path.is_file():
+        raise SpiceError(f"{path}: the kit's ngspice init is missing")
+    return path.read_text()
+
+
+def spiceinit_text(init: str | None = None) -> str:
+    init = kit_init() if init is None else init
+    return init + ("" if init.endswith("\n") else "\n") + THREADS
+
+
+def init_mode(init: str) -> str:
+    """The compatibility mode that an init sets, as ngspice's log spells it without spaces."""
+    modes = [match.group(1).lower() for match in map(BEHAVIOUR.match, init.splitlines()) if match]
+    if not modes:
+        raise CompatibilityModeError("the kit's ngspice init sets no ngbehavior")
+    return modes[-1]
+
+
+def check_mode(log: str, expected: str) -> None:
+    selected = [match.group(1) for match in map(MODES.match, log.splitlines()) if match]
+    if not selected:
+        raise CompatibilityModeError(f"the log shows no compatibility mode, where the kit's init sets "
+                                     f"ngbehavior={expected}")
+    for modes in selected:
+        if "".join(modes.split()).lower() != expected:
+            raise CompatibilityModeError(f"the log shows compatibility modes {modes!r}, where the kit's init sets "
+                                         f"ngbehavior={expected}")
 
 
 # corner models
@@ -114,7 +154,9 @@ def run_ngspice(deck: Path, what: str, handled: re.Pattern | None = None) -> Ngs
 
     if not deck.is_file():
         raise SpiceError(f"{what}: ngspice on {deck}: the deck is missing")
-    (deck.parent / ".spiceinit").write_text(SPICEINIT)
+    init = kit_init()
+    expected = init_mode(init)
+    (deck.parent / ".spiceinit").write_text(spiceinit_text(init))
     environment = dict(os.environ, OMP_NUM_THREADS="1")
 
     # wait4 gives the rusage of this child alone, as other threads run ngspice at the same time
@@ -142,6 +184,10 @@ def run_ngspice(deck: Path, what: str, handled: re.Pattern | None = None) -> Ngs
             raise fail(f"log line {number}: {(line.strip() + ' ' + detail).strip()!r}")
     if process.returncode != 0:
         raise fail(f"exit status {process.returncode}")
+    try:
+        check_mode(text, expected)
+    except CompatibilityModeError as error:
+        raise CompatibilityModeError(f"{what}: ngspice on {deck}: {error} (log {log_path})") from None
     return NgspiceRun(log_path=log_path, log=text, core_seconds=core_seconds)
 
 

@@ -59,6 +59,9 @@ def bench(cell: str, build: Path) -> int:
         env = environment()
         corner = signoff_corner(env)
         record = limits_record(build, cell, corner.name)
+        if record["rate_mt_s"] is None:
+            raise EmBenchError(f"{cell} at {corner.name}: the EM driver holds at no stated rate, so there is no rate "
+                               "to toggle at")
         settings = rules.load_limits_config()
         count = spice.RunCount("em", corner.name)
         case, setting = toggle_case(cell, Path(env["SIGNOFF_NETLIST"]), Path(env["SIGNOFF_HEADER"]), corner, build,

@@ -215,13 +215,18 @@ def write_summary(build: Path, summary: dict) -> Path:
     return path
 
 
-def write_libraries(build: Path, result: CharResult, max_capacitance_f: dict[tuple[str, str], dict[str, float]]
-                    ) -> list[Path]:
+def write_libraries(build: Path, result: CharResult, max_capacitance_f: dict[tuple[str, str], dict[str, float]],
+                    incomplete: dict[tuple[str, str], str] | None = None) -> list[Path]:
     """Each model with its max_capacitance, written where no pending row leaves it out, and the summary again
     with what was written and left out."""
     build = Path(build)
     problems = []
     for (cell, corner), model in result.models.items():
+        reason = (incomplete or {}).get((cell, corner))
+        if reason and (cell, corner) not in result.leave:
+            problems.append(f"{cell} at {corner} has no max_capacitance that covers its stated rate ({reason}); "
+                            "leave it out of that corner")
+            continue
         limits = max_capacitance_f.get((cell, corner))
         if limits is None:
             if (cell, corner) not in result.leave:

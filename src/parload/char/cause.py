@@ -294,6 +294,19 @@ def run_nodes(setting: Setting, arc, point, nodes: dict[str, str], derate: float
 
 # the study
 
+def shaped_lines(corner: str, cell: str, study: dict) -> list[str]:
+    lines = []
+    for table, figures in study["summary"].items():
+        if not figures["compared"]:
+            lines.append(f"cause {corner} {cell} {table}: {study['buffer']} gave none of the {figures['points']} "
+                         "points its target, so none is compared")
+            continue
+        lines.append(f"cause {corner} {cell} {table}: straight ramp {figures['straight_median_pct']:.2f}%, shaped by "
+                     f"{study['buffer']} {figures['shaped_median_pct']:.2f}% over {figures['compared']} of "
+                     f"{figures['points']} points, shaped over straight {figures['shift_median_pct']:+.2f}%")
+    return lines
+
+
 def run(cells: list[str], corners: list[str], build: Path) -> dict:
     config = load_cell_config()
     build = Path(build)
@@ -333,10 +346,8 @@ def run(cells: list[str], corners: list[str], build: Path) -> dict:
             study = shaped.study_cell(cell, corner, build, count)
             report["waveform"].append({key: study[key] for key in ("cell", "corner", "buffer", "summary", "left_out",
                                                                    "drives")})
-            for table, figures in study["summary"].items():
-                print(f"cause {name} {cell} {table}: straight ramp {figures['straight_median_pct']:.2f}%, shaped by "
-                      f"{study['buffer']} {figures['shaped_median_pct']:.2f}% over {figures['compared']} of "
-                      f"{figures['points']} points, shaped over straight {figures['shift_median_pct']:+.2f}%", flush=True)
+            for line in shaped_lines(name, cell, study):
+                print(line, flush=True)
         report["counts"][name] = count.as_dict()
         print(count.line(), flush=True)
     folder = build / "cause"

@@ -8,7 +8,7 @@ SAMPLES = ROOT / "samples"
 
 # committed views and the built files they are copied from, relative to samples/ and build/
 VIEWS = {"lib/tt/sky130_fd_sc_hdll__nand2_8.lib": "lib/tt/sky130_fd_sc_hdll__nand2_8.lib",
-         "lib/ss/sky130_fd_sc_hdll__xor2_1.lib": "lib/ss/sky130_fd_sc_hdll__xor2_1.lib"}
+         "lib/ss/sky130_fd_sc_hd__xor2_1.lib": "lib/ss/sky130_fd_sc_hd__xor2_1.lib"}
 
 
 def copy_samples(build: Path, samples: Path = SAMPLES) -> list[Path]:

@@ -125,6 +125,7 @@ def cache_key(setting: Setting, kind: str, template: Path, parameters: dict) -> 
         "kind": kind,
         "netlist": setting.netlist_digest,
         "models": models_key(Path(setting.header).read_text()),
+        "init": spice.kit_init(),
         "corner": setting.corner,
         "vdd": setting.vdd,
         "template": hashlib.sha256(template.read_bytes()).hexdigest(),

@@ -11,6 +11,7 @@ from parload import marking, spice
 from parload.char import study
 from parload.char.stage import kit_grid
 from parload.config import load_cell_config
+from parload.driver import table as driver_table
 from parload.driver.runs import Arc, simulate_caps
 from parload.driver.stage import em_pair, prepare, tables_for
 from parload.limits import em, pick, rules, search, slew
@@ -30,6 +31,7 @@ class LimitsStageError(RuntimeError):
 class LimitsResult:
     cells: dict[tuple[str, str], dict] = field(default_factory=dict)
     max_capacitance_f: dict[tuple[str, str], dict[str, float]] = field(default_factory=dict)
+    incomplete: dict[tuple[str, str], str] = field(default_factory=dict)
     counts: list[dict] = field(default_factory=list)
     extensions: dict[tuple[str, str], dict] = field(default_factory=dict)
     extensions_changed: bool = False
@@ -81,9 +83,10 @@ def em_key(case: ToggleCase, slew_limited_f: float, paths: dict, settings: dict)
         "settings": {key: settings[key] for key in ("rates_mt_s", "load_tolerance", "period_repeat", "max_periods",
                                                     "max_bisections", "toggle_rail_share")},
         "method": [em.START_S, em.FIRST_PERIODS, em.STEPS_PER_EDGE, em.MIN_STEP_S, search.SCAN_HALVINGS,
-                   search.TOGGLE_DOUBLINGS],
+                   search.TOGGLE_DOUBLINGS, driver_table.SETTLED_SHARE],
         "templates": [hashlib.sha256(path.read_bytes()).hexdigest() for path in EM_TEMPLATES],
-        "code": [hashlib.sha256(Path(module.__file__).read_bytes()).hexdigest() for module in (em, search)],
+        "code": [hashlib.sha256(Path(module.__file__).read_bytes()).hexdigest()
+                 for module in (em, search, driver_table)],
     }, sort_keys=True, default=str)
     return hashlib.sha256(text.encode()).hexdigest()[:20]
 
@@ -94,8 +97,14 @@ def em_search(case: ToggleCase, slew_limited_f: float, paths: dict, settings: di
     runner = search.Runner(lambda load, rate: em.solver_toggle(case, load, rate, folder, count))
     tolerance = settings["load_tolerance"]
     rounds = settings["max_bisections"]
-    found = {"paths": [], "toggle": []}
+    found = {"paths": [], "toggle": [], "unmodelled": []}
     for rate in settings["rates_mt_s"]:
+        # edges closer than the tables' settling are past what the driver model holds, so nothing is run there
+        refused = em.unsettled(case, rate)
+        if refused:
+            found["unmodelled"].append({"rate_mt_s": rate, "settle_s": em.settle_s(case),
+                                        "half_period_s": em.half_period_s(rate), "reason": refused})
+            continue
         for layer, path in paths.items():
             found["paths"].append(search.path_limit(runner, path, rate, slew_limited_f, tolerance, rounds).as_dict())
         found["toggle"].append(search.toggle_limit(runner, rate, slew_limited_f, tolerance, rounds).as_dict())
@@ -131,18 +140,46 @@ def kit_max_capacitance(plan_, pin: str) -> float | None:
     return None if value is None else value * plan_.kit.capacitance_unit_f
 
 
+def modelled_rate(stated_mt_s: float, rates_mt_s: list[float], unmodelled: list[dict]) -> float | None:
+    """The stated rate of max_capacitance, or the highest rate below it at which the EM driver holds; None
+    where it holds at none of them."""
+    refused = {entry["rate_mt_s"] for entry in unmodelled}
+    held = [rate for rate in rates_mt_s if rate <= stated_mt_s and rate not in refused]
+    return max(held) if held else None
+
+
 def cell_record(cell: str, corner, slew_limit, nldm: dict, case: ToggleCase, found: dict, settings: dict,
                 counts: dict, kit_value_f: float | None = None) -> dict:
-    rate = settings["max_capacitance_rate_mt_s"]
-    value, binding = pick.max_capacitance(slew_limit.load_f, em_loads_at(found, rate))
+    stated = settings["max_capacitance_rate_mt_s"]
+    unmodelled = found.get("unmodelled", [])
+    rate = modelled_rate(stated, settings.get("rates_mt_s", [stated]), unmodelled)
+    if rate is None:
+        value, binding = None, f"nothing: the EM driver holds at no rate up to {stated:g} MT/s"
+    else:
+        value, binding = pick.max_capacitance(slew_limit.load_f, em_loads_at(found, rate))
     return {"kit_max_capacitance_f": kit_value_f,
         "cell": cell, "corner": corner.name, "temp_c": corner.temp, "vdd": corner.vdd, "pin": slew_limit.pin,
         "marks": marking.em_marks(corner), "corner_marks": marking.corner_marks(corner),
         "slew": slew_limit.as_dict(), "nldm_check": nldm,
         "em_driver": {"arc": case.label, "ramp_s": case.ramp_s(), "cout_f": case.cout_f},
         "em": found["paths"], "toggle": found["toggle"],
-        "max_capacitance_f": value, "binding": binding, "rate_mt_s": rate, "counts": counts,
+        "max_capacitance_f": value, "binding": binding, "rate_mt_s": rate, "stated_rate_mt_s": stated,
+        "unmodelled": unmodelled, "counts": counts,
     }
+
+
+def unmodelled_text(record: dict) -> str | None:
+    """Why the record's max_capacitance does not cover its stated rate, or None where it does."""
+    if record["rate_mt_s"] == record["stated_rate_mt_s"]:
+        return None
+    refused = [entry for entry in record["unmodelled"] if entry["rate_mt_s"] <= record["stated_rate_mt_s"]]
+    rates = ", ".join(f"{entry['rate_mt_s']:g}" for entry in refused)
+    fastest = max(refused, key=lambda entry: entry["rate_mt_s"])
+    held = ("max_capacitance takes no EM limit" if record["rate_mt_s"] is None
+            else f"max_capacitance takes the limits at {record['rate_mt_s']:g} MT/s")
+    return (f"the EM driver {record['em_driver']['arc']} settles {fastest['settle_s'] * 1e12:.0f} ps after its edge, "
+            f"past the {fastest['half_period_s'] * 1e12:.0f} ps between edges at {fastest['rate_mt_s']:g} MT/s, so no "
+            f"EM figure is computed at {rates} MT/s and {held}")
 
 
 def _share(value: float) -> str:
@@ -157,11 +194,15 @@ def report_markdown(record: dict, entries: list[dict]) -> str:
     lines = [f"# Load limits of {record['cell']} pin {record['pin']} at {record['corner']}", ""]
     lines += [mark for mark in record["marks"]] + ([""] if record["marks"] else [])
     slew_limit = record["slew"]
+    rate = "no rate" if record["rate_mt_s"] is None else f"{record['rate_mt_s']:g} MT/s"
     lines += [f"max_capacitance: {_ff(record['max_capacitance_f'])} fF, bound by {record['binding']} "
-              f"(least of the slew-limited load and the met1, met2 and met3 paths at {record['rate_mt_s']:g} MT/s). "
+              f"(least of the slew-limited load and the met1, met2 and met3 paths at {rate}). "
               f"The kit's own value, read for comparison only: {_ff(record['kit_max_capacitance_f'])} fF.",
-              "",
-              "| edge | slew-limited load (fF) | arc | transition (ps) | rounds |", "|---|---|---|---|---|"]
+              ""]
+    unmodelled = unmodelled_text(record)
+    if unmodelled:
+        lines += [f"This value is not written into the Liberty: {unmodelled}.", ""]
+    lines += ["| edge | slew-limited load (fF) | arc | transition (ps) | rounds |", "|---|---|---|---|---|"]
     for edge, entry in slew_limit["edges"].items():
         lines.append(f"| {edge} | {_ff(entry['load_f'])} | {entry['arc']} | {entry['transition_s'] * 1e12:.1f} | "
                      f"{entry['rounds']} |")
@@ -176,11 +217,17 @@ def report_markdown(record: dict, entries: list[dict]) -> str:
               "the check.", "",
               "| rate (MT/s) | path | EM-limited load (fF) | binding element | average share | RMS share |",
               "|---|---|---|---|---|---|"]
+    for entry in record.get("unmodelled", []):
+        lines.append(f"| {entry['rate_mt_s']:g} | every path | not computed: the EM driver settles "
+                     f"{entry['settle_s'] * 1e12:.0f} ps after its edge, past the {entry['half_period_s'] * 1e12:.0f} "
+                     f"ps between edges | - | - | - |")
     for entry in record["em"]:
         load = "not EM-limited below the slew limit" if entry["load_f"] is None else _ff(entry["load_f"])
         lines.append(f"| {entry['rate_mt_s']:g} | {entry['layer']} | {load} | {entry['binding']} | "
                      f"{_share(entry['average_share'])} | {_share(entry['rms_share'])} |")
     lines += ["", "| rate (MT/s) | toggle limit (fF) |", "|---|---|"]
+    for entry in record.get("unmodelled", []):
+        lines.append(f"| {entry['rate_mt_s']:g} | not computed |")
     for entry in record["toggle"]:
         text = _ff(entry["load_f"]) if entry["load_f"] is not None else f"not reached up to {_ff(entry['below_f'])}"
         lines.append(f"| {entry['rate_mt_s']:g} | {text} |")
@@ -193,6 +240,16 @@ def report_markdown(record: dict, entries: list[dict]) -> str:
                   f"({counts['ngspice_core_seconds']:.1f} core-s), {counts['solver_runs']} solver runs "
                   f"({counts['solver_core_seconds']:.1f} core-s).", ""]
     return "\n".join(lines)
+
+
+def file(result: LimitsResult, key: tuple[str, str], record: dict) -> None:
+    """A record whose max_capacitance leaves out its stated rate gives the Liberty writer no value."""
+    result.cells[key] = record
+    unmodelled = unmodelled_text(record)
+    if unmodelled:
+        result.incomplete[key] = unmodelled
+    else:
+        result.max_capacitance_f[key] = {record["pin"]: record["max_capacitance_f"]}
 
 
 def run(build: Path, sample: bool, char) -> LimitsResult:
@@ -270,14 +327,15 @@ def run(build: Path, sample: bool, char) -> LimitsResult:
                          "solver_core_seconds": results[key]["solver_core_seconds"]}
         record = cell_record(cell, corner, found, nldm, case, results[key], settings, record_counts,
                              kit_max_capacitance(char.plans[key], found.pin))
-        result.cells[key] = record
-        result.max_capacitance_f[key] = {found.pin: record["max_capacitance_f"]}
+        file(result, key, record)
         result.counts.append(record_counts)
         (folder / corner_name).mkdir(parents=True, exist_ok=True)
         (folder / corner_name / f"{cell}.json").write_text(json.dumps(record, indent=1, default=str))
         (folder / corner_name / f"{cell}.md").write_text(report_markdown(record, entries))
-        print(f"limits {corner_name}: {cell} {found.pin} max_capacitance {record['max_capacitance_f'] * 1e15:.2f} fF "
+        print(f"limits {corner_name}: {cell} {found.pin} max_capacitance {_ff(record['max_capacitance_f'])} fF "
               f"bound by {record['binding']}", flush=True)
+        if key in result.incomplete:
+            print(f"limits {corner_name}: {cell}: {result.incomplete[key]}", flush=True)
         if "error" in nldm:
             print(f"error: limits {corner_name}: {cell}: {nldm['error']}", file=sys.stderr)
 

@@ -100,6 +100,21 @@ def source(case: ToggleCase, rate_mt_s: float, periods: int) -> DriverSource:
                                 for index, start in enumerate(edge_starts(rate_mt_s, periods))])
 
 
+def settle_s(case: ToggleCase) -> float:
+    return max(table.settle_s() for table in case.tables.values())
+
+
+def unsettled(case: ToggleCase, rate_mt_s: float) -> str | None:
+    """Why the driver source would refuse the rate, or None where each table settles before the next edge."""
+    half = half_period_s(rate_mt_s)
+    late = [edge for edge in EDGES if case.tables[edge].settle_s() > half]
+    if not late:
+        return None
+    return (f"{case.cell} {case.label} at {case.corner}: the {' and '.join(late)} table settles "
+            f"{max(case.tables[edge].settle_s() for edge in late) * 1e12:.0f} ps after its edge, past the "
+            f"{half * 1e12:.0f} ps between edges at {rate_mt_s:g} MT/s")
+
+
 def input_pwl(vdd: float, ramp_s: float, rate_mt_s: float, periods: int) -> list[tuple[float, float]]:
     points = [(0.0, 0.0)]
     level = 0.0
