@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first fifteen cases were found in the plan before design work began. Cases 16 to 19 come from a second reading of the plan and the specification, made without simulation. Cases 20 to 27 come from one reader who was given only the requirements, the plan and the wire model as built (``doc/wire_model.rst``), after the isolated line and the cross-validated split had changed the plan. Cases 28 to 37 come from a second such reader, given the requirements of met2, met3 and the release's proof, the plan and the manual of the three layers. Cases 38 to 47 come from a third, given the requirements of the solver, the plan and the manual of the solver and RC lines (``doc/solver.rst``). Cases 48 to 50 are findings D2, D4 and D5 of the plan's review of the driver and first Liberty issues. Cases 51 to 60 come from a fourth reader, given the requirements of the driver stage, the plan and its review, and the manual of the driver stage (``doc/driver.rst``). Cases 61 to 63 are findings D1, D3 and D4 of the plan's review of the driver and first Liberty issues, as the first Liberty issue meets them. Cases 64 to 73 come from a fifth reader, given the requirements of the first Liberty issue, the plan and the manual of the char stage and the Liberty view (``doc/liberty.rst``). Case 74 was found while reading a figure of that issue's tests. Cases 75 to 83 were found while building xor2_1 into both libraries and its cause study. Cases 84 to 87 are findings E1, E2, E3 and E5 of the plan's review of the limits and buffered-output issues, as the limits issue meets them, cases 88 to 95 were found while building the limits stage, and cases 96 to 105 come from a sixth reader, given the requirements of the limits issue, the plan and the manual of the limits stage (``doc/limits.rst``), and case 106 was found in the CI run of the limits issue. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
+The first fifteen cases were found in the plan before design work began. Cases 16 to 19 come from a second reading of the plan and the specification, made without simulation. Cases 20 to 27 come from one reader who was given only the requirements, the plan and the wire model as built (``doc/wire_model.rst``), after the isolated line and the cross-validated split had changed the plan. Cases 28 to 37 come from a second such reader, given the requirements of met2, met3 and the release's proof, the plan and the manual of the three layers. Cases 38 to 47 come from a third, given the requirements of the solver, the plan and the manual of the solver and RC lines (``doc/solver.rst``). Cases 48 to 50 are findings D2, D4 and D5 of the plan's review of the driver and first Liberty issues. Cases 51 to 60 come from a fourth reader, given the requirements of the driver stage, the plan and its review, and the manual of the driver stage (``doc/driver.rst``). Cases 61 to 63 are findings D1, D3 and D4 of the plan's review of the driver and first Liberty issues, as the first Liberty issue meets them. Cases 64 to 73 come from a fifth reader, given the requirements of the first Liberty issue, the plan and the manual of the char stage and the Liberty view (``doc/liberty.rst``). Case 74 was found while reading a figure of that issue's tests. Cases 75 to 83 were found while building xor2_1 into both libraries and its cause study. Cases 84 to 87 are findings E1, E2, E3 and E5 of the plan's review of the limits and buffered-output issues, as the limits issue meets them, cases 88 to 95 were found while building the limits stage, and cases 96 to 105 come from a sixth reader, given the requirements of the limits issue, the plan and the manual of the limits stage (``doc/limits.rst``), case 106 was found in the CI run of the limits issue, case 107 is finding G1 of the plan's fourth review, found by running the sign-off's own decks in the mode its logs name, case 108 was found in the full build that followed its fix, cases 109 to 114 come from one fresh reader, given the requirements of case 108's fix and the plan, and case 115 was found while regenerating the grid files. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -315,7 +315,7 @@ The first fifteen cases were found in the plan before design work began. Cases 1
    * - 61
      - The sign-off's reference is one median per corner over the library, in which xor2_1 can ship at 19 to 26% while the library passes.
      - high
-     - ``parload median`` takes the same median per cell and corner from the sign-off's ``reference.CORNER.csv``, checks its library median against the sign-off's figure, and fails when a cell over 10% is in a library or a listed cell is present. The char stage leaves out every cell and corner that ``signoff/pending`` lists, in both configurations. Measured on the first full build: hdll and hd nand2_8 at ss (12.39%, 11.54%) and hd nand2_8 at ff (15.72%) are left out and listed.
+     - ``parload median`` takes the same median per cell and corner from the sign-off's ``reference.CORNER.csv``, checks its library median against the sign-off's figure, and fails when a cell over 10% is in a library or a listed cell is present. The char stage leaves out every cell and corner that ``signoff/pending`` lists, in both configurations. Measured on the first full build, before the kit's ngspice mode (case 107), hdll and hd nand2_8 at ss (12.39%, 11.54%) and hd nand2_8 at ff (15.72%) were left out and listed. In the all-cells sign-off of the repair, which decided the leave-outs, hdll nand2_8 at ss is within the bound (8.39%) and is now written. hd nand2_8 at ss and ff (11.59%, 14.94%), hdll xor2_1 at ss (11.07%) and both xor2_1 cells at tt and ff (18.25 to 33.17%) are left out and listed.
      - ``tests/test_median.py`` (a cell at 10.1% at ss only, one at 10.0%, both orders of the worst pick, medians by hand, own against kit), ``tests/test_char.py``; ``parload median`` after ``signoff run`` in CI
    * - 62
      - CI on two cores cannot hold nand2_8 and xor2_1 of both libraries at three corners with a midpoint study.
@@ -328,9 +328,9 @@ The first fifteen cases were found in the plan before design work began. Cases 1
      - Every bench cell stays listed with ``parasitics = "rc"`` (hdll xor2_1 too, whose Liberty stands on ``signoff/pending``), and the char stage refuses a subcircuit with no resistor, naming the cell and corner.
      - ``tests/test_char.py`` (the C-only netlist of hdll nand2_8)
    * - 64
-     - Both nand2_8 cells are left out at ss and hd nand2_8 at ff, so the cells are not judged at three corners, and the cause was not measured.
+     - Both nand2_8 cells are left out at ss and hd nand2_8 at ff, so the cells are not judged at three corners, and the cause was not measured. These leave-outs were decided before the kit's ngspice mode (case 107). In the all-cells sign-off of the repair hdll nand2_8 is within the bound at ss (8.39%) and is written there, while hd nand2_8 stays out at ss and ff (11.59%, 14.94%).
      - high
-     - The leave-out is the rule for a cell over the kit median (case 61); the gate, the sign-off's ``reference`` and ``parload median``, is not on ``signoff/pending`` and passes on what is written. The cause was measured at three kit points of each edge of hd nand2_8 A to Y: the ``libs.tech/ngspice`` models move the falling delays from -20.3, -10.4 and -8.7% against the kit to -9.1, -0.5 and +0.3% at ss, and from +11.2, +22.1 and +16.6% to -7.3, -4.2 and -3.4% at ff, where tt moves little. The sign-off simulates ``libs.tech/combined``, so the tables stay on it.
+     - The leave-out is the rule for a cell over the kit median (case 61); the gate, the sign-off's ``reference`` and ``parload median``, is not on ``signoff/pending`` and passes on what is written. The cause was first measured at three kit points of each edge of hd nand2_8 A to Y, in runs without the kit's ngspice mode (case 107). There the ``libs.tech/ngspice`` models moved the falling delays from -20.3, -10.4 and -8.7% against the kit to -9.1, -0.5 and +0.3% at ss, and from +11.2, +22.1 and +16.6% to -7.3, -4.2 and -3.4% at ff, while tt moved little. The cause study of the repair, in the kit's mode, compares the whole cell at the kit's index points instead. On the ``libs.tech/ngspice`` models the median of hd nand2_8 against the kit falls from 12.20% to 3.71% at ss and from 15.04% to 5.96% at ff, and rises from 3.81% to 4.76% at tt. The sign-off simulates ``libs.tech/combined``, so the tables stay on it.
      - the rows of the left-out cells on ``signoff/pending``; ``doc/liberty.rst`` (Kit median per cell)
    * - 65
      - A left-out cell is never measured again, so its listed error goes stale.
@@ -340,7 +340,7 @@ The first fifteen cases were found in the plan before design work began. Cases 1
    * - 66
      - One median over a cell's tables can hide a bad arc, and the sign-off also compares at added points, where the kit's own interpolation error counts.
      - medium
-     - None beyond the figures: the specification's figure is the median, every table is judged point by point by the ``arcs`` check, and the median at the kit's own points is printed beside it (at most 1.1 points apart on the first full build). Medians per arc are not built.
+     - None beyond the figures: the specification's figure is the median, every table is judged point by point by the ``arcs`` check, and the median at the kit's own points is printed beside it (at most 1.1 points apart between the all-cells sign-off and the full build of the repair, for hd xor2_1 at ff with 33.17% against 34.30%). Medians per arc are not built.
      - ``doc/liberty.rst`` (Kit median per cell)
    * - 67
      - The midpoint study had no stated outcome when it still missed after three rounds, and no margin for the difference between its runs and the sign-off's.
@@ -410,8 +410,8 @@ The first fifteen cases were found in the plan before design work began. Cases 1
    * - 80
      - The sign-off reports 20 items of hdll xor2_1 at ss 5 to 14% slower than the waveforms its own decks write, read again here by linear interpolation, which agree with the tables.
      - medium
-     - None in the project: the items stand on ``signoff/pending`` as tool rows, and a char run at a twentieth of the step stands in at three of the grid points.
-     - ``tests/test_char.py`` (``test_xor2_1_points_the_signoff_reads_apart``); ``signoff run`` in CI
+     - The items stood on ``signoff/pending`` as 'tool:' rows, with a char run at a twentieth of the step standing in at three of the grid points. The waveforms read here came from runs without the kit's ngspice init, which the sign-off uses (case 107), so the claim was not true; the rows and the stand-in test came off with case 107's fix.
+     - ``signoff run`` in CI; ``signoff/pending``
    * - 81
      - The device comparison reports a transistor whose type differs between the CDL and the layout (hdll dfrtp_2 has four clocked ``nfet_01v8`` of the CDL drawn as ``special_nfet_01v8``) as one device on each side only, not as one type difference.
      - low
@@ -420,7 +420,7 @@ The first fifteen cases were found in the plan before design work began. Cases 1
    * - 82
      - A kit buffer cannot give every input transition of the cause study: at the middle transition its fastest output is slower than the target at some rising inputs, and at other rows one added capacitor does not hold the input within 1% across the output loads.
      - low
-     - Such a row raises with its reason in the product's shaped runs, and the study leaves it out of its comparison and lists it (17 arc rows of 96), giving the number of points each median compared.
+     - Such a row raises with its reason in the product's shaped runs, and the study leaves it out of its comparison and lists it (17 arc rows of 96 of xor2_1 in the cause study of the repair, as before, and 42 of 48 of nand2_8), giving the number of points each median compared.
      - ``tests/test_shaped.py`` (a target just past the reach, the halving count, a row point just inside and just past 1% in both orders)
    * - 83
      - The kit's CDL carries no drain or source areas, so a run of it leaves out the junction capacitance as well as the wiring, and its stress entries are not the extraction's.
@@ -430,7 +430,7 @@ The first fifteen cases were found in the plan before design work began. Cases 1
    * - 84
      - max_capacitance taken as the least of the slew limit and the met1 path's EM limit puts a net that goes on to met2 through one via (0.29 mA) over its limit: at 1000 MT/s the met1 path allows about 190 fF and the met2 path about 150 fF (hdll nand2_8, tt).
      - high
-     - ``max_capacitance`` is the least of the slew-limited load and the EM-limited loads of the met1, met2 and met3 paths at 1000 MT/s (``parload.limits.pick``); the report names the binding one. Every nand2_8 pin at tt and ff is now bound by the met2 path's via.
+     - ``max_capacitance`` is the least of the slew-limited load and the EM-limited loads of the met1, met2 and met3 paths at 1000 MT/s (``parload.limits.pick``); the report names the binding one. In the full build of the repair every nand2_8 pin at tt and ff is bound by the met2 path's via (150.5 and 152.0 fF at tt, 138.3 and 140.4 fF at ff, hdll and hd), and at ss by its slew-limited load.
      - ``tests/test_limits_pick.py`` (``test_max_capacitance_least_both_orders``, ``test_binding_path_both_orders``), ``tests/test_limits_rules.py`` (``test_binding_element_both_orders``, ``test_met3_bound_by_its_via``), and the sign-off fault ``greatest_load``
    * - 85
      - An EM search that stops where the output no longer swings within 10% of a rail reads the toggle limit as the EM limit: hdll xor2_1 at tt stops swinging at 1000 MT/s near 22 fF, where its average current is about a tenth of the mcon's limit.
@@ -438,7 +438,7 @@ The first fifteen cases were found in the plan before design work began. Cases 1
      - The EM-limited load is searched up to the slew-limited load, counting the current whether or not the swing completes; a path that meets every limit there is reported as not EM-limited with its shares; the toggle limit is a figure of its own and never enters ``max_capacitance``. The em bench runs at the smaller of the EM-limited and slew-limited loads and gates RMS and peak current.
      - ``tests/test_limits_em.py`` (``test_pin_not_em_limited_below_its_slew_limit``, ``test_toggle_limit``, ``test_just_past_the_em_limit``), the sign-off rows ``em_*_rms_pct`` and ``em_*_peak_pct``
    * - 86
-     - The slew-limited load takes the worse of two edges and nothing tested the pick: on every sample pin the rising edge binds, at a third to a fifth of the falling edge's load on xor2_1 (hd xor2_1 at tt 58.6 against 183.2 fF), so a pick of the better edge would write up to five times the value.
+     - The slew-limited load takes the worse of two edges and nothing tested the pick: on every sample pin the rising edge binds, and on xor2_1 at a fraction of the falling edge's load, so a pick of the better edge would write several times the value. In the full build of the repair the xor2_1 pairs range from 76.2 against 200.5 fF (hd xor2_1 at ff) to 42.0 against 299.7 fF (hdll xor2_1 at ss), with hd xor2_1 at tt at 58.6 against 183.2 fF. The ratios of a third to a fifth first quoted here were taken before the kit's ngspice mode (case 107).
      - high
      - The edge with the smaller load binds (``parload.limits.slew.binding_edge``), and the NLDM check takes the larger of the rise and fall transitions of every timing group at the found load.
      - ``tests/test_limits_slew.py`` (``test_the_smaller_load_binds`` in both orders, ``test_the_larger_of_rise_and_fall_is_checked`` in both orders), ``tests/test_limits_stage.py`` (every sample pin and corner)
@@ -448,7 +448,7 @@ The first fifteen cases were found in the plan before design work began. Cases 1
      - The CI sample stays nand2_8 and xor2_1 of both libraries; the limits stage runs its slew bisections as one ngspice process a round for every candidate of a pin and its EM searches in the solver, in worker processes (926 ngspice runs in 205 core-seconds and 628 solver runs in 95 core-seconds for the four sample cells at three corners, by the benchmark of the sample); every long stage prints its progress against its budget by count; the benchmark holds the sample's ngspice runs against the plan's cap and fails over it; ``.ci/run`` prints its time per step.
      - ``tests/test_progress.py``, ``tests/test_benchmark.py``, the CI time of this issue's landing (closing note); the sample's count over the cap stands on ``signoff/pending`` (``plan:budget:ci_sample_runs``)
    * - 88
-     - The slew-limited load of hdll nand2_8 at tt (652.8 fF) and of nand2_8 at ss (884.7 and 1193.1 fF) lies past the last load of the kit's index (635.8, 706.1 and 933.1 fF), so the NLDM table has no entry to check it against and the written table would be extrapolated at ``max_capacitance``.
+     - The slew-limited load of hdll nand2_8 at tt (652.8 fF) and of nand2_8 at ss (884.7 and 1193.1 fF as found without the kit's ngspice mode, 775.6 and 1187.8 fF in the full build of the repair) lies past the last load of the kit's index (635.8, 706.1 and 933.1 fF), so the NLDM table has no entry to check it against and the written table would be extrapolated at ``max_capacitance``.
      - medium
      - The full build adds a load point 10% past such a load, to three digits, to every timing group of that cell and corner (``config/limits_grid.toml``, generated with its generator) and runs the char and limits stages once more; the CI sample characterises the committed points and fails where a load lies past them. The midpoint study does not judge the interval such a point adds.
      - ``tests/test_limits_slew.py`` (``test_the_table_agrees_with_the_search_at_the_binding_edge``, ``test_the_last_load_point_is_read_and_one_past_it_fails``), ``tests/test_flow.py`` (a second char and limits run, and a failure when points are still missing)
@@ -475,7 +475,7 @@ The first fifteen cases were found in the plan before design work began. Cases 1
    * - 93
      - The EM search scans five loads a factor of 2 apart and bisects only between a load that meets the limits and the first that breaks them, so a current that rose above a limit and fell back between two scanned loads would be missed.
      - low
-     - None: the average current rises with the load and levels off once the swing no longer completes, and the RMS current falls by under 1% past its largest value (hdll nand2_8 at ss, 1000 MT/s, 55 to 885 fF), which the manual states as the search's assumption.
+     - None: the average current rises with the load and levels off once the swing no longer completes, and the RMS current falls only a little past its largest value, which the manual states as the search's assumption. The figure first given for that fall, under 1% (hdll nand2_8 at ss, 1000 MT/s, 55 to 885 fF), was taken before the kit's ngspice mode (case 107) and no longer holds. In the full build of the repair the scan of that pin (48.5 to 775.6 fF) peaks at 0.2295 mA and ends 2.1% lower, at 0.2247 mA. The largest RMS share there is 26.9% of the limit.
      - the scanned runs kept in ``build/limits/CORNER/CELL/em-*.json``; no test
    * - 94
      - The load point added past the kit's index is not judged by the midpoint study, so the interval between the kit's last load and the added point has no between-points check of its own.
@@ -488,9 +488,9 @@ The first fifteen cases were found in the plan before design work began. Cases 1
      - None in this issue: CI still ends within 60 minutes on two cores, the benchmark prints the count against the cap and fails over it, and the excess stands on ``signoff/pending``.
      - ``tests/test_benchmark.py``; ``plan:budget:ci_sample_runs`` on ``signoff/pending``
    * - 96
-     - The em bench gated RMS and peak current only, on the ground that the charge fixes the average; past the toggle limit the swing does not complete and the average comes from the driver model alone, and every xor2_1 pin and nand2_8 at ss run there at their max_capacitance (nand2_8 at ss takes 85% of the via's limit), so a driver table that read the average 18% low would hide a via-limited pin.
+     - The em bench gated RMS and peak current only, on the ground that the charge fixes the average; past the toggle limit the swing does not complete and the average comes from the driver model alone, and every xor2_1 pin and nand2_8 at ss run there at their max_capacitance (nand2_8 at ss takes 85% of the via's limit), so a driver table that read the average 18% low would hide a via-limited pin. The 85% was taken before the kit's ngspice mode (case 107). In the full build of the repair nand2_8 at ss takes 73% (hdll) and 84% (hd) of the via's limit at 1000 MT/s, and hdll xor2_1 at ss, whose em bench toggles at 200 MT/s (case 108), still runs past its toggle limit there (37.5 against 42.0 fF).
      - high
-     - The em bench gates the average current too, within 10% (rows ``em_*_average_pct``); its largest error is 1.62% (hdll xor2_1 at ss).
+     - The em bench gates the average current too, within 10% (rows ``em_*_average_pct``). In the sign-off of the repair's work tree its largest error is 1.10% (hd xor2_1 at ss), and hdll xor2_1 at ss, toggled at 200 MT/s, reads -0.90%.
      - the sign-off rows ``em_*_average_pct``; ``tests/test_handover.py`` (two edges 1 ns apart into 832 fF, past the toggle limit: average -0.007% against ngspice)
    * - 97
      - The EM driver takes one input switching in one state; an inverter made of nand2_8 with its inputs joined, as the plan's small design maps it, switches both pull-ups at once and couples both inputs into the output, so its edge may carry more current than any single-input arc.
@@ -505,7 +505,7 @@ The first fifteen cases were found in the plan before design work began. Cases 1
    * - 99
      - The manual read as if the xor2_1 pins' max_capacitance were written at every corner, though xor2_1 is left out at tt and ff.
      - low
-     - The manual says that the limits of a cell left out of a corner are reported and written in no Liberty, and names the left-out cells of the sample.
+     - The manual says that the limits of a cell left out of a corner are reported and written in no Liberty, and names the left-out cells of the sample. Since case 108 hdll xor2_1 is left out at ss as well. In the sign-off of the repair's work tree xor2_1 is written for hd at ss alone.
      - ``doc/limits.rst``, section max_capacitance
    * - 100
      - The hand figure of the average current into a wire, with the far end's variation, cannot meet 2%.
@@ -513,7 +513,7 @@ The first fifteen cases were found in the plan before design work began. Cases 1
      - As case 91; the average into 1 mm of met1 is also compared with ngspice of the cell and line (+0.25% and +0.20% against 2 C V over the window, hdll xor2_1 at tt).
      - ``tests/test_limits_em.py``, ``tests/test_cellwire.py``
    * - 101
-     - The ff Liberty carries an EM-bound max_capacitance (hdll nand2_8, 138.3 fF) with no mark that its EM figures lie beyond the LEF's Tj of 90 C, and the extrapolated mark was tested in the Liberty only.
+     - The ff Liberty carries an EM-bound max_capacitance (hdll nand2_8, 138.3 fF, the same in the full build of the repair) with no mark that its EM figures lie beyond the LEF's Tj of 90 C, and the extrapolated mark was tested in the Liberty only.
      - medium
      - The Liberty writer puts the EM marks (beyond Tj, keyed on the corner's temperature above 90 C, and extrapolated) in the library's ``comment``; the limits report carries them at its head. The limits are not derated above Tj, because the kit gives no temperature dependence of its entries; the manual says so.
      - ``tests/test_liberty.py`` (90.0 C unmarked, 90.1, 100 and 125.0 C marked, 125.1 C both), ``tests/test_limits_report.py`` (-40.1, -40, 25, 90.1, 125 and 125.1 C)
@@ -525,7 +525,7 @@ The first fifteen cases were found in the plan before design work began. Cases 1
    * - 103
      - The load point added past the kit's index widens the last interval at ss by 38% (hdll, 706.1 to 973 fF) and 40% (hd, 933.1 to 1310 fF), and max_capacitance lies inside it without a midpoint check.
      - low
-     - As case 94; the NLDM check at the slew-limited load inside that interval reads -0.01% in both libraries.
+     - As case 94. In the full build of the repair, whose added points are unchanged, max_capacitance at ss (775.6 and 1187.8 fF) still lies inside those intervals, and the NLDM check at the slew-limited load there reads -0.01% in both libraries.
      - ``tests/test_limits_stage.py``
    * - 104
      - The toggle limit is that of the EM driver at the smallest slew, so a slower arc or input stops swinging at a smaller load than the one reported.
@@ -535,10 +535,55 @@ The first fifteen cases were found in the plan before design work began. Cases 1
    * - 105
      - Smaller accuracy points: a period compared with the one before can pass a slow drift of the output's level; the met3 path leaves out the met1 and met2 landings it crosses; a scan can miss a limit crossed between two scanned loads; the peak read by ngspice depends on its step.
      - low
-     - None to the product: the plan's paths and repeat rule are kept, the met1 and met2 wires' limits do not bind on any sample path, and the peak's step dependence is measured and stated (ngspice's peak of hd xor2_1 at ss moves from 55.9 to 58.1 uA when its largest step goes from 20 ps to 2 ps).
+     - None to the product: the plan's paths and repeat rule are kept, the met1 and met2 wires' limits do not bind on any sample path, and the peak's step dependence is measured and stated. ngspice's peak of hd xor2_1 at ss moved from 55.9 to 58.1 uA when its largest step went from 20 ps to 2 ps, measured before the kit's ngspice mode (case 107), and no run of the repair repeats that measurement.
      - ``doc/limits.rst``; the em bench rows
    * - 106
-     - With ``max_capacitance`` in the Liberty the sign-off's ``arcs`` check draws other points: in the first CI run of the limits issue it read three new items of hdll xor2_1 at ss and a new point of hdll nand2_8 at ff apart from its own waveforms, and no longer failed the other nand2_8 point, so the sign-off ended in FAIL on items that no row listed.
+     - With ``max_capacitance`` in the Liberty the sign-off's ``arcs`` check draws other points: in the first CI run of the limits issue it read three new items of hdll xor2_1 at ss and a new point of hdll nand2_8 at ff apart from the tables, and no longer failed the other nand2_8 point, so the sign-off ended in FAIL on items that no row listed.
      - medium
-     - The sign-off's decks of the new items, run again here and read by linear interpolation, agree with the tables (within 1.5% at xor2_1, within 0.6 ps at nand2_8), so the items stand as tool rows with that run's figures; the row under which nothing failed is removed, and the stand-in tests gained the new nand2_8 point and the new xor2_1 grid point.
-     - ``tests/test_char.py`` (``test_points_the_signoff_reads_apart``, ``test_xor2_1_points_the_signoff_reads_apart``); ``signoff run`` in CI
+     - The items first stood as 'tool:' rows, on the ground that the sign-off's decks, run again and read by linear interpolation, agreed with the tables. Those reruns had no compatibility mode, while the sign-off's logs show the kit's (case 107), so they were no evidence and the rows' claim was not true. The rows came off with case 107's fix; an item that fails in the kit's mode leaves its cell out of that corner, and the stand-in tests of the two rows' points were removed with them.
+     - ``signoff run`` in CI; ``signoff/pending``
+   * - 107
+     - The project's runs wrote a ``.spiceinit`` holding only ``set num_threads=1`` and so ran with no compatibility mode ("No compatibility mode selected!"), while the sign-off runs ngspice with the kit's init (``set ngbehavior=hsa`` from ``libs.tech/combined/spinit``; its logs read "Compatibility modes selected: hs a"). The modes agree at tt and differ at ss and ff: hdll's pfet_01v8_hvt of w = 1 um and l = 0.18 um at ss and -40 C, gate and drain at 0 V, conducts 35.70 uA without the init and 29.72 uA with it, more than the same device at l = 0.15 um (35.21 uA) in the first case and less in the second (the deck of ``tests/test_spice.py``, run here). The 44 runs of the sign-off's two decks of hdll xor2_1 at ss, from a CI run of the limits issue's last commit (60a3755), run once with no init and once with the kit's init beside them, give 50% delays -1.2% to +14.1% apart (A to X falling with B low at slew 630 ps and 1.092 fF: 764.3 ps without the init, 822.1 ps with it, where the sign-off reported 822.1 ps). The 24 'tool:' rows came from rerunning the sign-off's decks without the init.
+     - high
+     - ``parload.spice.run_ngspice`` writes the kit's init, read from the kit, and then the thread line into every run folder, and fails with ``CompatibilityModeError`` when the log does not show the init's mode. The init's text joins every cache key that the model header joins. Every stage, bench and study was run again in the kit's mode, the grids and samples were regenerated, the 24 rows came off, and the left-out rows carry the new figures.
+     - ``tests/test_spice.py`` (``test_run_folder_holds_kit_init_then_threads``, ``test_log_without_kit_mode_fails``, ``test_kit_mode_against_ngspice_started_in_it``), ``tests/test_driver.py`` (``test_changed_init_misses_cache``, ``test_cache_key_follows_init``); the full build and CI run of the repair
+   * - 108
+     - In the kit's ngspice mode the EM driver of hdll xor2_1 at ss (B falling with A low) settles 1,040 ps after its edge, past the 1,000 ps between edges at 1000 MT/s, so the solver's driver source refused the toggle and the limits stage of the full build stopped with an error.
+     - high
+     - A rate at which the slower EM table has not settled before the next edge is not run; every path there is reported as not computed with the settling time, ``max_capacitance`` takes the highest stated rate at which the driver holds, the em bench toggles at that rate, and the Liberty writer refuses the cell at that corner unless ``signoff/pending`` leaves it out. hdll xor2_1 is left out at ss, where its kit median misses as well.
+     - ``tests/test_handover.py`` (``test_a_rate_past_the_slower_table_is_not_modelled``, both orders), ``tests/test_limits_report.py`` (the rate pick in several orders, no rate that holds), ``tests/test_flow.py`` (``test_a_cell_whose_limits_leave_out_a_rate_must_be_left_out``); the full build of the repair
+   * - 109
+     - The Liberty writer refused a cell whose limits leave out their stated rate only because the limits stage gave it no value, so a later change that filled the value in would write the cell from its 200 MT/s limits with every test passing.
+     - medium
+     - The writer refuses every cell and corner that the limits stage lists as incomplete, with a value or without, unless ``signoff/pending`` leaves it out; the routing of an incomplete record and the search at a refused rate are tested on their own.
+     - ``tests/test_flow.py`` (``test_an_incomplete_cell_with_a_value_is_refused_all_the_same``), ``tests/test_limits_report.py`` (``test_a_record_that_leaves_out_its_stated_rate_gives_no_max_capacitance``), ``tests/test_handover.py`` (``test_the_search_runs_nothing_at_a_refused_rate``)
+   * - 110
+     - The key of a cached EM search hashed the em and search modules but not the driver table's settling rule, so a tightened rule would reuse a search run at a rate the new rule refuses.
+     - medium
+     - The key holds the driver table module's text and ``SETTLED_SHARE``.
+     - ``tests/test_handover.py`` (``test_the_settled_share_joins_the_search_key``)
+   * - 111
+     - A refused rate above the stated rate of ``max_capacitance`` marked the record incomplete, though its value covers the stated rate.
+     - low
+     - A record is incomplete only where a refused rate lies at or below the stated rate.
+     - ``tests/test_limits_report.py`` (``test_a_refused_rate_above_the_stated_one_leaves_max_capacitance_whole``)
+   * - 112
+     - Where the EM driver holds at no stated rate, the record raised inside the stage's last loop, after every search, and no later report or summary was written.
+     - low
+     - Such a record has no ``max_capacitance`` and no rate, every rate is reported as not computed, the Liberty writer refuses the cell unless it is left out, and the em bench fails with a named error.
+     - ``tests/test_limits_report.py`` (``test_no_rate_that_holds_gives_a_record_without_max_capacitance``)
+   * - 113
+     - The manual's figures, its em bench section and its list of left-out cells did not follow the new rule or the runs in the kit's mode, and the plan's EM-limited load and max_capacitance sections state no rule for a driver that does not settle between edges.
+     - medium
+     - The manual of the limits stage was rewritten from the full build and the sign-off of the repair. The plan is shared and read-only here, so the rule stands in the manual alone.
+     - ``doc/limits.rst`` (Figures, Reports and checks, max_capacitance)
+   * - 114
+     - The report's toggle table dropped a refused rate without a row, and the refusal turned any error of the driver source into a settling message.
+     - low
+     - A refused rate gets a toggle row that says not computed, and the refusal compares each table's settling time with the time between edges directly, while the source keeps its own check.
+     - ``tests/test_limits_report.py`` (the toggle row), ``tests/test_handover.py`` (``test_a_rate_past_the_slower_table_is_not_modelled``, with the source's refusal at the same rate)
+   * - 115
+     - ``config/limits_grid.toml`` kept the slew-limited loads of the run that first wrote it (884.6 fF for hdll nand2_8 at ss where the full build of the repair found 775.6 fF), because the full build rewrote the file only when its load points changed.
+     - low
+     - The full build rewrites the file when the slew-limited loads it records differ from the run's, to the digits it holds, and runs nothing again; the CI sample never writes it.
+     - ``tests/test_flow.py`` (``test_the_full_build_rewrites_recorded_loads_without_running_again``), ``tests/test_limits_report.py`` (``test_recorded_slew_limited_loads_that_differ_are_stale``), ``tests/test_char_tables.py`` (the recorded loads read back, and an entry without one)

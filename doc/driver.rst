@@ -92,7 +92,7 @@ Builds
 Figures
 -------
 
-The sign-off benches on a fresh clone of commit ab402cd (``.ci/run`` on two cores), worst error of the solver with the driver tables against ngspice of the extracted cell, over every case, line and edge:
+The sign-off of the repair's work tree (``signoff run signoff/parload.toml`` after ``parload run --sample``, every ngspice run in the kit's ngspice mode) gives the following worst errors of the solver with the driver tables against ngspice of the extracted cell, over every case, line and edge:
 
 .. list-table::
    :header-rows: 1
@@ -114,18 +114,18 @@ The sign-off benches on a fresh clone of commit ab402cd (``.ci/run`` on two core
      - 3.27
    * - hdll xor2_1
      - ss
-     - -1.02%
-     - -3.44%
-     - +1.49%
-     - +3.51%
-     - 3.51
+     - -1.23%
+     - -4.21%
+     - +1.71%
+     - +3.52%
+     - 4.21
    * - hdll xor2_1
      - ff
-     - -0.84%
-     - -0.88%
-     - +0.35%
-     - +2.66%
-     - 2.66
+     - -0.86%
+     - -1.00%
+     - +0.37%
+     - +2.70%
+     - 2.70
    * - hdll nand2_8
      - tt
      - -3.39%
@@ -135,18 +135,18 @@ The sign-off benches on a fresh clone of commit ab402cd (``.ci/run`` on two core
      - 3.39
    * - hdll nand2_8
      - ss
-     - -4.44%
-     - -1.96%
+     - -4.71%
+     - -2.00%
      - +0.45%
-     - +3.41%
-     - 4.44
+     - +2.94%
+     - 4.71
    * - hdll nand2_8
      - ff
-     - -2.64%
-     - -2.42%
+     - -2.67%
+     - -2.47%
      - +0.21%
-     - +2.50%
-     - 2.64
+     - -2.99%
+     - 2.99
    * - hd nand2_8
      - tt
      - -3.02%
@@ -156,20 +156,22 @@ The sign-off benches on a fresh clone of commit ab402cd (``.ci/run`` on two core
      - 3.78
    * - hd nand2_8
      - ss
-     - -4.12%
+     - -4.13%
      - +2.31%
-     - +0.28%
-     - +5.32%
-     - 5.32
+     - +0.29%
+     - +5.35%
+     - 5.35
    * - hd nand2_8
      - ff
-     - -3.08%
-     - -2.02%
-     - -0.18%
-     - +3.19%
-     - 3.19
+     - -3.05%
+     - -2.01%
+     - -0.19%
+     - +3.18%
+     - 3.18
 
-Every line converged at 8 segments except hdll nand2_8's em case into 1 mm of met1 at ss, which took 16. In the same run, the CI sample's driver stage took 484 runs in 40 ngspice processes and 529 core-s at tt, 580 runs in 49 processes and 688 core-s at ss, and 488 runs in 41 processes and 564 core-s at ff, picks, tables and capacitances together. With the tables in the cache, each bench ran only its reference runs (12 processes for xor2_1, whose slow cases split by edge, and 6 for each nand2_8).
+The tt rows are the same as in the CI runs made before the kit's ngspice mode. At ss and ff the largest change of ``worst_pct`` is that of hdll xor2_1 at ss, which read 3.51 in the CI run of commit 60a3755 without the kit's init. Every line converged at 8 segments except hdll nand2_8's em case into 1 mm of met1 at ss, which took 16. The driver tables were in the build's cache, so each bench ran only its reference runs (12 processes for xor2_1, whose slow cases split by edge, and 6 for each nand2_8).
+
+In the CI run of commit 9281354, every ngspice run in the kit's mode, the CI sample's driver stage took 484 runs in 40 ngspice processes and 437.6 core-s at tt, 580 runs in 49 processes and 668.7 core-s at ss, and 488 runs in 41 processes and 459.8 core-s at ff, picks, tables and capacitances together. The driver stage of the full build of the repair is counted at the end of this section.
 
 On hdll xor2_1 at tt (``tests/test_cellwire.py``), the average current into 1 mm of met1 is 14.377 uA in the solver and 14.369 uA in ngspice against 14.341 uA for 2 C V over the 51.47 ns window (C = 205.04 fF), +0.25% and +0.20%. The same case with each edge's table replaced by the other edge's, mirrored, reads -68.7% on the rising far-end slew. The settled table current at half supply agrees with an operating point of the cell within 0.01% on both edges (``tests/test_driver.py``).
 
@@ -234,7 +236,7 @@ The full build (``scripts/benchmark.py --stage driver`` on commit de943a2, a fre
      - +3.78%
      - 3.78
 
-The bench cells at ss and ff read as in the sign-off table above. Both mux2_8 cells miss into 200 um of met2, on the peak current of the window and on the falling far-end slew (-14.69% and -12.63%), where the solver's far end falls faster than ngspice's. Both are left out at tt and stand on ``signoff/pending`` with their figures. ``simulate_caps`` run on hdll mux2_8's slow case with the sweep set to 200, 50 and 20 ps, outside the build, gives an output capacitance of 13.1 fF (rising) and 17.2 fF (falling), 8.8 and 8.6 fF, and 6.8 and 6.5 fF, so its output stage answers the slope of its own output, which a table taken at held voltages does not hold. The cause is not settled.
+The full build of the repair, every ngspice run in the kit's ngspice mode, gives the same tt rows, and its bench cells at ss and ff read as in the sign-off table above. Both mux2_8 cells miss into 200 um of met2, on the peak current of the window and on the falling far-end slew (-14.69% and -12.63%), where the solver's far end falls faster than ngspice's. Both are left out at tt and stand on ``signoff/pending`` with their figures. ``simulate_caps`` run on hdll mux2_8's slow case with the sweep set to 200, 50 and 20 ps, outside the build, gives an output capacitance of 13.1 fF (rising) and 17.2 fF (falling), 8.8 and 8.6 fF, and 6.8 and 6.5 fF, so its output stage answers the slope of its own output, which a table taken at held voltages does not hold. The cause is not settled.
 
-The full build's driver stage took 8,028 runs in 612 transients and 252 ngspice processes, 9,520 core-s, at tt (eight cells, with the cellwire comparison of each), 2,308 runs and 2,496 core-s at ss and 2,212 runs and 2,191 core-s at ff (three bench cells). The product plan at tt was 6,345 runs in 423 transients and 63 processes, against the plan's estimate of about 2,200 runs a corner: the two voltages past the rails, every state that is slowest somewhere, and the EM tables add to it. The cellwire comparison simulates its own single-slew tables beside the product's seven-slew ones.
+The driver stage of the full build of the repair (``parload run`` on six cores) took 8,028 runs in 612 transients and 252 ngspice processes, 8,220 core-s, at tt (eight cells, with the cellwire comparison of each), 2,308 runs in 185 transients and 89 processes, 1,931 core-s, at ss and 2,212 runs in 176 transients and 80 processes, 1,622 core-s, at ff (three bench cells). The product plan at tt was 6,345 runs in 423 transients and 63 processes, against the plan's estimate of about 2,200 runs a corner: the two voltages past the rails, every state that is slowest somewhere, and the EM tables add to it. The cellwire comparison simulates its own single-slew tables beside the product's seven-slew ones.
 

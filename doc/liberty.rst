@@ -6,7 +6,7 @@ The char stage (``parload.char``) takes the NLDM tables and input pin capacitanc
 Netlists, models and headers
 ----------------------------
 
-Every cell is simulated from the RC netlist that ``signoff extract`` writes for the configuration that lists it with ``parasitics = "rc"``, the netlist the sign-off simulates, and a subcircuit with no resistor is refused. The corner's device models are the header of the driver stage (``libs.tech/combined``, file by file, with the corner's temperature and supply). The kit's headers, index values, ``when`` states, pin attributes and pg_pin groups come from ``parload.kitlib``, which reads each kit Liberty once and keeps what it took under ``build/kitlib``. The cell's area is the SIZE of its MACRO in the kit's cell LEF (``sky130_fd_sc_hd.lef``, ``sky130_fd_sc_hdll_merged.lef``), cited by file and line in a comment of the written cell.
+Every cell is simulated from the RC netlist that ``signoff extract`` writes for the configuration that lists it with ``parasitics = "rc"``, the netlist the sign-off simulates, and a subcircuit with no resistor is refused. The corner's device models are the header of the driver stage (``libs.tech/combined``, file by file, with the corner's temperature and supply). Every ngspice run starts with the kit's init (``set ngbehavior=hsa`` from ``libs.tech/combined/spinit``), the compatibility mode in which the sign-off runs. Runs without it give the same figures at tt on ``libs.tech/combined`` and other figures at ss and ff and on ``libs.tech/ngspice`` (Design review, case 107). The kit's headers, index values, ``when`` states, pin attributes and pg_pin groups come from ``parload.kitlib``, which reads each kit Liberty once and keeps what it took under ``build/kitlib``. The cell's area is the SIZE of its MACRO in the kit's cell LEF (``sky130_fd_sc_hd.lef``, ``sky130_fd_sc_hdll_merged.lef``), cited by file and line in a comment of the written cell.
 
 Arcs and side states
 --------------------
@@ -58,7 +58,7 @@ The kit's grids are 7 by 7 (the ss files index slews to 5 ns), and bilinear inte
 
 The added points are written to ``config/char_grid.toml``, which the full build generates and which is committed. An entry belongs to one timing group, named by cell, corner, related pin, ``when`` (empty where the kit writes none) and timing sense, and holds the hash of what its study ran on: the subcircuit, the model header, the deck template, the settings of the table runs and the study, the states and the kit's grid. The CI sample (``parload run --sample``) characterises the kit's index plus these points without repeating the study, and stops when an entry of a characterised cell is missing or was made on other inputs. A point outside the kit's index is an error.
 
-Points added by the full build (``parload run --stage char`` on six cores, the nand2_8 groups from the run of the first Liberty release, which this run took from the cache), slews in ps and loads in fF, with the rounds and the largest share of the bound at any midpoint of the final grid:
+Points added by the full build of the repair (``parload run`` on six cores, in the kit's ngspice mode), slews in ps and loads in fF, with the rounds and the largest share of the bound at any midpoint of the final grid. The tt rows are the same as those of the builds made before the kit's mode.
 
 .. list-table::
    :header-rows: 1
@@ -90,29 +90,29 @@ Points added by the full build (``parload run --stage char`` on six cores, the n
      - A
      - 151.5, 426.8, 1202.4, 3387.4
      - 136.9, 458.5
-     - 3
-     - 0.71
+     - 2
+     - 0.63
    * - hdll nand2_8
      - ss
      - B
      - 426.8, 1202.4, 3387.4
-     - 136.9
-     - 3
-     - 0.61
+     - none
+     - 2
+     - 0.76
    * - hdll nand2_8
      - ff
      - A
-     - 70.5, 87.8, 1075.4
+     - 70.5, 87.8, 466.5, 1075.4
      - 45.31, 156, 537
      - 3
-     - 0.78
+     - 0.68
    * - hdll nand2_8
      - ff
      - B
      - 466.5, 1075.4
      - 13.16, 45.31, 156
      - 3
-     - 0.59
+     - 0.61
    * - hd nand2_8
      - tt
      - A
@@ -147,7 +147,7 @@ Points added by the full build (``parload run --stage char`` on six cores, the n
      - 466.5, 1075.4
      - 59.4, 219.7, 812.4
      - 2
-     - 0.74
+     - 0.72
    * - hd nand2_8
      - ff
      - B
@@ -177,19 +177,26 @@ Points added by the full build (``parload run --stage char`` on six cores, the n
      - 2
      - 0.77
    * - hdll xor2_1
+     - ss
+     - B ``(!A)``
+     - 2581.1, 3387.4
+     - none
+     - 3
+     - 0.25
+   * - hdll xor2_1
      - ff
      - A ``(B)``
      - 1075.4
      - none
      - 2
-     - 0.68
+     - 0.69
    * - hdll xor2_1
      - ff
      - B ``(A)``
      - 1075.4
      - none
      - 2
-     - 0.76
+     - 0.77
    * - hd xor2_1
      - tt
      - A negative
@@ -233,7 +240,7 @@ Points added by the full build (``parload run --stage char`` on six cores, the n
      - 2
      - 0.47
 
-The other xor2_1 groups added no point: their worst midpoint on the kit's grid took 0.41 to 0.69 of the bound. The nand2_8 study cost 3,754 core-seconds over the three corners in 120 ngspice processes and 10,762 runs, and the xor2_1 study 1,342 core-seconds (421, 446 and 475) in 140 processes and 9,957 runs. The CI sample then plans 1,486, 1,582 and 1,632 runs at tt, ss and ff in 24 ngspice processes each.
+The other xor2_1 groups added no point, and their worst midpoint on the kit's grid took 0.41 to 0.69 of the bound. The study of the full build of the repair ran 6,074, 7,157 and 7,540 runs at tt, ss and ff in 72, 99 and 92 ngspice processes, for 1,869, 2,322 and 2,262 core-seconds (6,453 in all). On this grid the CI sample plans 1,522, 1,672 and 1,652 runs at tt, ss and ff in 24 ngspice processes each, and 24 runs in six processes for the pin capacitances, the budget that the full build printed for the same grid.
 
 Pin capacitance
 ---------------
@@ -269,11 +276,11 @@ A library's name, corner or pins that differ from the kit's, an arc list that is
 Kit median per cell
 -------------------
 
-The sign-off's ``reference`` figure is one median over a corner's library, in which one cell can hide. ``parload median`` reads ``models/reference.CORNER.csv`` of the sign-off's out folder and takes, for every cell and corner, the median of 100 |own - kit| / |kit| over its delay and slew entries, with the worst entry. It takes the library median from the same rows and fails when it differs from the sign-off's ``kit_median_error_CORNER_extracted_pct`` by more than the rounding of the csv allows, so that the definition stays the sign-off's. A cell whose median exceeds 10% at a corner must be left out of that corner's library in every configuration: the check fails until ``signoff/pending`` lists it as ``parload:liberty:CELL/CORNER/present`` with its measured error, and fails again when a listed cell is present. A corner at which every cell is left out loses its ``lib`` in the configuration, and its cells are listed as ``plan:0.3:left_out:CELL/CORNER``; the check reads no csv for a corner without lib and fails when the sign-off judged one. The char stage reads the same rows, of both ``parload`` and ``parload_full``, and writes no library for what they list. CI runs the check after the sign-off.
+The sign-off's ``reference`` figure is one median over a corner's library, in which one cell can hide. ``parload median`` reads ``models/reference.CORNER.csv`` of the sign-off's out folder and takes, for every cell and corner, the median of ``100 |own - kit| / |kit|`` over its delay and slew entries, with the worst entry. It takes the library median from the same rows and fails when it differs from the sign-off's ``kit_median_error_CORNER_extracted_pct`` by more than the rounding of the csv allows, so that the definition stays the sign-off's. A cell whose median exceeds 10% at a corner must be left out of that corner's library in every configuration: the check fails until ``signoff/pending`` lists it as ``parload:liberty:CELL/CORNER/present`` with its measured error, and fails again when a listed cell is present. A corner at which every cell is left out loses its ``lib`` in the configuration, and its cells are listed as ``plan:0.3:left_out:CELL/CORNER``; the check reads no csv for a corner without lib and fails when the sign-off judged one. The char stage reads the same rows, of both ``parload`` and ``parload_full``, and writes no library for what they list. CI runs the check after the sign-off.
 
 The sign-off compares the kit's tables, interpolated, at every index point of the written tables, so an added point also compares the kit's own interpolation error. The char stage therefore prints, for every cell and corner it characterises, left out or not, a second median at the kit's own index points alone (``kit_points`` in ``build/char/summary.json``), which keeps the figure of a left-out cell measured in every build.
 
-Medians against the kit from ``signoff run`` of a configuration that holds the four cells at all three corners, on the libraries of the committed grid (the run that decided what is left out, on the commit that added xor2_1), with the char stage's median at the kit's own index points beside them. The nand2_8 figures are those of the first Liberty release's run, unchanged.
+Medians against the kit from the all-cells sign-off, a ``signoff run`` of a scratch configuration that holds the four cells at all three corners, on libraries built on the committed grid (the run that decided what is left out), with the char stage's median at the kit's own index points from the full build of the repair beside them. Both runs were made in the kit's ngspice mode.
 
 .. list-table::
    :header-rows: 1
@@ -316,106 +323,115 @@ Medians against the kit from ``signoff run`` of a configuration that holds the f
      - left out
    * - hdll nand2_8
      - ss
-     - 716
-     - 12.44%
-     - 13.50%
-     - 33.3% (A to Y cell_rise, index 0 0)
-     - left out
+     - 676
+     - 8.39%
+     - 8.45%
+     - 25.7% (A to Y fall_transition, index 0 0)
+     - yes
    * - hd nand2_8
      - ss
      - 720
-     - 11.64%
-     - 12.26%
-     - 27.9% (A to Y cell_fall, index 9 0)
+     - 11.59%
+     - 12.20%
+     - 27.8% (A to Y cell_fall, index 9 0)
      - left out
    * - hdll xor2_1
      - ss
-     - 840
-     - 8.36%
-     - 8.20%
-     - 23.6% (B to X ``(A)`` rise_transition, index 1 0)
-     - yes
+     - 896
+     - 11.07%
+     - 11.58%
+     - 38.0% (B to X ``(A)`` rise_transition, index 1 0)
+     - left out
    * - hd xor2_1
      - ss
      - 840
-     - 9.60%
-     - 9.42%
-     - 26.8% (A to X rise_transition, index 1 0)
+     - 9.69%
+     - 9.56%
+     - 27.4% (A to X rise_transition, index 1 0)
      - yes
    * - hdll nand2_8
      - ff
-     - 760
-     - 4.88%
-     - 4.55%
-     - 2666% (B to Y cell_fall, index 7 4)
+     - 800
+     - 5.83%
+     - 5.36%
+     - 2574% (B to Y cell_fall, index 7 4)
      - yes
    * - hd nand2_8
      - ff
      - 720
-     - 15.76%
-     - 15.71%
-     - 4482% (A to Y cell_fall, index 6 1)
+     - 14.94%
+     - 15.04%
+     - 4429% (A to Y cell_fall, index 6 1)
      - left out
    * - hdll xor2_1
      - ff
      - 840
-     - 29.65%
-     - 29.81%
-     - 18515% (B to X ``(A)`` cell_fall, index 7 2)
+     - 32.58%
+     - 33.19%
+     - 17869% (B to X ``(A)`` cell_fall, index 7 2)
      - left out
    * - hd xor2_1
      - ff
      - 896
-     - 33.83%
-     - 34.49%
-     - 4741% (B to X cell_fall, index 7 1)
+     - 33.17%
+     - 34.30%
+     - 4718% (B to X cell_fall, index 7 1)
      - left out
 
-At tt and ff the nand2_8 worst entries lie at an added slew, where the kit's cell_fall, interpolated between its own index points, is within 3.3 ps of zero or below it (1.35 ps against the char run's 37.0 ps for hd nand2_8 at tt), so a difference of tens of ps is a large share, and the ff worst entries of xor2_1 are of the same kind (the kit's -0.47 ps against 86.9 ps for hdll). At ss the worst are full-size entries, 60.5 ps against the kit's 90.7 ps (hdll nand2_8) and 716 ps against 992 ps (hd nand2_8).
+The worst entries of nand2_8 at tt and ff, and those of xor2_1 at ff, are cell_fall entries at slow input slews where the kit's value is within 3.3 ps of zero or below it (1.35 ps against the written table's 37.0 ps for hd nand2_8 at tt, -0.47 ps against 83.9 ps for hdll xor2_1 at ff), so a difference of tens of ps is a large share. At ss the worst entries are of ordinary size, 31.1 ps against the kit's 41.9 ps (hdll nand2_8), 716 ps against 992 ps (hd nand2_8), and 349 ps against 253 ps and 214 ps against 168 ps in the rise_transition of hdll and hd xor2_1.
 
-The library figures of that run were 11.97% at tt, 10.72% at ss and 20.25% at ff. In CI, with the cells left out, each corner's library holds what the table writes: both nand2_8 cells at tt, both xor2_1 cells at ss and hdll nand2_8 at ff. Every cell left out stands on ``signoff/pending`` under the sign-off's key, because no corner is left without a library. ``parload median`` lists them with the char stage's own median in ``build/char/kit_median.md``.
+The library medians of that run were 11.97% at tt, 10.15% at ss and 19.94% at ff. In CI, with the cells left out, each corner's library holds what the table writes, namely both nand2_8 cells at tt, hdll nand2_8 and hd xor2_1 at ss, and hdll nand2_8 at ff. hdll xor2_1 is left out at ss for two reasons. Its median of 11.07% misses the bound, and its EM driver does not settle between edges at 1000 MT/s, so its ``max_capacitance`` does not cover that rate (Load limits, section Edges closer than the output's settling). In the sign-off of the repair's work tree, on these libraries, ``reference`` passed at all three corners with library medians of 3.965%, 9.117% and 5.826%. Every cell left out stands on ``signoff/pending`` under the sign-off's key, because no corner is left without a library. ``parload median`` lists them with the char stage's own median in ``build/char/kit_median.md``.
 
-The cause of nand2_8's misses was measured at three kit points of each edge of hd nand2_8, A to Y with B high (index points 1, 4 and 7 of both axes), by running the same points with the models of ``libs.tech/ngspice`` (``.lib`` of the corner's section) in place of ``libs.tech/combined``. Delay against the kit's table:
+The cause of nand2_8's misses was measured by the cause study of the repair (section xor2_1 against the kit) over the kit's whole 7 by 7 index. It ran the RC extraction of both cells on ``libs.tech/combined``, the same extraction on the models of ``libs.tech/ngspice`` (``.lib`` of the corner's section), and the C-only extraction on ``libs.tech/combined``. Median error against the kit over all four tables (392 entries a cell and set-up), with the median of ours over the kit's:
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 12 38 38
+   :widths: 16 8 25 25 26
 
-   * - Corner
-     - Edge
-     - libs.tech/combined
-     - libs.tech/ngspice
-   * - tt
-     - fall
-     - +0.9%, +5.1%, +6.6%
-     - -7.1%, -3.4%, -2.2%
-   * - ss
-     - fall
-     - -20.3%, -10.4%, -8.7%
-     - -9.1%, -0.5%, +0.3%
-   * - ss
-     - rise
-     - -26.7%, -10.7%, -11.6%
-     - -18.1%, -4.9%, -6.4%
-   * - ff
-     - fall
-     - +11.2%, +22.1%, +16.6%
-     - -7.3%, -4.2%, -3.4%
-   * - ff
-     - rise
-     - +15.9%, +6.3%, +12.9%
-     - -11.5%, -6.8%, -7.0%
+   * - Cell
+     - Corner
+     - RC, libs.tech/combined
+     - RC, libs.tech/ngspice
+     - C-only, libs.tech/combined
+   * - hdll nand2_8
+     - tt
+     - 4.17% (0.997)
+     - 6.52% (0.937)
+     - 16.50% (0.838)
+   * - hd nand2_8
+     - tt
+     - 3.81% (1.021)
+     - 4.76% (0.956)
+     - 13.64% (0.868)
+   * - hdll nand2_8
+     - ss
+     - 8.45% (0.915)
+     - 4.46% (0.968)
+     - 16.56% (0.834)
+   * - hd nand2_8
+     - ss
+     - 12.20% (0.878)
+     - 3.71% (0.978)
+     - 23.62% (0.764)
+   * - hdll nand2_8
+     - ff
+     - 5.36% (1.048)
+     - 7.83% (0.924)
+     - 12.26% (0.880)
+   * - hd nand2_8
+     - ff
+     - 15.04% (1.139)
+     - 5.96% (0.942)
+     - 8.86% (0.962)
 
-At ss and ff the kit's tables lie nearer the ``libs.tech/ngspice`` models, while at tt the two model sets lie about as near. The sign-off simulates ``libs.tech/combined``, and its ``arcs`` check holds the tables to its own runs, so the tables stay on those models and the cells stay left out.
+On ``libs.tech/ngspice`` both cells are within the bound at every corner, with median ratios 2 to 8% below the kit's. On ``libs.tech/combined`` the ratios lie 8 to 12% below the kit's at ss and 5 to 14% above it at ff, so the kit's tables lie nearer the ``libs.tech/ngspice`` models at ss in both libraries and at ff in hd, and nearer ``libs.tech/combined`` at tt and for hdll at ff. The C-only extraction makes both cells faster still and takes them further from the kit at every corner but hd at ff (8.86%). The kit's CDL set-up reads 2.0 to 3.1 times the kit's tables, which no model difference explains, and is not tabulated because the translation of its eight-finger devices from the CDL was not examined. The buffer-shaped input could not be compared on nand2_8 at most points, because buf_1 reached none of the targets at tt and ff and only some at ss. The sign-off simulates ``libs.tech/combined``, and its ``arcs`` check holds the tables to its own runs, so the tables stay on those models and hd nand2_8 stays left out at ss and ff.
 
-The ``arcs`` check agreed with the written tables at every point it drew but some at slow input ramps or slow outputs. Two points between the index of hdll nand2_8 at ff, and 20 items of hdll xor2_1 at ss (11 grid points, nine between), read 5 to 14% slower in the sign-off's report than in the waveforms its own decks write. At each of them the sign-off's deck, run again here, gives waveforms whose crossings, read by linear interpolation, agree with the table within the bound (within 1.5% at the 20 items of xor2_1), and so does a char run at a twentieth of the step. They stand on ``signoff/pending`` as tool rows, with ``tests/test_char.py`` (``test_points_the_signoff_reads_apart`` at ff, ``test_xor2_1_points_the_signoff_reads_apart`` at three of the ss grid points) standing in. hd xor2_1 at ss passed every item.
-
-Once the Liberty carries ``max_capacitance`` (Load limits), the check draws its points at other loads. In the CI run of the limits issue one point between the index of hdll nand2_8 at ff (slew 1288 ps, load 1.111 fF) and 23 items of hdll xor2_1 at ss (11 grid points, 12 between) were read apart, the 20 items above among them at the grid points and at new points between. The sign-off's decks of both cells, run again here and read by linear interpolation, agree with the table within 1.5% at every xor2_1 item and within 0.6 ps at the nand2_8 point, while the sign-off reports them 5 to 13% slower than the table (3.1 ps at the nand2_8 point). The rows on ``signoff/pending`` carry the figures of that run, and the stand-in tests gained the new nand2_8 point and one new xor2_1 grid point.
+In the kit's ngspice mode the ``arcs`` check passes every item, 318 of 318 in the all-cells sign-off, where every cell is written at every corner, and 106 of 106 in the sign-off of the repair's work tree. Builds made before the mode had items of hdll nand2_8 at ff and of hdll xor2_1 at ss that the sign-off read 5 to 14% slower than the tables. They stood on ``signoff/pending`` as tool rows, on the ground that the sign-off's decks, run again, agreed with the tables. Those reruns lacked the kit's init, which the sign-off's logs show it uses (Design review, case 107). With the tables made in the kit's mode the items pass, and the tool rows and their stand-in tests are removed.
 
 xor2_1 against the kit
 ----------------------
 
-xor2_1 is within the bound at ss in both libraries and misses it at tt and ff, where every one of its four tables reads slower than the kit's. The cause study, ``parload cause`` (``parload.char.cause``), measures the candidates one run at a time on the kit's own 7 by 7 index and writes its figures to ``build/cause/report.json``. Every figure below is from that command on the commit that added xor2_1, on six and eight cores, which ran about 1,800 core-seconds of new runs over three calls and took the RC tables from the char stage's cache.
+In the all-cells sign-off hd xor2_1 is within the bound at ss alone, and hdll xor2_1 at no corner, though it misses by little at ss (11.07%). At tt and ff every one of the four tables of both cells reads slower than the kit's. The cause study, ``parload cause`` (``parload.char.cause``), measures the candidates one run at a time on the kit's own 7 by 7 index and writes its figures to ``build/cause/report.json``. Every figure below is from the cause study of the repair, one call for both xor2_1 and both nand2_8 cells at the three corners in the kit's ngspice mode. It ran 1,009, 4,997 and 4,931 runs at tt, ss and ff (409, 1,555 and 1,300 core-seconds) and took 15 min 35 s on eight cores shared with other work.
 
 Netlists and models
 ~~~~~~~~~~~~~~~~~~~
@@ -437,7 +453,7 @@ The same tables were run on four set-ups: the RC extraction with ``libs.tech/com
      - 19.39% (1.194)
      - 9.50% (1.095)
      - 12.89% (0.871)
-     - 16.88% (1.169)
+     - 6.50% (1.065)
    * - hd xor2_1
      - tt
      - 18.69% (1.187)
@@ -446,40 +462,40 @@ The same tables were run on four set-ups: the RC extraction with ``libs.tech/com
      - 6.87% (1.069)
    * - hdll xor2_1
      - ss
-     - 8.20% (1.018)
-     - 7.13% (0.975)
-     - 23.86% (0.761)
-     - 24.99% (1.250)
+     - 11.58% (1.078)
+     - 14.50% (1.036)
+     - 20.44% (0.800)
+     - 11.24% (1.112)
    * - hd xor2_1
      - ss
-     - 9.42% (1.010)
-     - 9.66% (0.976)
-     - 20.74% (0.793)
+     - 9.56% (1.012)
+     - 9.70% (0.977)
+     - 20.45% (0.795)
      - 12.92% (1.129)
    * - hdll xor2_1
      - ff
-     - 29.81% (1.297)
-     - 15.25% (1.151)
-     - 12.13% (0.946)
-     - 16.12% (1.160)
+     - 33.19% (1.328)
+     - 18.57% (1.185)
+     - 12.96% (0.976)
+     - 5.04% (1.048)
    * - hd xor2_1
      - ff
-     - 34.49% (1.341)
-     - 22.03% (1.215)
-     - 13.99% (0.998)
+     - 34.30% (1.338)
+     - 21.25% (1.210)
+     - 14.09% (0.993)
      - 5.00% (1.048)
 
-Dropping the wiring resistance lowers the median ratio by 8% at tt, 3 to 4% at ss and 9 to 11% at ff. Dropping the wiring and junction capacitance as well lowers it by another 18 to 22%, past the kit's at every corner but hd at ff. The ``libs.tech/ngspice`` models bring the falling tables within 2.8% of the kit in hd and within 8.2% in hdll at every corner, and leave the rising tables 10 to 46% slower. No single set-up comes within the bound at all three corners, and the one that the sign-off simulates is the RC extraction on ``libs.tech/combined``, so the tables stay on it.
+Dropping the wiring resistance lowers the median ratio by 8% at tt, 3 to 4% at ss and 10 to 11% at ff. Dropping the wiring and junction capacitance as well lowers it by another 18 to 23%, past the kit's at every corner, at ff by under 3% (0.976 and 0.993). The ``libs.tech/ngspice`` models bring the falling tables within 3.3% of the kit in both libraries at every corner, and leave the rising tables 9 to 31% slower. No single set-up comes within the bound at all three corners, and the one that the sign-off simulates is the RC extraction on ``libs.tech/combined``, so the tables stay on it.
 
 Device sizes
 ~~~~~~~~~~~~
 
-``parload.devices`` compares the transistors of the extracted layout with the kit's CDL. It joins the pieces of each extracted net that resistors connect, names a net by its port where it holds one, maps the internal nets by the devices on them, and sums parallel fingers. A device whose total width or length differs by more than 0.5%, or that stands on one side only, is named with both sizes. Both xor2_1 cells have ten transistors, and every width and length agrees with the CDL: nfets 0.65 by 0.15 um, pfets (pfet_01v8_hvt) 1.00 by 0.15 um in hd and 1.00 by 0.18 um in hdll.
+``parload.devices`` compares the transistors of the extracted layout with the kit's CDL. It joins the pieces of each extracted net that resistors connect, names a net by its port where it holds one, maps the internal nets by the devices on them, and sums parallel fingers. A device whose total width or length differs by more than 0.5%, or that stands on one side only, is named with both sizes. Both xor2_1 cells have ten transistors, and every width and length agrees with the CDL: nfets 0.65 by 0.15 um, pfets (pfet_01v8_hvt) 1.00 by 0.15 um in hd and 1.00 by 0.18 um in hdll. The cause study of the repair compared both nand2_8 cells as well and found no difference. Each has four CDL transistors, each extracted as eight fingers, whose sums equal the CDL's (nfets 5.20 um wide, pfets 8.00 um wide, at the same lengths as xor2_1).
 
 Internal nodes at the slowest slew
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At the slowest kit slew and the smallest load, the output transition that lies furthest above the kit's is the rising one of A to X with B low (positive_unate) in both cells at every corner, 1.20 to 1.38 times the kit's. One run at that point (``decks/char/nodes.sp``, a maximum step of a 2,000th of the ramp) records one piece of each internal net on a gate. Crossings of 20, 50 and 80% of the supply at tt, in ps from the input's 50% point:
+At the slowest kit slew and the smallest load, the output transition that lies furthest above the kit's is the rising one of A to X with B low (positive_unate) in both cells at every corner, 1.20 to 1.37 times the kit's. One run at that point (``decks/char/nodes.sp``, a maximum step of a 2,000th of the ramp) records one piece of each internal net on a gate. Crossings of 20, 50 and 80% of the supply at tt, in ps from the input's 50% point:
 
 .. list-table::
    :header-rows: 1
@@ -521,7 +537,7 @@ At the slowest kit slew and the smallest load, the output transition that lies f
      - +213.2
      - +258.1
 
-The other internal nets stay within 0.31 V of their rail (the stack nodes of the output stage) or float once their stack is cut (the pfet node between A and B of the NOR settles between 0.5 and 0.9 V). On this arc X is pulled up through the output stage that the NOR node drives, and X passes 20% of the supply within 40 ps of the NOR node's own 20% crossing at tt and ff, and 144 ps after it at ss. The output's 20-80% time is 90.4 ps (hdll) and 82.8 ps (hd) at tt, the table's 120.6 and 82.9 ps after the derate. The nodes show where the output's edge comes from, and no set-up that would move it toward the kit's, so they take no part in the finding below.
+The other internal nets stay within 0.32 V of their rail (the stack nodes of the output stage) or float once their stack is cut (the pfet node between A and B of the NOR settles between 0.5 and 0.9 V). On this arc X is pulled up through the output stage that the NOR node drives, and X passes 20% of the supply within 40 ps of the NOR node's own 20% crossing at tt and ff, and 146 ps (hd) and 165 ps (hdll) after it at ss. The output's 20-80% time is 90.4 ps (hdll) and 82.8 ps (hd) at tt, the table's 120.6 and 82.9 ps after the derate. The nodes show where the output's edge comes from, and no set-up that would move it toward the kit's, so they take no part in the finding below.
 
 The issue that opened this study quoted hd xor2_1 at 3.4 times the kit's output transition at the slowest slew with the other input high (0.168 ns against 0.049 ns). The kit writes hd xor2_1 as two groups of each input without ``when``, and 0.049 ns is the kit's entry of the positive group (the other input low), while 0.168 ns is the negative group's state. Taken group by group, the char stage's entries at that point are 168.4 ps against the kit's 160.2 ps (negative group) and 54.8 ps against 49.2 ps (positive group), and the cell's median is 18.7%, not the 25.9% quoted.
 
@@ -557,47 +573,47 @@ Input waveform
      - 0.0 to +1.8
    * - hdll xor2_1
      - ss
-     - 7.8 / 13.1
-     - 3.0 / 6.0
-     - 13.0 / 20.5
-     - 3.0 / 3.7
-     - +0.1 to +5.2
+     - 12.8 / 18.6
+     - 6.0 / 11.6
+     - 26.4 / 34.7
+     - 3.2 / 4.5
+     - +0.1 to +4.8
    * - hd xor2_1
      - ss
-     - 11.0 / 15.6
-     - 5.8 / 5.4
-     - 17.0 / 23.1
-     - 2.6 / 5.4
+     - 11.4 / 15.9
+     - 5.5 / 5.4
+     - 17.6 / 23.7
+     - 2.7 / 5.4
      - +0.1 to +5.6
    * - hdll xor2_1
      - ff
-     - 33.0 / 36.6
-     - 20.6 / 22.8
-     - 30.2 / 32.6
-     - 13.9 / 15.3
-     - +0.2 to +2.1
+     - 35.8 / 39.4
+     - 22.1 / 24.4
+     - 34.3 / 36.3
+     - 15.1 / 16.9
+     - +0.2 to +2.0
    * - hd xor2_1
      - ff
-     - 36.3 / 39.1
-     - 17.6 / 18.8
-     - 39.2 / 41.9
-     - 14.0 / 14.1
+     - 35.9 / 38.2
+     - 17.5 / 18.7
+     - 38.2 / 40.8
+     - 13.3 / 13.5
      - 0.0 to +1.6
 
-The shaped input leaves every table where it is or makes it slower, and moves 22 of the 24 medians further from the kit. Measured from its 50% point in units of its own 20-80% time, it runs near a straight line from 20% to 70% of the swing and has a long tail, its 98% point lying 1.2 to 1.8 units out where a straight ramp's lies 0.8. The added capacitor at the slowest transition is 65 to 535 fF. At the middle transition buf_1 could not drive every rising input. At hdll tt and ss, and at one hd ss arc, its fastest output with no added load (127 to 366 ps) is slower than the target. At the other rows the input's transition, with one capacitor, moves by more than 1% across the row's output loads (from 124.4 ps at 0.5 fF to 119.7 ps at 49 fF for hdll B to X with A high at tt), so that no one capacitor holds the whole row. Those 17 arc rows of 96 are left out of the comparison and listed with their reasons in the report, and the table gives the medians over the points compared (42 to 56 of 56 a table). A test holds the step: halving it moves a shaped point by under 0.5% (``tests/test_shaped.py``).
+The shaped input leaves every table where it is or makes it slower, and moves 22 of the 24 medians further from the kit. Measured from its 50% point in units of its own 20-80% time, it runs near a straight line from 20% to 70% of the swing and has a long tail, its 98% point lying 1.2 to 1.8 units out where a straight ramp's lies 0.8. The added capacitor at the slowest transition is 65 to 535 fF. At the middle transition buf_1 could not drive every rising input. At nine rows (three of hdll at tt, the four of hdll at ss, one of hdll at ff and one of hd at ss) its fastest output with no added load, 124 to 394 ps, is slower than the target. At the other rows the input's transition, with one capacitor, moves by more than 1% across the row's output loads (from 124.4 ps at 0.5 fF to 119.7 ps at 49 fF for hdll B to X with A high at tt), so that no one capacitor holds the whole row. Those 17 arc rows of 96 are left out of the comparison and listed with their reasons in the report, and the table gives the medians over the points compared (42 to 56 of 56 a table). A test holds the step: halving it moves a shaped point by under 0.5% (``tests/test_shaped.py``).
 
 Finding
 ~~~~~~~
 
-No candidate brings xor2_1 within the bound at the corners where it misses without taking another corner out. The C-only extraction moves the tables toward the kit's by about 8% at tt (19.4 and 18.7% become 9.5 and 9.2%, within the bound) and by 9 to 11% at ff (to 15.3 and 22.0%), and it changes ss little. The kit's CDL moves them past the kit's by 10 to 13% at tt (12.9 and 10.6%) and by 24% at ss (23.9 and 20.7%), and nearest it at ff (12.1 and 14.0%). The ``libs.tech/ngspice`` models bring the falling tables within 2.8% (hd) and 8.2% (hdll) at every corner but not the rising ones, so hd comes within the bound at tt and ff (6.9 and 5.0%) and hdll at none. The layout's device sizes equal the CDL's, and a buffer-shaped input moves the tables away from the kit's. The kit's tables therefore agree with no one netlist and model set at all three corners. Which netlist and models the kit was characterised with is not stated in the kit, and none of the measured set-ups is the one the sign-off simulates, so the method stays on the RC extraction with ``libs.tech/combined`` and a straight ramp, no ``[models] waveform`` is declared, and xor2_1 stays left out at tt and ff with its measured errors on ``signoff/pending``.
+No candidate brings xor2_1 within the bound at all three corners. The C-only extraction moves the tables toward the kit's by about 8% at tt (19.4 and 18.7% become 9.5 and 9.2%, within the bound) and by 10 to 11% at ff (to 18.6 and 21.3%). At ss it takes hdll further from the kit (11.6% becomes 14.5%) and leaves hd where it is (9.6 and 9.7%). The kit's CDL moves them past the kit's by 10 to 13% at tt (12.9 and 10.6%) and by 20% at ss (20.4 and 20.5%), and nearest it at ff (13.0 and 14.1%), within the bound at no corner. The ``libs.tech/ngspice`` models bring the falling tables within 3.3% of the kit at every corner but not the rising ones, so both cells come within the bound at tt (6.5 and 6.9%) and ff (5.0% each) and neither at ss (11.2 and 12.9%). The layout's device sizes equal the CDL's, and a buffer-shaped input moves the tables away from the kit's. The kit's tables therefore agree with no one netlist and model set at all three corners. Which netlist and models the kit was characterised with is not stated in the kit, and the sign-off simulates the RC extraction on ``libs.tech/combined``, so the method stays on it with a straight ramp and no ``[models] waveform`` is declared. xor2_1 stays left out at tt and ff, and hdll xor2_1 at ss as well, with the measured errors on ``signoff/pending``.
 
 Builds and cost
 ---------------
 
 ``parload run --sample`` characterises the CI sample on the committed grid, and ``parload run`` runs the study first and rewrites ``config/char_grid.toml``. Both print the planned runs of each corner before simulating and the count after, write ``build/char/summary.json`` with the count of every table process, and print each left-out cell. A run is one transient, and each table process adds its calibration run. ``scripts/benchmark.py --stage char [--sample]`` runs the stage in a fresh build folder and prints processes, runs and core-seconds per corner and per table.
 
-In ``.ci/run`` on a fresh clone of commit 0ccd93d, on two cores, the char stage of the CI sample ran 1,510, 1,621 and 1,656 runs (1,492, 1,603 and 1,638 transients and the capacitance runs) in 30, 34 and 30 ngspice processes, for 325.0, 338.0 and 364.0 core-seconds at tt, ss and ff. The sample build (wire model, driver tables and char stage) took 1,290 s, the tests 226 s and the sign-off 265 s, and the whole run 29 min 42 s. The sign-off ended in SIGNOFF OPEN: ``liberty`` passed 27 of 34 items and ``arcs`` 100 of 122, every other item stood on ``signoff/pending`` (the cells left out and the tool rows), and ``reference`` passed at all three corners with library medians of 3.97% at tt, 9.06% at ss and 4.88% at ff.
+In ``.ci/run`` on a fresh clone of commit 9281354, on two cores, every ngspice run in the kit's mode, the char stage of the CI sample ran 1,546, 1,712 and 1,676 runs (1,528, 1,694 and 1,658 transients and the capacitance runs) in 30, 34 and 30 ngspice processes, for 355.3, 360.7 and 340.7 core-seconds at tt, ss and ff. The sample build (wire model, driver tables, char and limits stages) took 2,057 s, the tests 479 s and the sign-off 394 s, and the whole run 48 min 50 s. The sign-off ended in SIGNOFF OPEN: ``liberty`` passed 27 of 34 items, the other seven being the cells left out, which stand on ``signoff/pending``, ``arcs`` passed 106 of 106, and ``reference`` passed at all three corners with library medians of 3.965% at tt, 9.117% at ss and 5.826% at ff. A CI run of commit 60a3755 on the same machine, without the kit's init and beside a full build on the other six cores, counted the same runs for more core-seconds (char 509.8, 620.6 and 553.7), so the mode does not make a run dearer. The earlier CI run of commit 0ccd93d took 1,290 s for its sample build, which then had no limits stage, and 29 min 42 s in all.
 
 ``parload cause`` runs the cause study of xor2_1 (or of the cells given with ``--cell``) at every corner, and neither build runs it.
 
-``parload samples`` copies the built Liberty of hdll nand2_8 at tt and of hdll xor2_1 at ss to ``samples/lib/``, which the sign-off's ``rebuilt`` check compares with every fresh build.
+``parload samples`` copies the built Liberty of hdll nand2_8 at tt and of hd xor2_1 at ss to ``samples/lib/``, which the sign-off's ``rebuilt`` check compares with every fresh build.

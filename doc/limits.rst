@@ -100,7 +100,7 @@ The EM driver of a pin is the related pin and side state whose two edges carry t
 
 Into a lumped load the current is C dV/dt, so its mean magnitude over a period is C f times half the output's total voltage variation. A fast input edge couples into the output, which overshoots each rail and carries that charge both ways, so the average lies above C V f. Measured on hdll nand2_8 at tt with its EM driver (``tests/test_limits_em.py``), 200 fF overshoots to -50 mV and 1.847 V at 50 MT/s and reads 18.98 uA, 5.4% above C V f and 0.003% from the total-variation figure. At 1000 MT/s it reads 375.4 uA, 4.3% above C V f.
 
-The EM-limited load of a path at a rate is the least load at which the path breaks a limit, searched up to the slew-limited load and no further. The search (``parload.limits.search``) first runs five loads from the slew-limited load down by powers of two, shared by the three paths. Where one breaks a limit, the first breaking load and the load below it are bisected geometrically to 0.5%, and the last load found to meet every limit is reported with the element that the breaking load broke. Where the smallest scanned load already breaks a limit, the load is halved until one meets them. A path that meets every limit at every scanned load is reported as not EM-limited below the slew limit, with its largest average and RMS shares over the scan. The scan assumes that no limit is broken between two scanned loads that both meet it. The currents rise with the load and level off once the swing no longer completes (on hdll nand2_8 at ss and 1000 MT/s the average rises from 0.092 to 0.247 mA over 55 to 885 fF), and the RMS current falls by under 1% past its largest value there.
+The EM-limited load of a path at a rate is the least load at which the path breaks a limit, searched up to the slew-limited load and no further. The search (``parload.limits.search``) first runs five loads from the slew-limited load down by powers of two, shared by the three paths. Where one breaks a limit, the first breaking load and the load below it are bisected geometrically to 0.5%, and the last load found to meet every limit is reported with the element that the breaking load broke. Where the smallest scanned load already breaks a limit, the load is halved until one meets them. A path that meets every limit at every scanned load is reported as not EM-limited below the slew limit, with its largest average and RMS shares over the scan. The scan assumes that no limit is broken between two scanned loads that both meet it. The currents rise with the load and level off once the swing no longer completes. In the full build of the repair, on hdll nand2_8 at ss and 1000 MT/s, the average rises from 0.082 to 0.213 mA over 48.5 to 775.6 fF, and the RMS current ends 2.1% below its largest value.
 
 The toggle limit at a rate is the load past which the output no longer reaches within 10% of each rail (``toggle_rail_share``). It is searched over the same scanned loads and then up to 32 times the slew-limited load, and bisected to 0.5%. It is reported beside the other limits and never enters ``max_capacitance``. It is the toggle limit of the EM driver at the smallest slew, the strongest edge the pin makes; a slower arc or input stops swinging at a smaller load. A limit that the doublings do not reach is reported as lying above the largest load tried. On hdll nand2_8 at tt it is about 388 fF at 1000 MT/s, where the output swings from 0.07 to 1.62 V.
 
@@ -109,10 +109,12 @@ Edges closer than the output's settling
 
 At 1000 MT/s edges come 1 ns apart, and a heavily loaded output has not settled when the next edge starts. A driver table holds the output at each voltage, so its time dependence is that of the cell's internal nodes, which settle long before a heavily loaded output does. The solver's driver source therefore lets a table take over once the table before it has settled at every held voltage (every current within 0.5% of the table's peak of its final value, ``DriverTable.settle_s``), wherever the output stands; the output voltage is the table's other axis. A table that would take over earlier is refused. On hdll nand2_8 at tt the EM tables settle 136 ps (rise) and 260 ps (fall) after their ramps start. Two edges 1 ns apart into 832 fF, where the output stands 40% of the supply from the rail when the second edge starts, give the same average and RMS current in the solver as in ngspice of the full cell within 0.02%, and the peak within 4.4% (``tests/test_handover.py``).
 
+The tables must settle before the next edge as well. Where the slower table of the EM driver has not settled within the time between edges, the driver model does not hold at that rate and the solver refuses it. The stage then runs no EM search at that rate, reports every path there as not computed with the table's settling time, and takes ``max_capacitance`` from the highest stated rate at which the driver holds, which the report names and at which the em bench toggles. Such a value does not cover the stated rate of 1000 MT/s, so the Liberty writer refuses the cell at that corner unless ``signoff/pending`` leaves it out there. In the kit's ngspice mode this happens to hdll xor2_1 at ss: its EM driver (B falling with A low) settles 1,040 ps after its edge, past the 1,000 ps between edges at 1000 MT/s, so its limits are stated at 50 and 200 MT/s and it is left out at ss, where its kit median misses as well. The rate pick, the refusal just past a table's settling time and the writer's refusal are tested in ``tests/test_handover.py``, ``tests/test_limits_report.py`` and ``tests/test_flow.py``.
+
 max_capacitance
 ---------------
 
-Liberty's ``max_capacitance`` holds for every route, so the value written is the least of the slew-limited load and the EM-limited loads of the met1, met2 and met3 paths at 1000 MT/s (``max_capacitance_rate_mt_s``), and the report states which one binds. A path that is not EM-limited below the slew limit does not take part, and a tie goes to the slew-limited load (``parload.limits.pick``). The value is written in the kit's capacitive_load_unit on the output pin of the cell's Liberty. The kit's own ``max_capacitance`` is read for comparison only; for every sample pin it equals the last load of the kit's index. The limits of a cell that is left out of a corner's library (its kit median misses 10%, Characterisation and the Liberty view) are reported all the same, and no Liberty carries them: in the CI sample that is xor2_1 at tt and ff, nand2_8 at ss and hd nand2_8 at ff.
+Liberty's ``max_capacitance`` holds for every route, so the value written is the least of the slew-limited load and the EM-limited loads of the met1, met2 and met3 paths at 1000 MT/s (``max_capacitance_rate_mt_s``), and the report states which one binds. Where the EM driver does not hold at 1000 MT/s, the EM-limited loads are taken at the highest stated rate at which it holds (see Edges closer than the output's settling). A path that is not EM-limited below the slew limit does not take part, and a tie goes to the slew-limited load (``parload.limits.pick``). The value is written in the kit's capacitive_load_unit on the output pin of the cell's Liberty. The kit's own ``max_capacitance`` is read for comparison only; for every sample pin it equals the last load of the kit's index. The limits of a cell that is left out of a corner's library (its kit median misses 10%, Characterisation and the Liberty view) are reported all the same, and no Liberty carries them: in the CI sample that is xor2_1 of both libraries at tt, hdll xor2_1 at ss and ff, hd xor2_1 at ff, and hd nand2_8 at ss and ff.
 
 Temperature
 -----------
@@ -122,16 +124,16 @@ The LEF states its current limits at Tj = 90 C, so the EM figures of a corner ab
 Flow and progress
 -----------------
 
-``parload.flow`` runs the stages in order (wire, driver, char, limits) and then writes the Liberty with the limits, and it calls the benches' comparisons (``parload.benches``). No stage imports a bench, the flow or a stage above it (``tests/test_layering.py``). Where the limits stage finds a slew-limited load past the load points the grid holds, the flow of the full build writes ``config/limits_grid.toml`` from the stage's result and runs the char and limits stages once more; the char stage reads that file as it reads ``config/char_grid.toml``. The limits stage prints its budget by count before it starts (at most 25 slew rounds and 6 driver processes for each cell and corner) and a line for each cell and corner as its ngspice part and its EM search end, with the processes and runs done so far, and the driver and char stages print a line at each tenth of their budget of processes.
+``parload.flow`` runs the stages in order (wire, driver, char, limits) and then writes the Liberty with the limits, and it calls the benches' comparisons (``parload.benches``). No stage imports a bench, the flow or a stage above it (``tests/test_layering.py``). Where the limits stage finds a slew-limited load past the load points the grid holds, the flow of the full build writes ``config/limits_grid.toml`` from the stage's result and runs the char and limits stages once more; the char stage reads that file as it reads ``config/char_grid.toml``. Where the points still hold every load and only the slew-limited loads that the file records have moved, the full build rewrites the file and runs nothing again. The limits stage prints its budget by count before it starts (at most 25 slew rounds and 6 driver processes for each cell and corner) and a line for each cell and corner as its ngspice part and its EM search end, with the processes and runs done so far, and the driver and char stages print a line at each tenth of their budget of processes.
 
-The benchmark of the CI sample (``scripts/benchmark.py --stage all --sample``, on this machine) counted 926 ngspice runs in 113 processes (205 core-seconds) and 628 solver runs (95 core-seconds) for the limits stage of the four cells at three corners. The slew searches take 7 to 10 rounds; hd xor2_1 costs the most (146 to 226 runs a corner), because the driver stage builds no tables of it and its picks and EM tables are taken here. With the driver tables (1,556 runs) and the char tables (4,905 runs), the sample's 7,387 ngspice runs exceed the plan's cap of 5,000, and the excess stands on ``signoff/pending``.
+In the CI run of commit 9281354, every ngspice run in the kit's mode, the limits stage of the four sample cells at three corners ran 926 ngspice runs in 113 processes (323.9 core-seconds) and 615 solver runs (228.0 core-seconds), and the sample's driver, char and limits stages ran 7,412 ngspice runs in all (driver tables 1,552, char tables 4,934), past the plan's cap of 5,000, which stands on ``signoff/pending``. A benchmark of the CI sample (``scripts/benchmark.py --stage all --sample``, on this machine), made before the project's runs used the kit's ngspice mode and not repeated since, counted 926 ngspice runs in 113 processes (205 core-seconds) and 628 solver runs (95 core-seconds) for the limits stage of the four cells at three corners. The slew searches take 7 to 10 rounds; hd xor2_1 costs the most (146 to 226 runs a corner), because the driver stage builds no tables of it and its picks and EM tables are taken here. In that benchmark, with the driver tables (1,556 runs) and the char tables (4,905 runs), the sample ran 7,387 ngspice runs.
 
 Reports and checks
 ------------------
 
 The stage writes ``build/limits/CORNER/CELL.md`` and ``.json`` for each cell and corner (the limits, the binding one, the NLDM check, the EM driver, the LEF entries read, the marks and the runs) and ``build/limits/summary.json`` with the ngspice and solver counts of each cell and corner, which the benchmark reads.
 
-The sign-off bench ``em`` of each sample cell (``parload.benches.em``) reruns the pin on the netlist and model header that the sign-off gives, at each corner, toggling at 1000 MT/s into the smaller of its EM-limited and slew-limited loads, which is its ``max_capacitance``. It prints the error of the solver's average, RMS and peak current against ngspice of the full cell over the last of as many periods as the solver needed, doubled until ngspice repeats a period, and the spec rows bound each within 10%. The average current of full swings is fixed by the charge and is checked by hand in ``tests/test_limits_em.py``. Past the toggle limit the swing does not complete and the average comes from the driver model alone, and every xor2_1 pin and nand2_8 at ss run there at their ``max_capacitance``, so the bench gates the average as well. The sign-off's fault ``greatest_load`` plants a ``max_capacitance`` that takes the greatest of the loads and runs ``tests/test_limits_pick.py``, which must fail.
+The sign-off bench ``em`` of each sample cell (``parload.benches.em``) reruns the pin on the netlist and model header that the sign-off gives, at each corner, toggling into its ``max_capacitance`` at the rate from which that value was taken. That rate is 1000 MT/s except for hdll xor2_1 at ss, which toggles at 200 MT/s (see Edges closer than the output's settling). It prints the error of the solver's average, RMS and peak current against ngspice of the full cell over the last of as many periods as the solver needed, doubled until ngspice repeats a period, and the spec rows bound each within 10%. The average current of full swings is fixed by the charge and is checked by hand in ``tests/test_limits_em.py``. Past the toggle limit the swing does not complete and the average comes from the driver model alone, and every xor2_1 pin and nand2_8 at ss run there at their ``max_capacitance``, so the bench gates the average as well. The sign-off's fault ``greatest_load`` plants a ``max_capacitance`` that takes the greatest of the loads and runs ``tests/test_limits_pick.py``, which must fail.
 
 The tests cover the path and element picks with unequal limits in both orders, the edge pick, a load just past and just inside an EM limit, a pin that is not EM-limited, the toggle limit, the average current against the hand figure once into a lumped load and once into a 1 mm met1 line, the handover, the LEF reader's failures and the temperature marks.
 
@@ -140,7 +142,7 @@ Into the 1 mm met1 line (205 fF) at 50 MT/s, the current into the line reads 19.
 Figures
 -------
 
-The figures below come from the full build's limits stage run on this machine (``parload run --stage limits``, which read the char and driver tables from the build's cache and ran the load point extension of ``config/limits_grid.toml``), and the em bench errors from ``signoff sim signoff/parload.toml em_LIBRARY_CELL --corner CORNER`` on the same build. The rising edge binds the slew-limited load of every sample pin, always on the arc from B falling with A high; the EM driver is A with B high for nand2_8 and B with A low for xor2_1. "none" stands for a path that meets every limit up to the slew-limited load, with its largest average and RMS shares of the limits. The ff EM figures lie beyond the LEF's Tj of 90 C.
+The figures below come from the full build of the repair (``parload run`` on this machine, every ngspice run in the kit's ngspice mode). Its limits stage stopped partway (Design review, case 108) and was run again with ``parload run --stage limits``, which read the driver and char tables and the slew searches from the build's cache. The load points of ``config/limits_grid.toml`` stood, and the file now records that build's slew-limited loads. The em bench errors come from the sign-off of the repair's work tree (``signoff run signoff/parload.toml``), which read the same tables from the cache. The rising edge binds the slew-limited load of every sample pin. It does so on the arc from B falling with A high, except for hdll xor2_1 at ss, where the arc from A rising with B low binds and the one from B falling with A high gives the same load to four digits (41.95 fF). The EM driver is A with B high for nand2_8 and B with A low for xor2_1. "none" stands for a path that meets every limit up to the slew-limited load, with its largest average and RMS shares of the limits. The ff EM figures lie beyond the LEF's Tj of 90 C.
 
 .. list-table::
    :header-rows: 1
@@ -160,16 +162,16 @@ The figures below come from the full build's limits stage run on this machine (`
      - 7838.8 / 1959.7 / 388.2
    * - hdll nand2_8, Y
      - ss
-     - 884.7 / 1841.6
-     - none (69% / 30%) / none (85% / 30%) / none (85% / 6%)
-     - 884.7, slew; 706.1
-     - 3124.3 / 774.8 / 147.3
+     - 775.6 / 1841.6
+     - none (59% / 27%) / none (73% / 27%) / none (73% / 5%)
+     - 775.6, slew; 706.1
+     - 2738.9 / 677.4 / 127.4
    * - hdll nand2_8, Y
      - ff
-     - 810.3 / 839.2
+     - 792.9 / 839.0
      - 174.1 (mcon) / 138.3 (via) / 138.3 (via) (beyond Tj)
      - 138.3, em met2; 832.2
-     - 10244.0 / 2561.0 / 511.4
+     - 9916.4 / 2479.1 / 495.0
    * - hd nand2_8, Y
      - tt
      - 932.7 / 1063.7
@@ -178,16 +180,16 @@ The figures below come from the full build's limits stage run on this machine (`
      - 8520.6 / 2124.4 / 418.5
    * - hd nand2_8, Y
      - ss
-     - 1193.1 / 2499.1
-     - none (68% / 30%) / none (85% / 30%) / none (85% / 6%)
-     - 1193.1, slew; 933.1
-     - 3128.2 / 773.6 / 145.5
+     - 1187.8 / 2499.1
+     - none (68% / 30%) / none (84% / 30%) / none (84% / 6%)
+     - 1187.8, slew; 933.1
+     - 3114.2 / 770.2 / 144.9
    * - hd nand2_8, Y
      - ff
-     - 1036.5 / 1141.6
-     - 175.9 (mcon) / 140.1 (via) / 140.1 (via) (beyond Tj)
-     - 140.1, em met2; 1279.0
-     - 10022.7 / 2505.7 / 494.9
+     - 1058.4 / 1141.6
+     - 176.3 (mcon) / 140.4 (via) / 140.4 (via) (beyond Tj)
+     - 140.4, em met2; 1279.0
+     - 10234.6 / 2551.7 / 505.4
    * - hdll xor2_1, X
      - tt
      - 38.6 / 134.7
@@ -196,16 +198,16 @@ The figures below come from the full build's limits stage run on this machine (`
      - 481.6 / 118.8 / 22.2
    * - hdll xor2_1, X
      - ss
-     - 47.5 / 299.7
-     - none (4% / 2%) / none (5% / 2%) / none (5% / 0%)
-     - 47.5, slew; 54.4
-     - 177.7 / 42.6 / 6.6
+     - 42.0 / 299.7
+     - not computed; at 200 MT/s none (3% / 3%) / none (4% / 3%) / none (4% / 0%)
+     - 42.0, slew at 200 MT/s; 54.4
+     - 156.8 / 37.5 / not computed
    * - hdll xor2_1, X
      - ff
-     - 51.4 / 147.9
-     - none (19% / 11%) / none (24% / 11%) / none (24% / 2%) (beyond Tj)
-     - 51.4, slew; 70.7
-     - 633.6 / 156.7 / 29.6
+     - 49.8 / 147.3
+     - none (18% / 10%) / none (23% / 10%) / none (23% / 2%) (beyond Tj)
+     - 49.8, slew; 70.7
+     - 612.2 / 151.8 / 28.6
    * - hd xor2_1, X
      - tt
      - 58.6 / 183.2
@@ -214,17 +216,17 @@ The figures below come from the full build's limits stage run on this machine (`
      - 535.1 / 132.3 / 24.9
    * - hd xor2_1, X
      - ss
-     - 65.9 / 402.9
+     - 65.6 / 402.9
      - none (4% / 2%) / none (5% / 2%) / none (5% / 0%)
-     - 65.9, slew; 77.1
-     - 181.5 / 43.7 / 7.0
+     - 65.6, slew; 77.1
+     - 180.5 / 43.5 / 6.9
    * - hd xor2_1, X
      - ff
-     - 75.7 / 200.5
-     - none (22% / 11%) / none (27% / 11%) / none (27% / 2%) (beyond Tj)
-     - 75.7, slew; 112.6
-     - 693.1 / 171.9 / 32.8
+     - 76.2 / 200.5
+     - none (22% / 12%) / none (27% / 12%) / none (27% / 2%) (beyond Tj)
+     - 76.2, slew; 112.6
+     - 698.2 / 173.1 / 32.9
 
-At 50 MT/s no path of any sample pin is EM-limited below its slew limit. At 200 MT/s some paths of nand2_8 are EM-limited below the slew limit: the met2 and met3 paths at ff (hdll 731.1 fF, hd 732.9 fF) and those of hd nand2_8 at tt (795.0 fF), bound by the via, and the met1 path of hd nand2_8 at ff (912.7 fF, bound by the mcon). Each lies above the 1000 MT/s figure of its path. The xor2_1 pins take at most 27% of any average limit and 11% of any RMS limit at their slew-limited loads, so their ``max_capacitance`` is the slew-limited load at every corner. Every nand2_8 pin at tt and ff is bound by one via at 1000 MT/s, 6 to 7% below the plain hand figure of C = I / (V f) because the output overshoots the rails. At ss the supply of 1.44 V and the slow edges keep the average current of nand2_8 at 85% of the via's limit, so the slew-limited load binds there, and it lies past the kit's index (884.7 fF against 706.1 fF in hdll, 1193.1 fF against 933.1 fF in hd). The NLDM check read every slew-limited load within 1.01% of ``max_transition``.
+At 50 MT/s no path of any sample pin is EM-limited below its slew limit. At 200 MT/s some paths of nand2_8 are EM-limited below the slew limit: the met2 and met3 paths at ff (hdll 731.1 fF, hd 734.4 fF) and those of hd nand2_8 at tt (795.0 fF), bound by the via, and the met1 path of hd nand2_8 at ff (914.5 fF, bound by the mcon). Each lies above the 1000 MT/s figure of its path. At 1000 MT/s the xor2_1 pins take at most 27% of any average limit and 12% of any RMS limit at their slew-limited loads, and hdll xor2_1 at ss at most 4% and 3% at 200 MT/s, so their ``max_capacitance`` is the slew-limited load at every corner. Every nand2_8 pin at tt and ff is bound by one via at 1000 MT/s, 5.6 to 7.0% below the plain hand figure of C = I / (V f) because the output overshoots the rails. At ss the supply of 1.44 V and the slow edges keep the average current of nand2_8 at 73% (hdll) and 84% (hd) of the via's limit, so the slew-limited load binds there, and it lies past the kit's index (775.6 fF against 706.1 fF in hdll, 1187.8 fF against 933.1 fF in hd). The NLDM check read every slew-limited load within 1.01% of ``max_transition``.
 
-The em bench read the solver's average current within 1.7% and its RMS current within 0.9% of ngspice at every sample pin and corner, and the peak within 5.0% except for hd xor2_1 at ss, where it reads +8.59% (RMS +0.75%). ngspice's own peak at that point moves from 55.9 to 58.1 uA when its largest step goes from 20 ps to 2 ps, so the peak is the least settled of the three figures.
+In the sign-off of the repair's work tree the em bench read the solver's average and RMS currents within 1.1% of ngspice at every sample pin and corner, hdll xor2_1 at ss included (200 MT/s into 41.95 fF). The peak read within 5.4%, except for hd xor2_1 at ss, where it reads +5.77% (RMS +0.78%). The CI run of commit 60a3755, made without the kit's init, read +8.59% there (RMS +0.75%). Measured before the kit's ngspice mode and not repeated since, ngspice's own peak at that point moved from 55.9 to 58.1 uA when its largest step went from 20 ps to 2 ps, so the peak is the least settled of the three figures.

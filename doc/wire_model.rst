@@ -252,7 +252,9 @@ Playback
 
 The sign-off bench ``wire`` plays the model back in ngspice against the transistor netlist of sky130_fd_sc_hdll__xor2_1, the weakest driver of the cell set, as ``signoff extract`` writes it with ``parasitics = "rc"``. B is tied low so that X follows A, which is driven by a 100 ps ramp. The cell drives a 1000 um inner line at the 12 diagonal points of the second grid of each layer, built once from the extracted inner total and once from the model, with the same segment resistance from the layer's sheet resistance and 8 pi segments. The figure is the difference of the far-end 50% delays divided by the wire's share of the delay (the delay with the line less the delay with no load), for both output edges.
 
-.. list-table:: Playback, worst of 12 points and both edges (%), from ``signoff run signoff/parload.toml``
+The table below comes from the sign-off of the repair's work tree (``signoff run signoff/parload.toml``, every ngspice run in the kit's ngspice mode).
+
+.. list-table:: Playback, worst of 12 points and both edges (%)
    :header-rows: 1
 
    * - Corner

@@ -240,3 +240,21 @@ def test_added_points_must_lie_inside_the_kit_index():
         study.with_added(GRID, [2e-9], [])
     with pytest.raises(CharError, match="outside"):
         study.with_added(GRID, [], [1e-15])
+
+
+# the slew-limited loads that the load point file records
+
+def test_recorded_loads_read_and_written_back(tmp_path):
+    path = tmp_path / "limits_grid.toml"
+    entries = {("sky130_fd_sc_hdll__nand2_8", "ss"): {"loads_f": [9.73e-13], "slew_limited_f": 7.7555e-13},
+               ("sky130_fd_sc_hd__nand2_8", "ss"): {"loads_f": [1.31e-12], "slew_limited_f": 1.18777e-12}}
+    study.write_extensions(entries, path)
+    assert study.recorded_loads(path) == {key: entry["slew_limited_f"] for key, entry in entries.items()}
+    assert study.read_extensions(path) == {key: tuple(entry["loads_f"]) for key, entry in entries.items()}
+
+
+def test_an_entry_without_its_recorded_load_fails(tmp_path):
+    path = tmp_path / "limits_grid.toml"
+    path.write_text('[[extension]]\ncell = "sky130_fd_sc_hdll__nand2_8"\ncorner = "ss"\nloads_f = [9.73e-13]\n')
+    with pytest.raises(CharError, match="extension entry 1 has no slew_limited_f"):
+        study.recorded_loads(path)

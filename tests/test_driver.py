@@ -270,18 +270,29 @@ def test_missing_netlist_names_cell_netlist_corner(tmp_path):
 
 # cache
 
-@ngspice
-def test_cached_table_is_not_simulated_again(tmp_path, monkeypatch):
-    netlist = tmp_path / "linear_cell.spice"
-    shutil.copy(LINEAR_NETLIST, netlist)
-    build = tmp_path / "build"
-    arc = linear_arc("rise")
-    calls = []
+def counting(calls: list):
+    """run_ngspice that records each deck it runs."""
     run_ngspice = spice.run_ngspice
 
     def counted(deck, what, handled=None):
         calls.append(deck)
         return run_ngspice(deck, what, handled)
+    return counted
+
+
+def linear_copy(tmp_path: Path) -> tuple[Path, Path]:
+    """A copy of the linear cell's netlist that a test may edit, and a build folder beside it."""
+    netlist = tmp_path / "linear_cell.spice"
+    shutil.copy(LINEAR_NETLIST, netlist)
+    return netlist, tmp_path / "build"
+
+
+@ngspice
+def test_cached_table_is_not_simulated_again(tmp_path, monkeypatch):
+    netlist, build = linear_copy(tmp_path)
+    arc = linear_arc("rise")
+    calls = []
+    counted = counting(calls)
 
     def refused(deck, what, handled=None):
         raise AssertionError(f"{what}: ngspice run again on {deck}")
@@ -307,9 +318,7 @@ def test_cached_table_is_not_simulated_again(tmp_path, monkeypatch):
 
 @ngspice
 def test_changed_init_misses_cache(tmp_path, monkeypatch):
-    netlist = tmp_path / "linear_cell.spice"
-    shutil.copy(LINEAR_NETLIST, netlist)
-    build = tmp_path / "build"
+    netlist, build = linear_copy(tmp_path)
     arc = linear_arc("rise")
     combined = tmp_path / "pdk" / "sky130A" / "libs.tech" / "combined"
     combined.mkdir(parents=True)
@@ -317,13 +326,7 @@ def test_changed_init_misses_cache(tmp_path, monkeypatch):
     init.write_text(spice.kit_init())
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
     calls = []
-    run_ngspice = spice.run_ngspice
-
-    def counted(deck, what, handled=None):
-        calls.append(deck)
-        return run_ngspice(deck, what, handled)
-
-    monkeypatch.setattr(spice, "run_ngspice", counted)
+    monkeypatch.setattr(spice, "run_ngspice", counting(calls))
     simulate_tables(linear_setting(netlist, build), arc, [SLEW_S], [RAMP_S])
     simulate_tables(linear_setting(netlist, build), arc, [SLEW_S], [RAMP_S])
     assert len(calls) == 1

@@ -56,7 +56,7 @@ def stages(monkeypatch, tmp_path):
     state = SimpleNamespace(calls=calls, worst={NAND2: 2.0, XOR2: 3.0}, pending=tmp_path / "pending",
                             char=SimpleNamespace(name="char result"), count=None,
                             limits=SimpleNamespace(max_capacitance_f={(NAND2, "tt"): {"Y": 50e-15}}, incomplete={},
-                                                   extensions={}, extensions_changed=False))
+                                                   extensions={}, extensions_changed=False, extensions_stale=False))
     state.pending.write_text("# none\n")
 
     def driver_run(build, sample):
@@ -112,7 +112,7 @@ def test_all_runs_every_stage_in_order(stages, tmp_path):
     assert NAND2 in (tmp_path / "driver" / "cellwire.md").read_text()
 
 
-def extending(stages, monkeypatch, changed: list[bool]):
+def extending(stages, monkeypatch, changed: list[bool], stale: bool = False):
     """A limits stage whose successive runs ask for new load points as listed, and a recorder of the grid file."""
     results = iter(changed)
 
@@ -120,7 +120,7 @@ def extending(stages, monkeypatch, changed: list[bool]):
         stages.calls.append(("limits", char))
         return SimpleNamespace(max_capacitance_f=stages.limits.max_capacitance_f, incomplete={},
                                extensions={(NAND2, "tt"): {"loads_f": [7.17e-13], "slew_limited_f": 6.52e-13}},
-                               extensions_changed=next(results))
+                               extensions_changed=next(results), extensions_stale=stale)
 
     use_limits(monkeypatch, limits_run)
     from parload.char import study
@@ -131,6 +131,15 @@ def test_new_load_points_run_char_and_limits_once_more(stages, monkeypatch, tmp_
     extending(stages, monkeypatch, [True, False])
     assert flow.run(tmp_path, False, "limits", None, False) == 0
     assert names(stages.calls) == ["char", "limits", "extensions", "char", "limits", "libraries"]
+
+
+@pytest.mark.parametrize("sample, written", [(False, True), (True, False)])
+def test_the_full_build_rewrites_recorded_loads_without_running_again(stages, monkeypatch, tmp_path, sample,
+                                                                      written):
+    extending(stages, monkeypatch, [False], stale=True)
+    assert flow.run(tmp_path, sample, "limits", None, False) == 0
+    expected = ["char", "limits"] + (["extensions"] if written else []) + ["libraries"]
+    assert names(stages.calls) == expected
 
 
 def test_load_points_still_missing_after_the_second_run_fail(stages, monkeypatch, tmp_path):

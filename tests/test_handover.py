@@ -198,7 +198,8 @@ def test_edge_pair_handover_against_ngspice(nand2, tmp_path):
 def synthetic_case(rise_s: float, fall_s: float) -> em.ToggleCase:
     state = State((("B", 1),), "negative_unate")
     return em.ToggleCase("synthetic", "tt", VDD, "A", state,
-                         {"rise": synthetic("rise", rise_s, "rise table"), "fall": synthetic("fall", fall_s, "fall table")},
+                         {"rise": synthetic("rise", rise_s, "rise table"),
+                          "fall": synthetic("fall", fall_s, "fall table")},
                          5e-15, RAIL_SHARE, 0.005, 40)
 
 

@@ -4,7 +4,7 @@ import pytest
 
 from parload.config import Corner
 from parload.limits import rules
-from parload.limits.build import (LimitsResult, cell_record, file, modelled_rate, report_markdown,
+from parload.limits.build import (LimitsResult, cell_record, file, modelled_rate, report_markdown, stale,
                                   unmodelled_text)
 
 SETTINGS = {"max_capacitance_rate_mt_s": 1000}
@@ -137,3 +137,15 @@ def test_no_rate_that_holds_gives_a_record_without_max_capacitance():
 
 def test_a_record_with_every_rate_modelled_has_no_unmodelled_text():
     assert unmodelled_text(record(25.0, 150e-15)) is None
+
+
+@pytest.mark.parametrize("recorded, expected", [
+    ({("cell", "ss"): 7.7555e-13}, False),
+    ({("cell", "ss"): 7.75550001e-13}, True),
+    ({("cell", "ss"): 8.84640378e-13}, True),
+    ({}, True),
+    ({("cell", "ss"): 7.7555e-13, ("cell", "tt"): 6.5e-13}, True),
+])
+def test_recorded_slew_limited_loads_that_differ_are_stale(recorded, expected):
+    extensions = {("cell", "ss"): {"loads_f": [9.73e-13], "slew_limited_f": 7.7555e-13}}
+    assert stale(extensions, recorded) is expected

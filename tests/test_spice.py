@@ -443,7 +443,8 @@ def test_log_without_kit_mode_fails(tmp_path, monkeypatch, log):
     monkeypatch.setenv("LOG", log)
     deck = deck_copy(tmp_path, "rc_line.sp")
     with pytest.raises(spice.CompatibilityModeError,
-                       match=rf"^{re.escape(WHAT)}: .*rc_line\.sp: the log shows .*ngbehavior=hsa \(log .*rc_line\.log\)"):
+                       match=rf"^{re.escape(WHAT)}: .*rc_line\.sp: the log shows .*ngbehavior=hsa "
+                             r"\(log .*rc_line\.log\)"):
         run_ngspice(deck, WHAT)
 
 

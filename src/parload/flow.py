@@ -38,6 +38,9 @@ def run(build: Path, sample: bool, stage: str, layers: list[str] | None, fit_onl
                 if limits.extensions_changed:
                     raise RuntimeError(f"the load points of {study.EXTENSION_FILE.name} still do not hold every "
                                        f"slew-limited load after one more char and limits run")
+            if limits.extensions_stale and not sample:
+                # the points stand, so nothing runs again, but the file records this run's slew-limited loads
+                study.write_extensions(limits.extensions)
             char_build.write_libraries(build, char, limits.max_capacitance_f, limits.incomplete)
     return status
 

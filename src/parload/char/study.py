@@ -212,6 +212,18 @@ def read_extensions(path: Path = EXTENSION_FILE) -> dict[tuple[str, str], tuple[
     return found
 
 
+def recorded_loads(path: Path = EXTENSION_FILE) -> dict[tuple[str, str], float]:
+    """The slew-limited load that each entry records, beside its load points."""
+    data = _read_toml(path)
+    found = {}
+    for number, entry in enumerate((data or {}).get("extension", []), start=1):
+        try:
+            found[str(entry["cell"]), str(entry["corner"])] = float(entry["slew_limited_f"])
+        except (KeyError, TypeError, ValueError) as error:
+            raise CharError(f"{path}: extension entry {number} has no slew_limited_f ({error!r})") from None
+    return found
+
+
 def write_extensions(entries: dict[tuple[str, str], dict], path: Path = EXTENSION_FILE) -> None:
     lines = [EXTENSION_HEADER]
     for (cell, corner), entry in sorted(entries.items()):

@@ -35,6 +35,7 @@ class LimitsResult:
     counts: list[dict] = field(default_factory=list)
     extensions: dict[tuple[str, str], dict] = field(default_factory=dict)
     extensions_changed: bool = False
+    extensions_stale: bool = False
 
 
 def extension_for(plan_, slew_limited_f: float, committed: tuple[float, ...]) -> dict | None:
@@ -47,6 +48,12 @@ def extension_for(plan_, slew_limited_f: float, committed: tuple[float, ...]) ->
     if committed and max(committed) >= slew_limited_f:
         return {"loads_f": list(committed), "slew_limited_f": slew_limited_f}
     return {"loads_f": [study.extension_load(slew_limited_f)], "slew_limited_f": slew_limited_f}
+
+
+def stale(extensions: dict[tuple[str, str], dict], recorded: dict[tuple[str, str], float]) -> bool:
+    """Whether the grid file records other slew-limited loads than this run found, to the digits it holds."""
+    found = {key: f"{entry['slew_limited_f']:.9g}" for key, entry in extensions.items()}
+    return found != {key: f"{value:.9g}" for key, value in recorded.items()}
 
 
 def toggle_case(cell: str, netlist: Path, header: Path, corner, build: Path, settings: dict,
@@ -309,6 +316,7 @@ def run(build: Path, sample: bool, char) -> LimitsResult:
             result.extensions[key] = wanted
     result.extensions_changed = ({key: tuple(entry["loads_f"]) for key, entry in result.extensions.items()}
                                  != committed)
+    result.extensions_stale = stale(result.extensions, study.recorded_loads())
     folder = build / "limits"
     for key in keys:
         cell, corner_name = key
