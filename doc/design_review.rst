@@ -76,7 +76,7 @@ The first fifteen cases were found in the plan before design work began. Cases 1
      - The LEF's current limits hold at Tj = 90 C, below the ff corner's 100 C.
      - low
      - EM figures above 90 C are marked as beyond the data's temperature.
-     - not built yet (release 0.3)
+     - ``tests/test_marking.py`` (``test_beyond_tj``), ``tests/test_limits_report.py`` (the marks at the head of the report); the limits issue built it (case 101)
    * - 14
      - A Newton step at the driver node changes the matrix each iteration.
      - low
@@ -275,8 +275,8 @@ The first fifteen cases were found in the plan before design work began. Cases 1
    * - 53
      - At the highest toggle rate edges come 1 ns apart, inside a table's window, and the handover between tables was neither defined nor judged.
      - high
-     - A table that would take over before the one before it has settled is an error. Closer edges, which the EM limit at 1000 MT/s needs, are not modelled or judged yet.
-     - ``tests/test_driver_table.py`` (a handover just before and just after settling); ``plan:0.3:em_toggle_handover`` on ``signoff/pending``
+     - A table that would take over before the one before it has settled is an error. Closer edges, which the EM limit at 1000 MT/s needs, were modelled and judged by the limits issue (Load limits, section Edges closer than the output's settling), which took the row ``plan:0.3:em_toggle_handover`` off ``signoff/pending``; a rate at which a table does not settle before the next edge is case 108.
+     - ``tests/test_driver_table.py`` (a handover just before and just after settling), ``tests/test_handover.py``
    * - 54
      - The EM pick took the shortest delay, which in a two-stage cell need not be the largest current into the line.
      - medium
@@ -445,7 +445,7 @@ The first fifteen cases were found in the plan before design work began. Cases 1
    * - 87
      - CI on two cores has no room for a larger sample once the limits stage and its benches are added.
      - high
-     - The CI sample stays nand2_8 and xor2_1 of both libraries; the limits stage runs its slew bisections as one ngspice process a round for every candidate of a pin and its EM searches in the solver, in worker processes (926 ngspice runs in 205 core-seconds and 628 solver runs in 95 core-seconds for the four sample cells at three corners, by the benchmark of the sample); every long stage prints its progress against its budget by count; the benchmark holds the sample's ngspice runs against the plan's cap and fails over it; ``.ci/run`` prints its time per step.
+     - The CI sample stays nand2_8 and xor2_1 of both libraries; the limits stage runs its slew bisections as one ngspice process a round for every candidate of a pin and its EM searches in the solver, in worker processes (926 ngspice runs in 205 core-seconds and 628 solver runs in 95 core-seconds for the four sample cells at three corners, by the benchmark of the sample before the kit's ngspice mode, and 926 ngspice runs in 323.9 core-seconds and 615 solver runs in 228.0 core-seconds in the CI run of commit 9281354, in that mode); every long stage prints its progress against its budget by count; the benchmark holds the sample's ngspice runs against the plan's cap and fails over it; ``.ci/run`` prints its time per step.
      - ``tests/test_progress.py``, ``tests/test_benchmark.py``, the CI time of this issue's landing (closing note); the sample's count over the cap stands on ``signoff/pending`` (``plan:budget:ci_sample_runs``)
    * - 88
      - The slew-limited load of hdll nand2_8 at tt (652.8 fF) and of nand2_8 at ss (884.7 and 1193.1 fF as found without the kit's ngspice mode, 775.6 and 1187.8 fF in the full build of the repair) lies past the last load of the kit's index (635.8, 706.1 and 933.1 fF), so the NLDM table has no entry to check it against and the written table would be extrapolated at ``max_capacitance``.
@@ -483,9 +483,9 @@ The first fifteen cases were found in the plan before design work began. Cases 1
      - None yet: the interval is short (635.8 to 717 fF in hdll nand2_8 at tt) and the sign-off's ``arcs`` check judges one point between grid points of each table.
      - the sign-off ``arcs`` check of the CI sample
    * - 95
-     - The CI sample's ngspice runs exceed the plan's cap of 5,000 runs: the benchmark of the sample counts 7,387 (driver tables 1,556, char tables 4,905, limits stage 926, with 628 solver runs beside them).
+     - The CI sample's ngspice runs exceed the plan's cap of 5,000 runs: the benchmark of the sample counts 7,387 (driver tables 1,556, char tables 4,905, limits stage 926, with 628 solver runs beside them), made before the kit's ngspice mode.
      - medium
-     - None in this issue: CI still ends within 60 minutes on two cores, the benchmark prints the count against the cap and fails over it, and the excess stands on ``signoff/pending``.
+     - None in this issue: CI still ends within 60 minutes on two cores, the benchmark prints the count against the cap and fails over it, and the excess stands on ``signoff/pending``. In the kit's mode the stages of the CI run of commit 9281354 counted 7,412 runs (driver tables 1,552, char tables 4,934, limits stage 926, with 615 solver runs), and that run took 48 min 50 s.
      - ``tests/test_benchmark.py``; ``plan:budget:ci_sample_runs`` on ``signoff/pending``
    * - 96
      - The em bench gated RMS and peak current only, on the ground that the charge fixes the average; past the toggle limit the swing does not complete and the average comes from the driver model alone, and every xor2_1 pin and nand2_8 at ss run there at their max_capacitance (nand2_8 at ss takes 85% of the via's limit), so a driver table that read the average 18% low would hide a via-limited pin. The 85% was taken before the kit's ngspice mode (case 107). In the full build of the repair nand2_8 at ss takes 73% (hdll) and 84% (hd) of the via's limit at 1000 MT/s, and hdll xor2_1 at ss, whose em bench toggles at 200 MT/s (case 108), still runs past its toggle limit there (37.5 against 42.0 fF).
