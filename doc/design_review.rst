@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first fifteen cases were found in the plan before design work began. Cases 16 to 19 come from a second reading of the plan and the specification, made without simulation. Cases 20 to 27 come from one reader who was given only the requirements, the plan and the wire model as built (``doc/wire_model.rst``), after the isolated line and the cross-validated split had changed the plan. Cases 28 to 37 come from a second such reader, given the requirements of met2, met3 and the release's proof, the plan and the manual of the three layers. Cases 38 to 47 come from a third, given the requirements of the solver, the plan and the manual of the solver and RC lines (``doc/solver.rst``). Cases 48 to 50 are findings D2, D4 and D5 of the plan's review of the driver and first Liberty issues. Cases 51 to 60 come from a fourth reader, given the requirements of the driver stage, the plan and its review, and the manual of the driver stage (``doc/driver.rst``). Cases 61 to 63 are findings D1, D3 and D4 of the plan's review of the driver and first Liberty issues, as the first Liberty issue meets them. Cases 64 to 73 come from a fifth reader, given the requirements of the first Liberty issue, the plan and the manual of the char stage and the Liberty view (``doc/liberty.rst``). Case 74 was found while reading a figure of that issue's tests. Cases 75 to 83 were found while building xor2_1 into both libraries and its cause study. Cases 84 to 87 are findings E1, E2, E3 and E5 of the plan's review of the limits and buffered-output issues, as the limits issue meets them, cases 88 to 95 were found while building the limits stage, and cases 96 to 105 come from a sixth reader, given the requirements of the limits issue, the plan and the manual of the limits stage (``doc/limits.rst``), case 106 was found in the CI run of the limits issue, case 107 is finding G1 of the plan's fourth review, found by running the sign-off's own decks in the mode its logs name, case 108 was found in the full build that followed its fix, cases 109 to 114 come from one fresh reader, given the requirements of case 108's fix and the plan, and case 115 was found while regenerating the grid files. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
+The first fifteen cases were found in the plan before design work began. Cases 16 to 19 come from a second reading of the plan and the specification, made without simulation. Cases 20 to 27 come from one reader who was given only the requirements, the plan and the wire model as built (``doc/wire_model.rst``), after the isolated line and the cross-validated split had changed the plan. Cases 28 to 37 come from a second such reader, given the requirements of met2, met3 and the release's proof, the plan and the manual of the three layers. Cases 38 to 47 come from a third, given the requirements of the solver, the plan and the manual of the solver and RC lines (``doc/solver.rst``). Cases 48 to 50 are findings D2, D4 and D5 of the plan's review of the driver and first Liberty issues. Cases 51 to 60 come from a fourth reader, given the requirements of the driver stage, the plan and its review, and the manual of the driver stage (``doc/driver.rst``). Cases 61 to 63 are findings D1, D3 and D4 of the plan's review of the driver and first Liberty issues, as the first Liberty issue meets them. Cases 64 to 73 come from a fifth reader, given the requirements of the first Liberty issue, the plan and the manual of the char stage and the Liberty view (``doc/liberty.rst``). Case 74 was found while reading a figure of that issue's tests. Cases 75 to 83 were found while building xor2_1 into both libraries and its cause study. Cases 84 to 87 are findings E1, E2, E3 and E5 of the plan's review of the limits and buffered-output issues, as the limits issue meets them, cases 88 to 95 were found while building the limits stage, and cases 96 to 105 come from a sixth reader, given the requirements of the limits issue, the plan and the manual of the limits stage (``doc/limits.rst``), case 106 was found in the CI run of the limits issue, case 107 is finding G1 of the plan's fourth review, found by running the sign-off's own decks in the mode its logs name, case 108 was found in the full build that followed its fix, cases 109 to 114 come from one fresh reader, given the requirements of case 108's fix and the plan, case 115 was found while regenerating the grid files, cases 116 to 122 were found while building the two-stage driver of the buffered-output issue (case 116 is the note below finding E5 with finding F2 of the plan's reviews, and row 87 holds E5 itself), and cases 123 to 131 come from one fresh reader, given the requirements of the buffered-output issue and the plan. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -587,3 +587,83 @@ The first fifteen cases were found in the plan before design work began. Cases 1
      - low
      - The full build rewrites the file when the slew-limited loads it records differ from the run's, to the digits it holds, and runs nothing again; the CI sample never writes it.
      - ``tests/test_flow.py`` (``test_the_full_build_rewrites_recorded_loads_without_running_again``), ``tests/test_limits_report.py`` (``test_recorded_slew_limited_loads_that_differ_are_stale``), ``tests/test_char_tables.py`` (the recorded loads read back, and an entry without one)
+   * - 116
+     - A stage count taken from the netlist alone made xor2_1 two-stage, because its nor node gates the output stage beside A and B, and one that called an output stage buffered only when all its gates are internal made ebufn_2 single-stage, though A reaches Z only through net35 (the plan's review, the note below finding E5 and finding F2). A lookup of the internal node by the CDL's name fails on hd, whose extraction names mux2_8's node a_79_21.
+     - high
+     - The stage count is per arc, from topology: an arc is two-stage when its related pin gates no device channel-connected to the output, and its internal node is the stage's gate net that the pin reaches. The rule runs on the CDL, the CDL's node is found in the extraction through the device comparison's net mapping, and the extraction's topology must agree; a node that the extraction does not give is an error naming the cell and the node.
+     - ``tests/test_stages.py`` (a made-up buffer, nand, xor and a cell with two internal nodes; both mux2_8 extractions; an extraction without the node)
+   * - 117
+     - A table taken with the output held leaves out the Miller charge that the output's slope feeds back into a buffered cell's internal node, so hdll and hd mux2_8 missed cell plus line by 17.8% and 15.4% at tt.
+     - high
+     - A two-stage driver: first-stage tables into the held internal node, a DC table of the output stage, and the capacitances at both nodes, solved as two coupled nodes.
+     - the sign-off bench ``cellwire_hdll_mux2_8`` at three corners (spec row at most 10%), the full build's cellwire comparison of both mux2_8 cells at three corners (``doc/driver.rst``, Figures)
+   * - 118
+     - The operating point of the two-stage driver started Newton at zero, and from there it followed the first stage's nearly flat pull-up below ground to a root 27 V outside the rails, so hdll mux2_8's output started at the wrong rail and the first edge made no crossing.
+     - high
+     - The source gives Newton its first guess, the levels at which the tables' currents are zero before the first edge.
+     - ``tests/test_solver.py`` (``test_two_stage_operating_point_rests_at_the_tables_levels``, with the root outside the rails shown without the guess)
+   * - 119
+     - Two cellwire cases whose capacitance runs share a cache key ran ngspice in one run folder at once, and one read the other's log while it was written, which failed as a run without the kit's mode.
+     - medium
+     - Runs of one cache key take turns, so the second reads the first one's result.
+     - ``tests/test_driver.py`` (``test_one_key_runs_once_for_two_threads``)
+   * - 120
+     - A window that starts from the cell's own settling can be short, and the last tenth of a short window passes a slow drift that the fixed window of 1.5 ns would have caught.
+     - medium
+     - The settle test spans the last tenth of the window and 0.15 ns at least, as the fixed window did; a slew that fails it runs again alone with its window doubled, at most five times, and the benchmark compares every table of two cells with the fixed window's.
+     - ``tests/test_driver_table.py`` (``test_short_window_is_judged_over_the_least_tail``), ``tests/test_driver.py`` (``test_short_window_doubles_for_its_slew_alone``, ``test_window_that_never_settles_fails``), ``scripts/benchmark.py --stage window``
+   * - 121
+     - The sense check ran on every table before the settle test, so a slow cell whose current had not turned by the end of its first window failed as a table of the wrong sense instead of having its window doubled.
+     - low
+     - The sense is judged on settled tables only.
+     - ``tests/test_driver.py`` (``test_window_that_never_settles_fails`` reaches the doubling error, and ``test_table_that_never_switches`` still fails on its sense)
+   * - 122
+     - The Miller capacitance of mux2_8 reads about 3.6 fF with the output swept and the internal node held, and about 6.3 fF the other way round, because the output devices pass through their linear region when the internal node sweeps; in a trial comparison outside the build the mean of both slowed the falling output and gave 13.0% on hdll mux2_8 at tt.
+     - medium
+     - The Miller capacitor is the reading with the output moving, as the output's own edge moves it, and the larger coupling that the output sees from the internal node joins the solver's capacitance matrix as a one-way entry; the full build runs the solver without that entry as a named suspect.
+     - ``tests/test_stages.py`` (``test_miller_capacitance_against_a_step``, both directions), ``tests/test_solver.py`` (``test_transcapacitance_is_one_way``), the full build's suspect table (``doc/driver.rst``, Figures)
+   * - 123
+     - Constant capacitors at the two nodes cannot follow the charge's dependence on bias, and the issue asks for charge against voltage where a constant misses; hdll mux2_8 misses the 5% aim at tt.
+     - high
+     - The one-way coupling of case 122 is built; a charge table Q(internal, output) is not, and stands on ``signoff/pending`` (``plan:0.2:stage_charge_table``) with the measured residuals.
+     - the full build's cellwire comparison and suspect table of both mux2_8 cells (``doc/driver.rst``, Figures)
+   * - 124
+     - In xor2_1, A switching with B low moves X through the nor node, because A's nfet of the output stack is in series with B's off nfet; the per-pin rule keeps the arc single-stage because A gates a device of the stage. ebufn_2's enable arc is the same case through net39.
+     - medium
+     - None here: the plan keeps xor2_1 single-stage and its tables hold the nor node's response, since only the output is held. Its cellwire cases include both states of each edge and stay within 5%; ebufn_2 is not built.
+     - the sign-off bench ``cellwire_hdll_xor2_1`` at three corners; ``plan:0.2:driver:ebufn_2`` on ``signoff/pending``
+   * - 125
+     - With the output fixed in the first-stage tables, the charge that the input ramp and the select's inverted node couple into the output through the extraction's capacitors is in no part of the two-stage model, nor the output's coupling back onto them.
+     - medium
+     - Not built: the first-stage runs would record each copy's output current and table what remains after the output stage's current. The row ``plan:0.2:stage_output_coupling`` stands on ``signoff/pending``.
+     - none yet
+   * - 126
+     - A window that follows the output's delay into a load can end before a held output's internal nodes settle, and a slow tail can pass the settle test.
+     - medium
+     - The least tail of case 120, five doublings and then an error, and the benchmark compares every table with the fixed window's at every time of the fixed window's table, the held last row standing for the shorter table past its end.
+     - ``scripts/benchmark.py --stage window``, ``tests/test_driver_table.py`` (``test_shorter_table_holds_its_last_row``)
+   * - 127
+     - Some tests could pass by construction: the Miller check of one direction cannot see the other, and two linear conductances converge in one Newton step.
+     - medium
+     - The reverse coupling is checked against a step of the internal node with the output held, the one-way entry has its own test, and the operating point test runs the coupled Newton on the tables of a real first stage. A nonlinear two-node case with a hand answer is not written.
+     - ``tests/test_stages.py``, ``tests/test_solver.py``
+   * - 128
+     - The output stage's table might not cover the rails or an overshoot past them.
+     - low
+     - None needed: both axes run from a tenth of VDD below ground to a tenth above VDD in steps of VDD/30, so both rails are grid points, and past the grid the outermost slopes extend.
+     - ``tests/test_driver_table.py`` (``test_stage_extends_its_outer_slopes``)
+   * - 129
+     - In dfrtp_2 the internal node also gates the slave's feedback inverter, and ebufn_2's enable has no starting rail, so the two-stage model as built does not take them.
+     - low
+     - Neither cell's driver tables are built; both stand on ``signoff/pending`` (``plan:0.2:driver:ebufn_2``, ``plan:0.2:driver:dfrtp_2``).
+     - ``signoff/pending``
+   * - 130
+     - Nothing checks that the second edge's first-stage table takes over from the first at a matching current.
+     - low
+     - None needed as built: both tables of a pulse are always one related pin in one state (a cellwire case whose edges pick different states splits into one pulse a state, and the EM driver is one pin and state), and a table may take over only once the one before it has settled.
+     - ``tests/test_handover.py``, ``tests/test_driver_table.py`` (``test_source_refuses_a_handover_before_the_table_settles``)
+   * - 131
+     - Newton on interpolated tables can cycle where the Jacobian jumps at a grid line.
+     - low
+     - None needed: the coupled Newton halves a step that would raise the residual, as the single node's does, at most 30 times, then fails with a named error.
+     - ``tests/test_solver.py`` (``test_coupled_newton_limit_fails``)

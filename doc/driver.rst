@@ -43,7 +43,7 @@ Driver tables
 
 One ngspice process runs every slew of one related pin, state and output edge. Its deck (``decks/driver/table.sp``) holds 15 copies of the cell, each with its output held by a DC source: 13 voltages from 0 to VDD, and one a tenth of VDD past each rail, so that a node that rings slightly past a rail is interpolated and not extrapolated. The side inputs are tied to the rails, and the related pin of every copy is driven by one straight ramp that starts at 20 ps. A ``.control`` block sets the ramp of each slew with ``alterparam`` and ``reset`` and writes the currents of all 15 sources. The current into a holding source is the cell's output current, positive when the cell charges the node. The table's time runs from the start of the ramp.
 
-Each transient lasts the ramp and 1.5 ns more, with a maximum step of a fortieth of the ramp between 0.5 ps and 10 ps. A table whose currents still move by more than 0.5% of their peak over the last tenth of the window is run again with the settling time doubled, at most three times, after which it is an error. At half supply the current must pull against the edge before the ramp and with it at the end, or the table is an error, so a related pin that does not switch the output cannot give a flat table. Tables are kept under ``build/driver/CORNER/CELL`` keyed by the hash of the cell's subcircuit text, the header's model files, parameters, options (less a seed), temperature and supply, the corner, the deck template and every parameter of the run, and a table found there is not simulated again. The sample build and the sign-off bench therefore share their tables.
+Each transient lasts the ramp and a window after it, with a maximum step of a fortieth of the ramp between 0.5 ps and 10 ps. The window of a table starts from the cell's own settling, 1.5 times the 50% delay plus the 20-80% output time of the arc's pick into the middle kit load at the nearest picked slew, and never shorter than 0.2 ns. A slew whose currents still move by more than 0.5% of their peak over the last tenth of its window, and over its last 0.15 ns at least, runs again with its window doubled, alone in one more process, at most five times, after which it is an error. Without the least tail a short window's last tenth would pass a slow drift, which the fixed window of 1.5 ns never judged over less than 0.15 ns. At half supply a settled table's current must pull against the edge before the ramp and with it at the end, or the table is an error, so a related pin that does not switch the output cannot give a flat table. The sense is judged on settled tables only, because a slow cell may not have turned by the end of its first window. A caller without picks, as in the tests of a made-up cell, gets the fixed window of 1.5 ns. Tables are kept under ``build/driver/CORNER/CELL`` keyed by the hash of the cell's subcircuit text, the header's model files, parameters, options (less a seed), temperature and supply, the kit's ngspice init, the corner, the deck template and every parameter of the run, and a table found there is not simulated again. The sample build and the sign-off bench therefore share their tables. Two threads that need the same key take turns, so that the second reads the first one's result instead of running ngspice in the same run folder.
 
 The table holds the output at fixed voltages, so the current that charges the cell's own output capacitance is not in it. That capacitance is measured with the same netlist (``decks/driver/caps.sp``). With the inputs at the final levels of the edge, the held output is swept from 0 to VDD and back in 200 ps each way. At one voltage the two sweeps differ only in the sign of the capacitive current, so C = (I_down - I_up) / (2 dV/dt), averaged from 10% to 90% of VDD. On a made-up cell of a resistor and a 20 fF capacitor the method returns 20.00 fF (``tests/test_driver.py``). Input capacitance is charge over swing of one 200 ps ramp of the pin, rise and fall, with the side inputs in the state of the case and the output unloaded.
 
@@ -56,10 +56,45 @@ A solver corner and the same time read back from a deck differ in the last bits 
 
 ``fit_thevenin`` fits a ramp behind a series resistance to a table as the hand check. The resistance is the effective resistance of the settled table from the rail that the output leaves to half supply, (1 / ln 2) times the integral of dV / I, so that it charges a lumped load to half swing in the time the settled cell takes. The ramp follows the cell's current at the rail that the output leaves, where the other network carries none: the source's share of its swing is that current over its settled value, and the ramp runs between the times at which the share crosses 20% and 80%. Into the kit's middle load plus the output capacitance, hdll xor2_1 (A to X with B low, tt, middle slew) gives a far-end delay within 4.5% of the table on the rising edge and 10.6% over it on the falling edge, whose pull-down turns on over about 145 ps. The falling case is a listed miss in ``tests/test_driver.py``.
 
+Buffered outputs
+----------------
+
+A held output cannot move, so a table leaves out every current that the output's own slope causes. In a single-stage cell that is the output capacitance, which is measured and added. In a cell with a buffered output the output stage's gate-drain capacitance also carries the output's slope back into the internal node that drives the stage, which then switches later than it does with the output held. A single table of hdll mux2_8 missed cell plus line by 17.8% at tt for that reason, and hd mux2_8 by 15.4%.
+
+The stage count is decided per arc from the netlist, never by a list of cells. The devices whose channels reach the output, through other channels but not through a supply, form the output stage (``parload.driver.stages``). An arc whose related pin gates a device of the output stage is single-stage. Otherwise the gate net of the output stage that the pin reaches, through gates and channels, is the arc's internal node, and the output stage's other gates stay at their side-state levels. An input that reaches the stage through more than one internal node is an error, because the model has one. The rule is applied to the kit's CDL, and the CDL's node is found in the extraction through the net mapping of the device comparison (``parload.devices``), since hd's extraction carries no label for it. The extraction's own topology must give the same node, and a node that the CDL names but the extraction does not give is an error that names the cell and the node.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 52
+
+   * - Cell
+     - Internal node (CDL, extraction)
+     - Stage count
+   * - mux2_8
+     - xb; xb in hdll, a_79_21 in hd
+     - two stages for A0, A1 and S, each of which reaches X through xb alone
+   * - ebufn_2
+     - net35; net35 in hdll, a_27_47 in hd
+     - two stages for A; TE_B gates the output stack and is single-stage
+   * - xor2_1
+     - none
+     - single-stage: A and B gate the output stage beside the nor of A and B (inor)
+   * - nand2_8, a21oi_4
+     - none
+     - single-stage
+
+A two-stage arc is modelled as two nodes. The internal node's pieces are joined into one node of a copy of the extracted subcircuit, which carries the node as one more port (the resistors and capacitors between its pieces are dropped). The first stage is tabled as a single-stage cell is, but into the held internal node: 15 copies with the node held at the 15 voltages while the related pin ramps, and the output fixed at the rail it starts from. The output stage is one DC table of the current into the output against the internal node's voltage and the output's, 37 by 37 points from a tenth of VDD below ground to a tenth above VDD, from one ngspice process of 37 ``dc`` sweeps (``decks/driver/stage.sp``), with the inputs that reach the stage only through the internal node tied low. The table is interpolated bilinearly and extends its outermost slopes, and its sense (inverting or not) gives the internal node's edge.
+
+Constant capacitances join the two nodes: the internal node to ground, the internal node to the output (the Miller capacitance) and the output to ground. They are measured with the same joined netlist (``decks/driver/stage_caps.sp``), in both final states of the arc's related pin, by the up and down sweeps of 200 ps that the output capacitance uses. The output is swept with the internal node held at either rail, which gives the output's total on its own source and the Miller capacitance on the held node's source, and the internal node is swept with the output held at either rail, which gives the internal node's total on its own source and, on the held output's source, the coupling that the output sees from the internal node. The two couplings differ. A MOS device's channel charge at its drain answers its gate more than its gate's charge answers the drain, and the output devices of mux2_8 pass through their linear region when the internal node sweeps, so the second reads larger (see Figures). The capacitance matrix of the two nodes is therefore not symmetric. The deck carries the Miller capacitance as a capacitor, with each node's capacitance to ground its total less the Miller capacitance, and the source adds the rest of the output's coupling from the internal node as one entry of the solver's capacitance matrix (``transcapacitance_f``). Every figure is the mean over both input states and both rails of the held node, so its dependence on bias is not modelled. For hdll mux2_8 at tt, with the internal node held at ground and the output swept, the Miller capacitance reads 4.05 fF, and the charge into the held node's source while the output ramps once through the same band, less the source's resting current, gives 3.95 fF (``tests/test_stages.py``).
+
+In the solver the first stage's tables drive the internal node as ``DriverSource`` drives an output, the output stage's table drives the output from both node voltages, and the one-way coupling joins the capacitance matrix (``TwoStageSource``). The two nodes are solved together by bordering: the factored network gives both nodes' open-circuit voltages and their responses to a unit current at each, and Newton on the two currents, with the 2 by 2 Jacobian of the tables, settles them, with the iteration limit, the step halving and the errors of the single node. The operating point starts Newton at the levels where the tables' currents are zero before the first edge, because from zero it followed the first stage's nearly flat pull-up below ground to a root 27 V outside the rails (``tests/test_solver.py``).
+
+A single-stage cell whose output stage an internal node gates beside the inputs (xor2_1's inor) keeps the single-stage model. The full build measures its Miller capacitance from that node to the output in the same way, with the node held and the output swept, in both final states of the EM pin and state, and prints it (see Figures).
+
 Bench cellwire
 --------------
 
-The sign-off bench ``cellwire`` runs once for each of hdll xor2_1, hdll nand2_8 and hd nand2_8 at each corner (``parload bench cellwire --cell CELL``), on the netlist and model header that the sign-off gives. It judges the product's own picks at three slews, each on two lines.
+The sign-off bench ``cellwire`` runs once for each of hdll xor2_1, hdll nand2_8, hd nand2_8 and hdll mux2_8 at each corner (``parload bench cellwire --cell CELL``), on the netlist and model header that the sign-off gives. hdll mux2_8 stands for the two-stage driver. The CI sample lists it among its cells so that the sign-off extracts its RC netlist, and it has no Liberty yet (a row on ``signoff/pending``). It judges the product's own picks at three slews, each on two lines.
 
 .. list-table::
    :header-rows: 1
@@ -87,7 +122,7 @@ The compared figures are the far-end 50% delay from the input's 50% crossing, th
 Builds
 ------
 
-``parload run --sample`` extracts the bench cells and builds, at tt, ss and ff, the picks and the tables and capacitances of the bench cases, which is all the bench reads. ``parload run`` builds the product plan of all eight combinational cells at tt and of the bench cells at ss and ff, prints the budget in runs before it simulates and the count after, and runs the cellwire comparison of every cell it built, printed as a table and kept in ``build/driver/cellwire.md``. A cell whose worst error exceeds 10% at a corner is printed as left out with its figure. The build ends with an error when such a cell has no row ``plan:0.2:left_out:CELL/CORNER`` on ``signoff/pending``, and when a listed cell now passes, so that the list follows the figures. ``scripts/benchmark.py --stage driver`` runs the stage in a fresh build folder and prints runs, transients, processes and core-seconds per corner.
+``parload run --sample`` extracts the bench cells and builds, at tt, ss and ff, the picks and the tables and capacitances of the bench cases, which is all the bench reads. ``parload run`` builds the product plan of all eight combinational cells at tt, ss and ff, with the first-stage tables, the output stage and the capacitances of each two-stage related pin and state, prints the budget in runs before it simulates and the count after, and runs the cellwire comparison of every cell it built, printed as a table and kept in ``build/driver/cellwire.md``. A cell whose worst error exceeds 10% at a corner is printed as left out with its figure. The build ends with an error when such a cell has no row ``plan:0.2:left_out:CELL/CORNER`` on ``signoff/pending``, and when a listed cell now passes, so that the list follows the figures. For each two-stage case it also runs the named suspects of the residual, each against the same ngspice reference: ngspice of the cell with its internal node's pieces joined, and the solver with one reciprocal Miller capacitor. They are printed as a second table and kept in ``build/driver/cellwire_suspects.md``. The Miller capacitance of each single-stage cell whose output stage an internal node gates is printed with its readings. ``scripts/benchmark.py --stage driver`` runs the stage in a fresh build folder and prints runs, transients, processes and core-seconds per corner. ``scripts/benchmark.py --stage window --corner CORNER`` builds the product tables of hdll nand2_8 and hdll xor2_1 once in the fixed window of 1.5 ns and once in the window that starts from the cell's settling, prints the core-seconds of each, and fails when any table of the second kind differs from its fixed-window twin by more than 0.5% of its peak at any time of the fixed window's table.
 
 Figures
 -------

@@ -50,6 +50,8 @@ The two modes differ in how the step is chosen:
 
 One nonlinear current source can sit at one node (the driver node of a later release). It is solved by bordering. For each point the factored network is solved for the right-hand side alone, which gives the node's open-circuit voltage v0, and the factors' response z to a unit current at that node is kept with them. The node voltage then satisfies v = v0 + z i(t, v), which a scalar Newton iteration settles, and the whole solution is the open-circuit one plus z times the current. The matrix is never refactored inside Newton. A Newton step that would raise the residual is halved until it does not (at most 30 times, then an error), so that a kink in a tabulated current cannot make the iteration cycle. The operating point settles the node in the same way. The source may list times of its own (``corners_s``), which are treated as PWL corners.
 
+A buffered cell's driver has two nonlinear nodes, its internal node and its output, whose currents depend on both voltages. They are bordered together: the factors give a response to a unit current at each node, the two open-circuit voltages and the 2 by 2 matrix of responses set the nodes' voltages from the two currents, and Newton with the currents' 2 by 2 Jacobian settles them, with the same limits, step halving and errors as the single node. The source may give the operating point its first guess (``start_v``), and entries of the capacitance matrix that no capacitor stamps (``transcapacitance_f``), which need not be symmetric: a buffered cell's output sees more charge from its internal node than the internal node sees from it. Two linear conductances with a transconductance between them, whose operating point is known by hand, a case held to one Newton iteration, which must fail, and a transcapacitance that pushes current one way only test it (``tests/test_solver.py``).
+
 The bordered node is tested against closed forms in both modes: a diode-like exponential discharging 100 fF from 1 V, and a current whose slope jumps twentyfold at 0.5 V (``tests/test_solver.py``). The first stays within 1% of the closed form at every point, the second within 1% of the 1 V start.
 
 SPICE subset

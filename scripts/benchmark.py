@@ -27,6 +27,12 @@ REFERENCE_OPTION = ".option reltol=1e-5"
 REFERENCE_STEP = "let step = 0.5e-12"
 
 
+# the window benchmark: the product tables of these cells, once in the fixed window and once in the window that
+# starts from each cell's own settling; every table must agree within WINDOW_AIM_PCT of its peak
+WINDOW_CELLS = ("sky130_fd_sc_hdll__nand2_8", "sky130_fd_sc_hdll__xor2_1")
+WINDOW_AIM_PCT = 0.5
+
+
 class BenchmarkError(RuntimeError):
     pass
 
@@ -394,15 +400,68 @@ def point_stage() -> int:
     return 0
 
 
+def window_stage(corner_name: str) -> int:
+    from parload import netlists, spice
+    from parload.config import load_cell_config
+    from parload.driver import build as driver_build
+    from parload.driver import stage
+    from parload.driver.runs import simulate_tables
+    from parload.driver.table import table_difference
+
+    corner = load_cell_config().corner(corner_name)
+    with tempfile.TemporaryDirectory(prefix="parload-bench-") as scratch:
+        build = Path(scratch) / "build"
+        paths = netlists.extract(list(WINDOW_CELLS), netlists.FULL_CONFIG, build)
+        header = driver_build.header(build, corner)
+        drivers = spice.run_all([lambda cell=cell: stage.prepare(cell, paths[cell], header, corner, build)
+                                 for cell in WINDOW_CELLS])
+        jobs = [(driver, arc, slots) for driver in drivers for arc, slots in stage.product_plan(driver)
+                if not driver.two_stage(arc.related_pin)]
+        counts = {}
+        found = {}
+        for kind in ("fixed", "settling"):
+            counts[kind] = {driver.setting.cell: spice.RunCount(f"driver tables, {kind} window", corner_name)
+                            for driver in drivers}
+
+            def job(driver, arc, slots, kind=kind):
+                slews = [driver.slews[arc.related_pin][slot] for slot in slots]
+                ramps = [driver.ramps[arc.related_pin][slot] for slot in slots]
+                windows = stage.windows_for(driver, arc, slots) if kind == "settling" else None
+                return simulate_tables(driver.setting, arc, slews, ramps, counts[kind][driver.setting.cell],
+                                       windows_s=windows)
+
+            found[kind] = spice.run_all([lambda entry=entry: job(*entry) for entry in jobs])
+
+    print(f"{'cell':<30} {'window':<10} {'processes':>10} {'runs':>6} {'core-s':>8}")
+    for driver in drivers:
+        for kind in ("fixed", "settling"):
+            count = counts[kind][driver.setting.cell]
+            print(f"{driver.setting.cell:<30} {kind:<10} {count.processes:>10} {count.runs:>6} "
+                  f"{count.core_seconds:>8.1f}")
+    worst = (0.0, "")
+    for (driver, arc, slots), old, new in zip(jobs, found["fixed"], found["settling"]):
+        for slot, before, after in zip(slots, old, new):
+            share = table_difference(before, after)
+            if share > worst[0]:
+                worst = (share, f"{driver.setting.cell} {arc.label} at kit slew {slot + 1}")
+    totals = {kind: sum(count.core_seconds for count in counts[kind].values()) for kind in counts}
+    print(f"{corner_name}: {totals['fixed']:.1f} core-s in the fixed window, {totals['settling']:.1f} from the "
+          f"cell's settling ({totals['settling'] / totals['fixed']:.0%}); largest table difference "
+          f"{100 * worst[0]:.3f}% of its peak{' (' + worst[1] + ')' if worst[1] else ''}, aim {WINDOW_AIM_PCT}%")
+    return 0 if worst[0] * 100 <= WINDOW_AIM_PCT else 1
+
+
 def main() -> int:
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--stage", choices=("wire", "solver", "driver", "char", "limits", "point", "all"),
+    parser.add_argument("--stage", choices=("wire", "solver", "driver", "char", "limits", "point", "window", "all"),
                         default="all")
     parser.add_argument("--sample", action="store_true", help="the driver, char and limits stages of the CI sample")
     arguments = parser.parse_args()
     if arguments.stage == "point":
         return point_stage()
+    if arguments.stage == "window":
+        return window_stage(arguments.corner)
     if arguments.stage in ("wire", "all") and wire_stage(arguments.corner):
         return 1
     if arguments.stage in ("solver", "all") and solver_stage():

@@ -9,7 +9,8 @@ from parload import netlists, spice
 from parload.config import ROOT, load_cell_config
 from parload.driver import DriverError, DriverSource, fit_thevenin
 from parload.driver import build as driver_build
-from parload.driver.runs import Arc, Setting, cache_key, simulate_caps, simulate_picks, simulate_tables
+from parload.driver.runs import (SETTLED_SHARE, WINDOW_DOUBLINGS, Arc, Setting, cache_key, settled, simulate_caps,
+                                 simulate_picks, simulate_tables)
 from parload.driver.stage import MIDDLE, load_index, prepare, tables_for
 from parload.driver.table import EDGES
 from parload.logic import State
@@ -363,3 +364,91 @@ def test_c_only_netlist_names_cell():
     with pytest.raises((netlists.NetlistError, DriverError), match=NAND2) as caught:
         prepare(NAND2, FIXTURES / f"{NAND2}_c_only.spice", driver_build.header(BUILD, corner), corner, BUILD)
     assert "no resistor" in str(caught.value)
+
+
+# the window after the ramp
+
+def cell_setting(name: str, build: Path) -> Setting:
+    netlist = CASES / f"{name}.spice"
+    return Setting(name, netlist, netlists.digest(netlist, name), CASES / "linear_header.spice", "tt",
+                   tt_corner().vdd, PORTS, ("A", "B"), "X", build)
+
+
+def cell_arc(name: str) -> Arc:
+    return Arc(name, "X", "A", State((("B", 0),), "positive_unate"), "rise")
+
+
+@ngspice
+def test_short_window_doubles_for_its_slew_alone(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(spice, "run_ngspice", counting(calls))
+    setting = cell_setting("slow_cell", tmp_path)
+    # the first slew's window outlasts ten time constants, the second's is 0.2 ns of a 0.5 ns settling
+    tables = simulate_tables(setting, cell_arc("slow_cell"), [SLEW_S, 2 * SLEW_S], [RAMP_S, 2 * RAMP_S],
+                             windows_s=[5e-9, 0.2e-9])
+    decks = [deck.read_text() for deck in calls]
+    assert decks[0].count("alterparam") == 2
+    assert len(decks) >= 3
+    assert all(text.count("alterparam") == 1 and f"ramp={2 * RAMP_S:.9g}" in text for text in decks[1:])
+    for table in tables:
+        assert settled(table.current_a, table.time_s) <= SETTLED_SHARE
+    assert tables[0].time_s[-1] == pytest.approx(RAMP_S + 5e-9, rel=1e-6, abs=0)
+    assert tables[1].time_s[-1] == pytest.approx(2 * RAMP_S + 0.2e-9 * 2 ** (len(decks) - 1), rel=1e-6, abs=0)
+
+
+@ngspice
+def test_window_that_never_settles_fails(tmp_path):
+    setting = cell_setting("stuck_cell", tmp_path)
+    arc = cell_arc("stuck_cell")
+    with pytest.raises(DriverError) as caught:
+        simulate_tables(setting, arc, [SLEW_S], [RAMP_S], windows_s=[0.2e-9])
+    message = str(caught.value)
+    assert not named(message, "stuck_cell", arc.label, "tt"), message
+    assert f"after {WINDOW_DOUBLINGS} doublings of the window" in message
+
+
+@pytest.mark.parametrize("windows", [[1e-9], [1e-9, 0.0, 1e-9]])
+def test_windows_that_do_not_fit_the_slews_fail(tmp_path, windows):
+    setting = cell_setting("slow_cell", tmp_path)
+    with pytest.raises(DriverError, match="windows for 2 slews"):
+        simulate_tables(setting, cell_arc("slow_cell"), [SLEW_S, SLEW_S], [RAMP_S, RAMP_S], windows_s=windows)
+
+
+@ngspice
+def test_one_key_runs_once_for_two_threads(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(spice, "run_ngspice", counting(calls))
+    setting = linear_setting(LINEAR_NETLIST, tmp_path)
+    arcs = [linear_arc(edge) for edge in EDGES]
+    found = spice.run_all([lambda: simulate_caps(setting, arcs, []) for _ in range(2)], workers=2)
+    assert len(calls) == 1
+    assert found[0] == found[1]
+
+
+@ngspice
+def test_pick_of_an_output_that_crosses_before_its_input(tmp_path):
+    # by hand: X crosses half supply three eighths of the way up A's ramp, an eighth of the ramp before A's
+    # own crossing, and lags by the time constant of 10 kohm into 20 fF and the load
+    setting = cell_setting("early_cell", tmp_path)
+    ramp, load = 4e-9, 1e-15
+    pick = simulate_picks(setting, [(cell_arc("early_cell"), 0.8 * ramp, ramp, load)])[0]
+    tau = 10e3 * (20e-15 + load)
+    assert pick.delay_s == pytest.approx(-0.125 * ramp + tau, rel=0.05, abs=0)
+    assert pick.delay_s < 0
+
+
+@ngspice
+def test_late_pick_runs_again_alone(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(spice, "run_ngspice", counting(calls))
+    setting = cell_setting("slow_cell", tmp_path)
+    arc = cell_arc("slow_cell")
+    # with 1 fF the output settles within a few time constants of the inner node's 0.5 ns; 200 fF behind
+    # 20 kohm takes about 4 ns a time constant, so its copy runs on alone once the first one has settled
+    picks = simulate_picks(setting, [(arc, SLEW_S, RAMP_S, 1e-15), (arc, SLEW_S, RAMP_S, 200e-15)])
+    decks = [deck.read_text() for deck in calls]
+    assert decks[0].count("cload") == 2
+    alone = [text for text in decks[1:] if text.count("cload") == 1]
+    assert alone and all("cload1 " in text for text in alone)
+    assert decks[-1] in alone
+    assert picks[0].delay_s < picks[1].delay_s

@@ -4,9 +4,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from parload.driver.runs import (SETTLED_SHARE, DriverError, load_tables, models_key, save_tables, settled,
+from parload.driver.runs import (SETTLED_SHARE, SETTLED_TAIL_S, DriverError, load_tables, models_key, save_tables, settled,
                                  volt_grid)
-from parload.driver.table import DriverSource, DriverTable, TableError, fit_thevenin
+from parload.driver.table import DriverSource, DriverTable, OutputStage, TableError, fit_thevenin, table_difference
 
 HEADER = Path(__file__).parent / "cases" / "playback" / "header_tt.spice"
 VDD = 1.8
@@ -156,7 +156,8 @@ def test_save_and_load_tables(tmp_path):
 # settling of a window's last tenth
 
 def settling(move):
-    time = np.linspace(0.0, 1e-9, 101)
+    # the last tenth of 2 ns, 0.2 ns, is longer than the least tail
+    time = np.linspace(0.0, 2e-9, 101)
     current = np.zeros((101, 2))
     current[:, 0] = np.minimum(time / 0.2e-9, 1.0) * 1e-3
     current[:, 1] = 0.5e-3
@@ -171,6 +172,20 @@ def test_settled_share_limit():
     assert settled(*settling(0.98 * SETTLED_SHARE)) <= SETTLED_SHARE
     with pytest.raises(DriverError, match="zero"):
         settled(np.zeros((101, 2)), np.linspace(0.0, 1e-9, 101))
+
+
+def test_short_window_is_judged_over_the_least_tail():
+    # 0.5 ns: a move 0.1 ns before the end lies outside the last tenth but inside SETTLED_TAIL_S
+    time = np.linspace(0.0, 0.5e-9, 101)
+    current = np.full((101, 2), 1e-3)
+    current[80, 1] += 1.02 * SETTLED_SHARE * 1e-3
+    assert time[80] < time[-1] - 0.1 * time[-1]
+    assert time[80] >= time[-1] - SETTLED_TAIL_S
+    assert settled(current, time) > SETTLED_SHARE
+    current[60, 1] = current[80, 1]
+    current[80, 1] = 1e-3
+    assert time[60] < time[-1] - SETTLED_TAIL_S
+    assert settled(current, time) <= SETTLED_SHARE
 
 
 def test_volt_grid():
@@ -200,3 +215,104 @@ def test_models_key():
     bare = "\n".join(line for line in text.splitlines() if not line.startswith(".include"))
     with pytest.raises(DriverError, match="no model file"):
         models_key(bare)
+
+
+# the output stage's table
+
+def stage_current(gate_v, out_v):
+    # bilinear, so the table's interpolation is exact inside each cell; every corner of every cell differs
+    return 1e-4 * (0.3 + 0.7 * gate_v - 1.1 * out_v + 0.9 * gate_v * out_v)
+
+
+def stage_table():
+    gates = np.array([0.0, 0.4, 1.0, 1.8])
+    outs = np.array([-0.2, 0.5, 1.3, 2.0])
+    return OutputStage("nokit stage", 1.8, gates, outs, np.array([[stage_current(g, o) for o in outs] for g in gates]))
+
+
+@pytest.mark.parametrize("gate_v, out_v", [(0.2, 0.1), (0.7, 1.0), (1.5, 1.9), (1.79, 1.31)])
+def test_stage_off_grid_in_both_voltages(gate_v, out_v):
+    # the last two points lie in the last interval of both axes
+    current, by_gate, by_out = stage_table().current(gate_v, out_v)
+    assert current == pytest.approx(stage_current(gate_v, out_v), rel=1e-12)
+    assert by_gate == pytest.approx(1e-4 * (0.7 + 0.9 * out_v), rel=1e-12)
+    assert by_out == pytest.approx(1e-4 * (-1.1 + 0.9 * gate_v), rel=1e-12)
+
+
+def test_stage_corners_all_differ():
+    values = stage_table().current_a.ravel()
+    assert len(set(np.round(values, 15))) == len(values)
+
+
+def test_stage_extends_its_outer_slopes():
+    table = stage_table()
+    # past the last gate and output voltages the last cell's bilinear form goes on
+    assert table.current(2.2, 2.4)[0] == pytest.approx(stage_current(2.2, 2.4), rel=1e-12)
+    assert table.current(-0.3, -0.5)[0] == pytest.approx(stage_current(-0.3, -0.5), rel=1e-12)
+
+
+@pytest.mark.parametrize("change", ["shape", "order", "nan"])
+def test_garbled_stage_fails(change):
+    gates = np.array([0.0, 0.9, 1.8])
+    outs = np.array([0.0, 0.9, 1.8])
+    current = np.ones((3, 3))
+    if change == "shape":
+        current = np.ones((3, 2))
+    elif change == "order":
+        gates = gates[::-1]
+    else:
+        current[1, 1] = np.nan
+    with pytest.raises(TableError):
+        OutputStage("nokit stage", 1.8, gates, outs, current)
+
+
+@pytest.mark.parametrize("low, high, inverting", [(1e-4, -1e-4, True), (-1e-4, 1e-4, False)])
+def test_stage_sense_in_both_orders(low, high, inverting):
+    volts = np.array([0.0, 1.8])
+    table = OutputStage("nokit stage", 1.8, volts, volts, np.array([[low, low], [high, high]]))
+    assert table.inverting() is inverting
+
+
+def test_stage_without_a_sense_fails():
+    volts = np.array([0.0, 1.8])
+    table = OutputStage("nokit stage", 1.8, volts, volts, np.full((2, 2), 1e-4))
+    with pytest.raises(TableError, match="which is no stage"):
+        table.inverting()
+
+
+# two runs of one table
+
+def two_tables(change=None, last_s=None):
+    time = np.linspace(0.0, 1e-9, 11)
+    volts = np.array([0.0, 0.9, 1.8])
+    current = np.outer(np.tanh(time / 2e-10), [1e-4, 5e-5, 0.0]) - np.outer(np.ones_like(time), [0.0, 0.0, 1e-5])
+    reference = DriverTable("nokit reference", "rise", 1.8, 1e-11, 1.25e-11, time, volts, current)
+    other = current.copy()
+    if change is not None:
+        row, column, share = change
+        other[row, column] += share * np.max(np.abs(current))
+    keep = time <= (last_s if last_s is not None else time[-1])
+    return reference, DriverTable("nokit other", "rise", 1.8, 1e-11, 1.25e-11, time[keep], volts, other[keep])
+
+
+def test_same_table_differs_by_nothing():
+    assert table_difference(*two_tables()) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("row, column", [(0, 0), (10, 2), (4, 1)])
+def test_difference_found_wherever_it_is(row, column):
+    # just past the benchmark's 0.5%, at the first, the last and an inner point
+    assert table_difference(*two_tables((row, column, 0.0051))) == pytest.approx(0.0051, rel=1e-9)
+
+
+def test_shorter_table_holds_its_last_row():
+    reference, other = two_tables(last_s=0.6e-9)
+    expected = np.max(np.abs(reference.current_a[-1] - reference.current_a[6])) / np.max(np.abs(reference.current_a))
+    assert table_difference(reference, other) == pytest.approx(expected, rel=1e-9)
+
+
+def test_difference_of_other_voltages_fails():
+    reference, other = two_tables()
+    other.volts = other.volts + 0.1
+    with pytest.raises(TableError, match="not the edge and held voltages"):
+        table_difference(reference, other)

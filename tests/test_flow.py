@@ -26,8 +26,9 @@ CASES = [cellwire.Case("slow", "A", HIGH, 3, ("rise", "fall")), cellwire.Case("s
          cellwire.Case("em", "A", LOW, 3, ("rise", "fall"))]
 
 
-def fake_driver(cell):
-    return SimpleNamespace(setting=SimpleNamespace(cell=cell, corner="tt", vdd=1.8))
+def fake_driver(cell, two_stage=False):
+    return SimpleNamespace(setting=SimpleNamespace(cell=cell, corner="tt", vdd=1.8),
+                           two_stage=lambda related: two_stage)
 
 
 def comparison(cell, worst_pct):
@@ -66,7 +67,7 @@ def stages(monkeypatch, tmp_path):
         return driver_build.DriverResult({"tt": [fake_driver(NAND2), fake_driver(XOR2)]}, {"tt": state.count},
                                          {"sample": sample, "corners": {"tt": {"cells": [NAND2, XOR2]}}})
 
-    def compare_cell(driver, build, folder, count):
+    def compare_cell(driver, build, folder, count, suspects=False):
         calls.append(("compare", driver.setting.cell))
         return comparison(driver.setting.cell, state.worst[driver.setting.cell])
 
@@ -85,6 +86,9 @@ def stages(monkeypatch, tmp_path):
     monkeypatch.setattr(flow.cellwire, "prepare_case",
                         lambda driver, case, count: calls.append(("prepare", driver.setting.cell, case.name)))
     monkeypatch.setattr(flow.cellwire, "compare_cell", compare_cell)
+    monkeypatch.setattr(flow.driver_models, "single_stage_miller",
+                        lambda driver, count: calls.append(("miller", driver.setting.cell)) or [])
+    monkeypatch.setattr(flow.driver_models, "stage_coupling", lambda driver: [])
     monkeypatch.setattr(flow.char_build, "run", char_run)
     monkeypatch.setattr(flow.char_build, "write_libraries",
                         lambda build, result, max_capacitance_f, incomplete: calls.append(("libraries", result,
@@ -101,10 +105,11 @@ def names(calls):
 
 def test_all_runs_every_stage_in_order(stages, tmp_path):
     assert flow.run(tmp_path, False, "all", ["met1"], True) == 0
-    assert names(stages.calls) == ["wire", "driver", "compare", "compare", "char", "limits", "libraries"]
+    assert names(stages.calls) == ["wire", "driver", "compare", "compare", "miller", "miller", "char", "limits",
+                                   "libraries"]
     assert stages.calls[0] == ("wire", ["met1"], True)
-    assert stages.calls[5] == ("limits", stages.char)
-    assert stages.calls[6] == ("libraries", stages.char, stages.limits.max_capacitance_f)
+    assert stages.calls[7] == ("limits", stages.char)
+    assert stages.calls[8] == ("libraries", stages.char, stages.limits.max_capacitance_f)
     summary = json.loads((tmp_path / "driver" / "summary.json").read_text())
     assert [entry["cell"] for entry in summary["cellwire"]] == [NAND2, XOR2]
     assert summary["left_out"] == []
@@ -261,6 +266,18 @@ def test_prepare_and_compare_budgets_count_shared_tables_once(monkeypatch):
     monkeypatch.setattr(cellwire, "cases", lambda driver: CASES)
     # each case adds one reference process of two runs on each of the two lines
     assert cellwire.compare_budget(driver) == (8 + 6, 98 + 12)
+    assert cellwire.compare_budget(driver, suspects=True) == (8 + 6, 98 + 12)
+
+
+def test_two_stage_budgets_add_the_stage_and_the_suspects(monkeypatch):
+    driver = fake_driver(XOR2, two_stage=True)
+    # each of the two states adds an output stage of 37 dc sweeps and a capacitance process of eight copies
+    assert cellwire.prepare_budget(driver, CASES) == (8 + 4, 98 + 2 * 45)
+    monkeypatch.setattr(cellwire, "cases", lambda driver: CASES)
+    assert cellwire.compare_budget(driver) == (12 + 6, 188 + 12)
+    # and each case a reference of the joined netlist on each line, and each state and slew its single-stage
+    # tables of both edges
+    assert cellwire.compare_budget(driver, suspects=True) == (12 + 12 + 6, 188 + 24 + 90)
 
 
 @pytest.mark.parametrize("cell, expected", [("sky130_fd_sc_hdll__xor2_1", (3, 48)),

@@ -98,7 +98,8 @@ def wire_toggle(case, tmp_path_factory):
     deck.write_text(cellwire.SOLVER_TEMPLATE.read_text().format(
         cell=case.cell, case=case.label, line_name="line", corner=case.corner, line="line.sp",
         pwl=em.pwl_text(em.input_pwl(case.vdd, case.ramp_s(), SLOW_RATE, periods)), cout_f=number(case.cout_f),
-        load="* no far-end load", step_s=number(step), stop_s=number(stop), max_step_s=number(max_step)))
+        load="* no far-end load", stage=cellwire.stage_cards(None), step_s=number(step), stop_s=number(stop),
+        max_step_s=number(max_step)))
     parsed = read_deck(deck)
     wave = simulate(parsed, mode="adaptive", nonlinear=em.source(case, SLOW_RATE, periods)).waveform
 

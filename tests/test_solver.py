@@ -217,3 +217,120 @@ def test_corners_a_rounding_apart_land_once(tmp_path, mode, offset_s):
     near = np.abs(wave.time_s - corner) <= 2 * abs(offset_s)
     assert np.count_nonzero(near) == 1
     assert source.corners_s[1] in wave.time_s
+
+
+# two coupled nodes: a made-up two-stage driver of linear conductances
+
+class LinearStages:
+    """a: a source of EMF_V behind G_FIRST; b: a transconductance from a, behind an output conductance."""
+    nodes = ("a", "b")
+
+    def currents(self, time_s, volts):
+        first = G_FIRST * (EMF_V - volts[0])
+        second = GM * volts[0] - G_OUT * volts[1]
+        return np.array([first, second]), np.array([[-G_FIRST, 0.0], [GM, -G_OUT]])
+
+
+G_FIRST, EMF_V, GM, G_OUT = 1e-4, 1.2, 2e-4, 5e-5
+R_A, R_B = 20e3, 10e3
+
+
+def test_coupled_newton_against_hand(tmp_path):
+    circuit = deck(tmp_path, f"* two stages\nra a 0 {R_A}\nrb b 0 {R_B}\nca a 0 10f\ncb b 0 10f\ncm a b 2f\n"
+                              f".tran 1p 100p\n.end\n")
+    wave = simulate(circuit, nonlinear=LinearStages()).waveform
+    # by hand: at a, g1 (E - va) = va / ra; at b, gm va - gout vb = vb / rb
+    va = G_FIRST * EMF_V / (G_FIRST + 1 / R_A)
+    vb = GM * va / (G_OUT + 1 / R_B)
+    assert va == pytest.approx(0.8)
+    # the operating point's gmin of 1e-12 S at every node moves both by parts in 1e8
+    assert wave.voltage("a")[0] == pytest.approx(va, rel=1e-7)
+    assert wave.voltage("b")[0] == pytest.approx(vb, rel=1e-7)
+    assert wave.voltage("b")[-1] == pytest.approx(vb, rel=1e-6)
+
+
+def test_coupled_newton_limit_fails(tmp_path):
+    circuit = deck(tmp_path, f"* two stages\nra a 0 {R_A}\nrb b 0 {R_B}\n.tran 1p 10p\n.end\n")
+    with pytest.raises(SolverError, match=r"newton at nodes a, b did not settle in 1 iterations"):
+        simulate(circuit, nonlinear=LinearStages(), max_newton=1)
+
+
+def test_coupled_nodes_missing_fail(tmp_path):
+    circuit = deck(tmp_path, f"* one node\nra a 0 {R_A}\n.tran 1p 10p\n.end\n")
+    with pytest.raises(SolverError, match="nodes a, b are not distinct nodes of the deck"):
+        simulate(circuit, nonlinear=LinearStages())
+
+
+# the operating point of a two-stage driver
+
+# the resting row of hdll mux2_8's first stage at tt before the internal node falls (S rise, A0 low, A1 high),
+# in uA at the 15 held voltages: a pull-up that barely varies below half supply
+RESTING_UA = [93.2, 93.83, 94.28, 94.56, 94.57, 94.19, 93.26, 91.56, 88.47, 81.61, 69.31, 51.44, 28.2, 0.0, -39.31]
+
+
+def two_stage_source():
+    from parload.driver.runs import volt_grid
+    from parload.driver.table import DriverSource, DriverTable, OutputStage, TwoStageSource
+
+    volts = np.array(volt_grid(1.8))
+    current = np.tile(np.array(RESTING_UA) * 1e-6, (2, 1))
+    first = DriverTable("nokit first stage", "fall", 1.8, 1e-11, 1.25e-11, [0.0, 1e-9], volts, current)
+    grid = np.array([-0.18, 1.98])
+    # an inverter: the output rests at the supply less the internal node
+    stage = OutputStage("nokit stage", 1.8, grid, grid,
+                        np.array([[1e-4 * ((1.8 - g) - o) / 1.8 for o in grid] for g in grid]))
+    return TwoStageSource(("int", "drv"), DriverSource("int", [(50e-12, first)]), stage)
+
+
+class WithoutStart:
+    def __init__(self, source):
+        self.source = source
+        self.nodes = source.nodes
+        self.corners_s = source.corners_s
+
+    def currents(self, time_s, volts):
+        return self.source.currents(time_s, volts)
+
+
+def test_two_stage_operating_point_rests_at_the_tables_levels(tmp_path):
+    circuit = deck(tmp_path, "* two stages\ncint int 0 20f\ncmiller int drv 3f\ncout drv 0 5f\nrload drv 0 1meg\n"
+                             ".tran 1p 20p\n.end\n")
+    source = two_stage_source()
+    assert source.start_v() == pytest.approx([1.8, 0.0], abs=1e-9)
+    wave = simulate(circuit, nonlinear=source).waveform
+    assert wave.voltage("int")[0] == pytest.approx(1.8, abs=1e-3)
+    assert wave.voltage("drv")[0] == pytest.approx(0.0, abs=1e-3)
+
+    # from zero, newton follows the pull-up's slope below ground to a root far outside the rails
+    wave = simulate(circuit, nonlinear=WithoutStart(source)).waveform
+    assert wave.voltage("int")[0] < -10.0
+
+
+class Coupling:
+    """No current of its own; a transcapacitance from b into a, and none back."""
+    nodes = ("a", "b")
+
+    def __init__(self, entries):
+        self.transcapacitance_f = entries
+
+    def currents(self, time_s, volts):
+        return np.zeros(2), np.zeros((2, 2))
+
+
+def test_transcapacitance_is_one_way(tmp_path):
+    # b ramps at 1 V/ns; 2 fF from b into a pushes 2 uA into a, which settles at 20 mV across 10 kohm, while
+    # a's own resistor sees nothing of a back at b
+    circuit = deck(tmp_path, "* one way\nvb b 0 pwl(0 0 1n 1)\nra a 0 10k\nca a 0 1f\n.tran 1p 1n\n.end\n")
+    wave = simulate(circuit, mode="fixed", nonlinear=Coupling({("a", "b"): -2e-15})).waveform
+    middle = np.searchsorted(wave.time_s, 0.5e-9)
+    assert wave.voltage("a")[middle] == pytest.approx(0.02, rel=1e-3)
+    assert wave.current("vb")[middle] == pytest.approx(0.0, abs=1e-12)
+    # the same entry the other way round pushes nothing into a
+    wave = simulate(circuit, mode="fixed", nonlinear=Coupling({("b", "a"): -2e-15})).waveform
+    assert np.max(np.abs(wave.voltage("a"))) < 1e-9
+
+
+def test_transcapacitance_off_the_deck_fails(tmp_path):
+    circuit = deck(tmp_path, "* one way\nvb b 0 pwl(0 0 1n 1)\nra a 0 10k\n.tran 1p 1n\n.end\n")
+    with pytest.raises(SolverError, match="transcapacitance .* is not between nodes of the deck"):
+        simulate(circuit, nonlinear=Coupling({("a", "nokit"): -2e-15}))

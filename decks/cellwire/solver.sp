@@ -5,6 +5,7 @@
 vrelated related 0 pwl({pwl})
 * the driver tables hold the output, so the cell's own output capacitance is added here
 cout drv 0 {cout_f}
+{stage}
 vsense drv in 0
 x{line_name} in far {line_name}
 {load}

@@ -6,6 +6,7 @@ from parload.benches import cellwire
 from parload.char import build as char_build
 from parload.config import ROOT
 from parload.driver import build as driver_build
+from parload.driver import stage as driver_models
 from parload.pending import read_pending
 from parload.wire import build as wire_build
 
@@ -54,6 +55,9 @@ def driver_stage(build: Path, sample: bool, pending: Path = PENDING) -> int:
         comparisons = compare_cells(build, result)
         summary["cellwire"] = comparisons
         summary["left_out"] = cellwire.misses(comparisons)
+        summary["miller"] = single_stage_miller(result)
+        summary["coupling"] = [entry for driver in result.drivers.get("tt", [])
+                               for entry in driver_models.stage_coupling(driver)]
     driver_build.write_summary(build, result)
 
     # report
@@ -62,6 +66,22 @@ def driver_stage(build: Path, sample: bool, pending: Path = PENDING) -> int:
         print("cellwire, solver with driver tables against ngspice of the extracted cell:")
         print(table)
         (build / "driver" / "cellwire.md").write_text(table + "\n")
+    if summary.get("cellwire"):
+        suspects = cellwire.suspects_table(summary["cellwire"])
+        if suspects:
+            print("cellwire of two-stage cells, the named suspects each against ngspice of the cell:")
+            print(suspects)
+            (build / "driver" / "cellwire_suspects.md").write_text(suspects + "\n")
+    for entry in summary.get("miller", []):
+        print(f"miller: {entry['cell']} {entry['corner']}, {entry['node']} to the output "
+              f"{entry['miller_f'] * 1e15:.3f} fF with the node held (readings "
+              f"{', '.join(f'{value * 1e15:.2f}' for value in entry['readings_f'])} fF; with the node swept "
+              f"{', '.join(f'{value * 1e15:.2f}' for value in entry['node_swept_f'])} fF)")
+    for entry in summary.get("coupling", []):
+        others = sorted(entry["others_f"].items(), key=lambda item: -item[1])
+        print(f"coupling: {entry['cell']} {entry['net']} to the other signal nets "
+              f"{sum(entry['others_f'].values()) * 1e15:.4f} fF of {entry['total_f'] * 1e15:.4f} fF in the extraction"
+              f" ({', '.join(f'{net} {value * 1e15:.4f}' for net, value in others[:4])})")
     for miss in summary.get("left_out", []):
         print(f"left out: {miss['cell']} at {miss['corner']}, cellwire worst {miss['worst_pct']:.2f}% "
               f"({miss['worst']['case']} {miss['worst']['line']} {miss['worst']['figure']}) over "
@@ -86,13 +106,24 @@ def prepare_cases(result: driver_build.DriverResult) -> None:
                        for driver in drivers for case in chosen[driver.setting.cell]])
 
 
+def single_stage_miller(result: driver_build.DriverResult) -> list[dict]:
+    found = []
+    for name, drivers in result.drivers.items():
+        count = result.counts[name]
+        for entries in spice.run_all([lambda driver=driver: driver_models.single_stage_miller(driver, count)
+                                      for driver in drivers]):
+            found += entries
+    return found
+
+
 def compare_cells(build: Path, result: driver_build.DriverResult) -> list[dict]:
     found = []
     for name, drivers in result.drivers.items():
         count = result.counts[name]
-        driver_build.extend_budget(count, [cellwire.compare_budget(driver) for driver in drivers])
+        driver_build.extend_budget(count, [cellwire.compare_budget(driver, suspects=True) for driver in drivers])
         folder = Path(build) / "driver" / "cellwire" / name
         found += spice.run_all([lambda driver=driver: cellwire.compare_cell(driver, build,
-                                                                            folder / driver.setting.cell, count)
+                                                                            folder / driver.setting.cell, count,
+                                                                            suspects=True)
                                 for driver in drivers])
     return found

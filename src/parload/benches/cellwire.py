@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 import shutil
@@ -5,10 +6,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from parload import kitfiles, rcline, spice
+from parload.driver import twostage
 from parload.config import ROOT
 from parload.driver.runs import Arc, instance, number, side_nodes, simulate_caps, volt_grid
-from parload.driver.stage import MIDDLE, CellDriver, fastest, slowest, tables_for
-from parload.driver.table import EDGES, DriverSource, DriverTable
+from parload.driver.stage import MIDDLE, CellDriver, TwoStage, fastest, slowest, tables_for, two_stage_for
+from parload.driver.table import EDGES, DriverSource, DriverTable, TwoStageSource
 from parload.measure import MeasureError, Waveform, crossing_s, line_current, slew_s, window_s
 from parload.solver import read_deck, simulate
 
@@ -140,6 +142,14 @@ def figures(wave: Waveform, vdd: float, case: Case, derate: float) -> dict[str, 
     return found
 
 
+def settled_current(tables: dict[str, list[DriverTable]], two_stage: TwoStage | None, edge: str, vdd: float) -> float:
+    """The settled current into the output at half supply after the edge."""
+    if two_stage is None:
+        return tables[edge][0].settled(0.5 * vdd)
+    gate = two_stage.first[edge][0].settled_level()
+    return two_stage.stage.current(gate, 0.5 * vdd)[0]
+
+
 def judged(case: Case) -> tuple[str, ...]:
     return tuple(f"{kind}_{edge}" for kind in ("delay", "slew") for edge in case.edges) + ("rms", "peak")
 
@@ -155,17 +165,36 @@ def worst(errors: dict[str, float]) -> tuple[str, float]:
     return name, errors[name]
 
 
-def solver_tables(tables: dict[str, list[DriverTable]], case: Case, second_s: float) -> DriverSource:
+def solver_tables(tables: dict[str, list[DriverTable]], case: Case, second_s: float,
+                  two_stage: TwoStage | None = None) -> DriverSource | TwoStageSource:
     first, second = edge_order(case)
-    return DriverSource("drv", [(START_S, tables[first][0]), (second_s, tables[second][0])])
+    if two_stage is None:
+        return DriverSource("drv", [(START_S, tables[first][0]), (second_s, tables[second][0])])
+    source = DriverSource("int", [(START_S, two_stage.first[first][0]), (second_s, two_stage.first[second][0])])
+    caps = two_stage.caps
+    coupling = {}
+    if caps.reverse_miller_f is not None:
+        # the deck's Miller capacitor gives the output -miller dv/dt of the internal node; the output devices
+        # give it -reverse_miller
+        coupling = {("drv", "int"): -(caps.reverse_miller_f - caps.miller_f)}
+    return TwoStageSource(("int", "drv"), source, two_stage.stage, transcapacitance_f=coupling)
 
 
-def run_solver(folder: Path, line_path: Path, driver: CellDriver, case: Case, source: DriverSource,
-               cout_f: float, load_f: float, points, stop_s: float, step_s: float, max_step_s: float) -> Waveform:
+def stage_cards(two_stage: TwoStage | None) -> str:
+    if two_stage is None:
+        return "* one stage: the tables drive the output directly"
+    caps = two_stage.caps
+    return (f"* two stages: the first stage's tables drive int, the output stage's table drives drv\n"
+            f"cint int 0 {number(caps.internal_f)}\ncmiller int drv {number(caps.miller_f)}")
+
+
+def run_solver(folder: Path, line_path: Path, driver: CellDriver, case: Case, source,
+               cout_f: float, load_f: float, points, stop_s: float, step_s: float, max_step_s: float,
+               two_stage: TwoStage | None = None) -> Waveform:
     deck = folder / "solver.sp"
     deck.write_text(SOLVER_TEMPLATE.read_text().format(
         cell=driver.setting.cell, case=case.name, line_name="line", corner=driver.setting.corner,
-        line=line_path.name, pwl=pwl_text(points), cout_f=number(cout_f),
+        line=line_path.name, pwl=pwl_text(points), cout_f=number(cout_f), stage=stage_cards(two_stage),
         load=f"cload far 0 {number(load_f)}" if load_f > 0 else "* no far-end load",
         step_s=number(step_s), stop_s=number(stop_s), max_step_s=number(max_step_s)))
     result = simulate(read_deck(deck), mode="adaptive", nonlinear=source, save=["related", "drv", "in", "far"])
@@ -173,10 +202,14 @@ def run_solver(folder: Path, line_path: Path, driver: CellDriver, case: Case, so
 
 
 def run_reference(folder: Path, line_path: Path, driver: CellDriver, case: Case, load_f: float, points,
-                  stop_s: float, step_s: float, max_step_s: float) -> tuple[Waveform, float]:
-    setting = driver.setting
+                  stop_s: float, step_s: float, max_step_s: float, joined: str | None = None
+                  ) -> tuple[Waveform, float]:
+    """ngspice of the extracted cell driving the line; with joined, of the copy whose internal node's pieces
+    are joined into one port, left open."""
+    setting = driver.setting if joined is None else driver.held[joined]
     sides = side_nodes(setting, dict(case.state.levels), (case.related_pin,))
-    card = instance(setting, "dut", {**sides, case.related_pin: "related", setting.output: "drv"})
+    extra = {} if joined is None else {joined: "joined"}
+    card = instance(setting, "dut", {**sides, **extra, case.related_pin: "related", setting.output: "drv"})
     deck = folder / "reference.sp"
     deck.write_text(REFERENCE_TEMPLATE.read_text().format(
         cell=setting.cell, case=case.name, line_name="line", corner=setting.corner,
@@ -192,8 +225,8 @@ def run_reference(folder: Path, line_path: Path, driver: CellDriver, case: Case,
 
 
 def converge(folder: Path, layer, spec: dict, width: float, spacing: float, driver: CellDriver, case: Case,
-             source: DriverSource, cout_f: float, load_f: float, points, stop_s: float, step_s: float,
-             max_step_s: float):
+             source, cout_f: float, load_f: float, points, stop_s: float, step_s: float,
+             max_step_s: float, two_stage: TwoStage | None = None):
     """Segments doubled from 8, with the driver tables in the solver, until no compared figure moves by the
     line's convergence share; the coarser line is kept, and its line and solver decks go into the folder."""
     segments = rcline.MIN_SEGMENTS
@@ -204,7 +237,7 @@ def converge(folder: Path, layer, spec: dict, width: float, spacing: float, driv
         trial.mkdir(parents=True, exist_ok=True)
         (trial / "line.sp").write_text(rcline.line_text(wire, "line"))
         found = figures(run_solver(trial, trial / "line.sp", driver, case, source, cout_f, load_f, points, stop_s,
-                                   step_s, max_step_s), driver.setting.vdd, case, driver.kit.slew_derate)
+                                   step_s, max_step_s, two_stage), driver.setting.vdd, case, driver.kit.slew_derate)
         if previous is not None:
             moved = max(abs(found[name] - previous[1][name]) / abs(previous[1][name]) * 100.0 for name in FIGURES)
             if moved < rcline.SEGMENT_CHANGE_PCT:
@@ -219,17 +252,62 @@ def converge(folder: Path, layer, spec: dict, width: float, spacing: float, driv
         segments *= 2
 
 
+def suspect_errors(folder: Path, driver: CellDriver, case: Case, two_stage: TwoStage, cout_f: float, load_f: float,
+                   points, stop_s: float, step_s: float, max_step_s: float, reference: dict,
+                   count: spice.RunCount | None, swept_cout_f: float) -> dict:
+    """Named causes of a two-stage residual, each as its own error against the reference: ngspice of the cell
+    with its internal node's pieces joined (the model's joined mesh), the solver with one reciprocal Miller
+    capacitor, without the larger coupling that the output sees from the internal node, and the single-stage
+    model that the two-stage one replaces."""
+    vdd = driver.setting.vdd
+    derate = driver.kit.slew_derate
+    joined_folder = folder / "joined"
+    joined_folder.mkdir(parents=True, exist_ok=True)
+    wave, core_seconds = run_reference(joined_folder, folder / "line.sp", driver, case, load_f, points, stop_s,
+                                       step_s, max_step_s, joined=two_stage.node)
+    if count is not None:
+        count.add(processes=1, transients=1, runs=2, core_seconds=core_seconds)
+    found = {"mesh_joined": error_pct(figures(wave, vdd, case, derate), reference, judged(case))}
+
+    if two_stage.caps.reverse_miller_f is not None:
+        other = dataclasses.replace(two_stage, caps=dataclasses.replace(two_stage.caps, reverse_miller_f=None))
+        source = solver_tables(other.first, case, points[3][0], other)
+        alternative = folder / "miller_reciprocal"
+        alternative.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(folder / "line.sp", alternative / "line.sp")
+        wave = run_solver(alternative, alternative / "line.sp", driver, case, source, cout_f, load_f, points,
+                          stop_s, step_s, max_step_s, other)
+        found["miller_reciprocal"] = error_pct(figures(wave, vdd, case, derate), reference, judged(case))
+
+    # the single-stage model of the same case, its tables taken with the output held and its output
+    # capacitance from the free sweep
+    tables = tables_for(driver, case.related_pin, case.state, [case.slot], count)
+    single = folder / "one_stage"
+    single.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(folder / "line.sp", single / "line.sp")
+    wave = run_solver(single, single / "line.sp", driver, case, solver_tables(tables, case, points[3][0]), swept_cout_f,
+                      load_f, points, stop_s, step_s, max_step_s)
+    found["one_stage"] = error_pct(figures(wave, vdd, case, derate), reference, judged(case))
+    return found
+
+
 def compare_case(driver: CellDriver, case: Case, spec: dict, build: Path, folder: Path,
-                 count: spice.RunCount | None = None, tables: dict | None = None) -> dict:
+                 count: spice.RunCount | None = None, tables: dict | None = None, suspects: bool = False) -> dict:
     setting = driver.setting
     vdd = setting.vdd
     derate = driver.kit.slew_derate
     related_levels = dict(case.state.levels)
-    tables = tables or tables_for(driver, case.related_pin, case.state, [case.slot], count)
+    two_stage = None
+    if driver.two_stage(case.related_pin):
+        two_stage = two_stage_for(driver, case.related_pin, case.state, [case.slot], count)
+        tables = two_stage.first
+    else:
+        tables = tables or tables_for(driver, case.related_pin, case.state, [case.slot], count)
     first, second = edge_order(case)
     arcs = [Arc(setting.cell, setting.output, case.related_pin, case.state, edge) for edge in (first, second)]
     outputs_f, inputs_f = simulate_caps(setting, arcs, [(case.related_pin, related_levels)], count)
-    cout = sum(outputs_f[arc.label] for arc in arcs) / 2.0
+    swept_cout = sum(outputs_f[arc.label] for arc in arcs) / 2.0
+    cout = two_stage.caps.output_f if two_stage else swept_cout
     pin_f = (inputs_f[f"{case.related_pin} rise"] + inputs_f[f"{case.related_pin} fall"]) / 2.0
     load_f = spec["fanout"] * pin_f
 
@@ -237,7 +315,7 @@ def compare_case(driver: CellDriver, case: Case, spec: dict, build: Path, folder
     layer = routing_line(spec, build)
     ramp = driver.ramps[case.related_pin][case.slot]
     # the weaker edge sets the time constant
-    thevenin_ohm = max(abs(0.5 * vdd / tables[edge][0].settled(0.5 * vdd)) for edge in (first, second))
+    thevenin_ohm = max(abs(0.5 * vdd / settled_current(tables, two_stage, edge, vdd)) for edge in (first, second))
     wire = rcline.line(layer, spec["length_um"], width, "two_sides", spacing)
     tau = thevenin_ohm * (wire.capacitance_f + load_f + cout) + wire.resistance_ohm * (wire.capacitance_f / 2 + load_f)
     table_span = max(table.time_s[-1] for edge in tables for table in tables[edge])
@@ -251,9 +329,9 @@ def compare_case(driver: CellDriver, case: Case, spec: dict, build: Path, folder
         stop_s = second_s + hold
         points = pulse(vdd, ramp, second_s)
         try:
-            source = solver_tables(tables, case, second_s)
+            source = solver_tables(tables, case, second_s, two_stage)
             wire, solver_figures = converge(folder, layer, spec, width, spacing, driver, case, source, cout, load_f,
-                                            points, stop_s, step, max_step)
+                                            points, stop_s, step, max_step, two_stage)
             reference_wave, core_seconds = run_reference(folder, folder / "line.sp", driver, case, load_f, points,
                                                          stop_s, step, max_step)
             if count is not None:
@@ -268,20 +346,29 @@ def compare_case(driver: CellDriver, case: Case, spec: dict, build: Path, folder
 
     errors = error_pct(solver_figures, reference_figures, judged(case))
     name, value = worst(errors)
+    found = {}
+    if suspects and two_stage is not None:
+        found = suspect_errors(folder, driver, case, two_stage, cout, load_f, points, stop_s, step, max_step,
+                               reference_figures, count, swept_cout)
     return {
+        "suspects_pct": found,
         "case": case.name, "line": spec["name"], "arc": arcs[0].label, "slew_s": driver.slews[case.related_pin][case.slot],
-        "ramp_s": ramp, "cout_f": cout, "pin_f": pin_f, "load_f": load_f, "segments": wire.segments,
+        "ramp_s": ramp, "cout_f": cout, "swept_cout_f": swept_cout, "pin_f": pin_f, "load_f": load_f,
+        "stages": 2 if two_stage else 1, "node": two_stage.node if two_stage else None,
+        "stage_caps_f": vars(two_stage.caps) if two_stage else None, "segments": wire.segments,
         "line_ohm": wire.resistance_ohm, "line_f": wire.capacitance_f, "geometry": geometry,
         "solver": solver_figures, "reference": reference_figures, "error_pct": errors,
         "worst": {"figure": name, "pct": value},
     }
 
 
-def compare_cell(driver: CellDriver, build: Path, folder: Path, count: spice.RunCount | None = None) -> dict:
+def compare_cell(driver: CellDriver, build: Path, folder: Path, count: spice.RunCount | None = None,
+                 suspects: bool = False) -> dict:
     results = []
     for case in cases(driver):
         for spec in LINES:
-            results.append(compare_case(driver, case, spec, build, folder / f"{case.name}_{spec['name']}", count))
+            results.append(compare_case(driver, case, spec, build, folder / f"{case.name}_{spec['name']}", count,
+                                        suspects=suspects))
     overall = max(results, key=lambda entry: abs(entry["worst"]["pct"]))
     return {"cell": driver.setting.cell, "corner": driver.setting.corner, "results": results,
             "worst_pct": abs(overall["worst"]["pct"]),
@@ -326,6 +413,27 @@ def report_table(results: list[dict]) -> str:
     return "\n".join(lines)
 
 
+def suspects_table(results: list[dict]) -> str:
+    """Per two-stage case and line, the worst error of each suspect's own run, beside the model's."""
+    lines = ["| cell | corner | case | line | model | mesh joined | one reciprocal Miller capacitor | one stage |",
+             "|---|---|---|---|---|---|---|---|"]
+    for result in results:
+        for entry in result["results"]:
+            found = entry.get("suspects_pct") or {}
+            if not found:
+                continue
+            cells = [f"{entry['worst']['figure']} {entry['worst']['pct']:+.2f}%"]
+            for name in ("mesh_joined", "miller_reciprocal", "one_stage"):
+                if name in found:
+                    figure, value = worst(found[name])
+                    cells.append(f"{figure} {value:+.2f}%")
+                else:
+                    cells.append("not run")
+            lines.append(f"| {result['cell']} | {result['corner']} | {entry['case']} | {entry['line']} | "
+                         + " | ".join(cells) + " |")
+    return "\n".join(lines) if len(lines) > 2 else ""
+
+
 def print_figures(result: dict) -> None:
     for entry in result["results"]:
         stem = f"{entry['case']}_{entry['line']}"
@@ -346,7 +454,10 @@ def finite(value: float) -> bool:
 
 def prepare_case(driver: CellDriver, case: Case, count: spice.RunCount | None = None) -> None:
     """The tables and capacitances that a comparison of the case reads, built ahead of it."""
-    tables_for(driver, case.related_pin, case.state, [case.slot], count)
+    if driver.two_stage(case.related_pin):
+        two_stage_for(driver, case.related_pin, case.state, [case.slot], count)
+    else:
+        tables_for(driver, case.related_pin, case.state, [case.slot], count)
     arcs = [Arc(driver.setting.cell, driver.setting.output, case.related_pin, case.state, edge)
             for edge in edge_order(case)]
     simulate_caps(driver.setting, arcs, [(case.related_pin, dict(case.state.levels))], count)
@@ -360,15 +471,27 @@ def prepare_budget(driver: CellDriver, chosen: list[Case]) -> tuple[int, int]:
     table_runs = len(volt_grid(driver.setting.vdd))
     # a run for each output edge and a rise and a fall of the related pin
     caps_runs = len(EDGES) + 2
-    return len(EDGES) * len(tables) + len(caps), len(EDGES) * table_runs * len(tables) + caps_runs * len(caps)
+    processes = len(EDGES) * len(tables) + len(caps)
+    runs = len(EDGES) * table_runs * len(tables) + caps_runs * len(caps)
+    # a two-stage state adds its output stage's dc sweeps and the capacitances at both of its nodes
+    buffered = {(related, state) for related, state in caps if driver.two_stage(related)}
+    processes += 2 * len(buffered)
+    runs += (len(twostage.stage_grid(1.0)) + 4 * len(EDGES)) * len(buffered)
+    return processes, runs
 
 
-def compare_budget(driver: CellDriver) -> tuple[int, int]:
+def compare_budget(driver: CellDriver, suspects: bool = False) -> tuple[int, int]:
     """Processes and runs of compare_cell with nothing in the cache and no hold doubled; each reference is one
-    process of both edges."""
+    process of both edges, and a two-stage case with its suspects has a second one and single-stage tables."""
     chosen = cases(driver)
     processes, runs = prepare_budget(driver, chosen)
     references = len(chosen) * len(LINES)
+    if suspects:
+        references += sum(len(LINES) for case in chosen if driver.two_stage(case.related_pin))
+        # and the single-stage tables of each two-stage state and slew
+        single = {(case.related_pin, case.state, case.slot) for case in chosen if driver.two_stage(case.related_pin)}
+        processes += len(EDGES) * len(single)
+        runs += len(EDGES) * len(volt_grid(driver.setting.vdd)) * len(single)
     return processes + references, runs + len(EDGES) * references
 
 

@@ -9,7 +9,8 @@ from parload.driver.stage import (CellDriver, arcs, budget, load_index, pick_loa
                                   product_plan, run_product)
 
 # the cells of the sign-off bench cellwire, at every corner
-BENCH_CELLS = ("sky130_fd_sc_hdll__xor2_1", "sky130_fd_sc_hdll__nand2_8", "sky130_fd_sc_hd__nand2_8")
+BENCH_CELLS = ("sky130_fd_sc_hdll__xor2_1", "sky130_fd_sc_hdll__nand2_8", "sky130_fd_sc_hd__nand2_8",
+               "sky130_fd_sc_hdll__mux2_8")
 
 
 @dataclass
@@ -63,7 +64,7 @@ def run(build: Path, sample: bool) -> DriverResult:
     else:
         cells = config.full_names(config.driver_cells)
         netlist_paths = netlists.extract(config.full_names(), netlists.FULL_CONFIG, build)
-        plan = {name: (cells if name == "tt" else list(BENCH_CELLS)) for name in config.corners}
+        plan = {name: cells for name in config.corners}
 
     read_kit(build, sorted({(cell.split("__")[0], name) for name, names in plan.items() for cell in names}))
     result = DriverResult({}, {}, {"sample": sample, "corners": {}})

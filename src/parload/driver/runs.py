@@ -2,6 +2,7 @@ import hashlib
 import json
 import math
 import re
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -26,18 +27,25 @@ PAST_RAIL = 0.1
 
 START_S = 20e-12
 
-# the window after the ramp doubles until every current has settled
+# the window after the ramp doubles until every current has settled; it starts at SETTLE_S unless the
+# caller gives each slew a window from the cell's own settling, never shorter than MIN_WINDOW_S
 SETTLE_S = 1.5e-9
+MIN_WINDOW_S = 0.2e-9
 SETTLED_TAIL = 0.1
+# a short window's last tenth would pass a slow drift, so the test spans the tail of the fixed window at least
+SETTLED_TAIL_S = 0.15e-9
 MAX_DOUBLINGS = 3
+WINDOW_DOUBLINGS = 5
 
 # time resolution: a fortieth of the ramp, within these bounds
 MIN_STEP_S = 0.5e-12
 MAX_STEP_S = 10e-12
 
-# picks run into the largest kit load too, so their window starts longer
+# picks run into the largest kit load too, so their window starts longer; the cases that have not settled
+# run again alone, up to a window of 48 ns
 PICK_STEP_S = 10e-12
-PICK_SETTLE_S = 6e-9
+PICK_SETTLE_S = 3e-9
+PICK_DOUBLINGS = 4
 
 # capacitance decks: the output sweep and the input ramp take this long each way, and each
 # input ramp is followed by a hold in which its charge settles
@@ -50,6 +58,17 @@ POWER = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 
 class DriverError(RuntimeError):
     pass
+
+
+# runs of one cache key wait for each other, so that two cases needing the same table share one process and
+# one run folder
+_KEY_LOCKS: dict[str, threading.Lock] = {}
+_KEY_GUARD = threading.Lock()
+
+
+def key_lock(path: Path) -> threading.Lock:
+    with _KEY_GUARD:
+        return _KEY_LOCKS.setdefault(str(path), threading.Lock())
 
 
 @dataclass(frozen=True)
@@ -93,6 +112,16 @@ class Setting:
 
     def what(self, item: str) -> str:
         return f"{self.cell} {item} {self.corner}"
+
+
+@dataclass(frozen=True)
+class Held:
+    """The internal node of a two-stage arc, which its first-stage tables hold in place of the output: the cell
+    with the node's pieces joined into one port, the node's edge, and the level at which the output is fixed."""
+    setting: Setting
+    node: str
+    edge: str
+    output_v: float
 
 
 def models_key(header_text: str) -> str:
@@ -192,19 +221,28 @@ def _read(setting: Setting, path: Path, nodes: list[str], sources: list[str], it
 
 # driver tables
 
-def table_deck(setting: Setting, arc: Arc, ramps_s: list[float], settle_s: float, folder: Path) -> tuple[Path, list]:
+def table_deck(setting: Setting, arc: Arc, ramps_s: list[float], settle_s: float | list[float], folder: Path,
+               held: Held | None = None) -> tuple[Path, list]:
     volts = volt_grid(setting.vdd)
     v_from, v_to = arc.related_levels(setting.vdd)
     sides = side_nodes(setting, dict(arc.state.levels), (arc.related_pin, arc.pin))
     copies = []
-    for index, held in enumerate(volts):
-        copies.append(instance(setting, str(index), {**sides, arc.related_pin: "related", arc.pin: f"out{index}"}))
-        copies.append(f"vout{index} out{index} 0 {number(held)}")
+    if held is not None:
+        setting = held.setting
+        copies.append(f"vfixed fixed 0 {number(held.output_v)}")
+    for index, level in enumerate(volts):
+        if held is None:
+            nodes = {**sides, arc.related_pin: "related", arc.pin: f"out{index}"}
+        else:
+            nodes = {**sides, arc.related_pin: "related", arc.pin: "fixed", held.node: f"out{index}"}
+        copies.append(instance(setting, str(index), nodes))
+        copies.append(f"vout{index} out{index} 0 {number(level)}")
 
     runs = []
     files = []
-    for slot, ramp in enumerate(ramps_s):
-        stop = START_S + ramp + settle_s
+    windows = settle_s if isinstance(settle_s, list) else [settle_s] * len(ramps_s)
+    for slot, (ramp, window) in enumerate(zip(ramps_s, windows, strict=True)):
+        stop = START_S + ramp + window
         step = max_step(ramp)
         data = f"slew{slot}.data"
         files.append(data)
@@ -224,11 +262,12 @@ def table_deck(setting: Setting, arc: Arc, ramps_s: list[float], settle_s: float
 
 
 def settled(current_a: np.ndarray, time_s: np.ndarray) -> float:
-    """Largest move of any held voltage's current over the window's last tenth, as a share of the peak."""
+    """Largest move of any held voltage's current over the window's last tenth, and over SETTLED_TAIL_S at
+    least, as a share of the peak."""
     peak = float(np.max(np.abs(current_a)))
     if peak == 0.0:
         raise DriverError("every current of the table is zero")
-    tail = time_s >= time_s[-1] - SETTLED_TAIL * (time_s[-1] - time_s[0])
+    tail = time_s >= time_s[-1] - max(SETTLED_TAIL * (time_s[-1] - time_s[0]), SETTLED_TAIL_S)
     return float(np.max(np.abs(current_a[tail] - current_a[-1]))) / peak
 
 
@@ -244,44 +283,79 @@ def check_sense(table: DriverTable, what: str) -> None:
 
 
 def simulate_tables(setting: Setting, arc: Arc, slews_s: list[float], ramps_s: list[float],
-                    count: spice.RunCount | None = None) -> list[DriverTable]:
-    """One ngspice process for every input slew of one arc, state and edge; the window doubles until settled."""
+                    count: spice.RunCount | None = None, held: Held | None = None,
+                    windows_s: list[float] | None = None) -> list[DriverTable]:
+    """One ngspice process for every input slew of one arc, state and edge. Each slew's window after its ramp
+    starts at windows_s (SETTLE_S when not given), and the slews whose currents have not settled run again in
+    one more process with their windows doubled. With held, the tables of a two-stage arc's first stage: the
+    current into the held internal node."""
     parameters = {"arc": arc.label, "slews": [number(slew) for slew in slews_s], "ramps": [number(r) for r in ramps_s],
                   "volts": [number(v) for v in volt_grid(setting.vdd)], "reltol": RELTOL, "start": START_S,
                   "settle": SETTLE_S, "share": SETTLED_SHARE}
-    key = cache_key(setting, "table", TABLE_TEMPLATE, parameters)
+    if windows_s is not None:
+        if len(windows_s) != len(ramps_s) or not all(window > 0 for window in windows_s):
+            raise DriverError(f"{setting.what('driver table ' + arc.label)}: {len(windows_s)} windows for "
+                              f"{len(ramps_s)} slews, each must be positive")
+        parameters["settle"] = [number(max(MIN_WINDOW_S, window)) for window in windows_s]
+        parameters["doublings"] = WINDOW_DOUBLINGS
+        parameters["tail"] = [SETTLED_TAIL, SETTLED_TAIL_S]
+    edge = arc.output_edge
+    if held is not None:
+        parameters["held"] = {"node": held.node, "edge": held.edge, "output": number(held.output_v)}
+        edge = held.edge
+    key = cache_key(held.setting if held else setting, "table", TABLE_TEMPLATE, parameters)
     path = cache_path(setting, "table", key, ".npz")
-    if path.is_file():
-        return load_tables(path)
+    with key_lock(path):
+        if path.is_file():
+            return load_tables(path)
 
-    volts = volt_grid(setting.vdd)
-    settle = SETTLE_S
-    item = f"driver table {arc.label}"
-    for doubling in range(MAX_DOUBLINGS + 1):
-        folder = Path(setting.build) / "driver" / "runs" / setting.corner / setting.cell / f"table-{key}-{doubling}"
-        deck, files = table_deck(setting, arc, ramps_s, settle, folder)
-        run = _run(setting, deck, item)
-        if count is not None:
-            count.add(processes=1, transients=len(ramps_s), runs=len(ramps_s) * len(volts),
-                      core_seconds=run.core_seconds)
-        tables = []
-        worst = 0.0
-        for slew, ramp, data in zip(slews_s, ramps_s, files):
-            wave = _read(setting, folder / data, ["related"], [f"vout{index}" for index in range(len(volts))], item)
-            current = np.column_stack([wave.current(f"vout{index}") for index in range(len(volts))])
-            keep = wave.time_s >= START_S
-            time = wave.time_s[keep] - START_S
-            worst = max(worst, settled(current[keep], time))
-            table = DriverTable(f"{setting.cell} {arc.label} {setting.corner}", arc.output_edge, setting.vdd,
-                                slew, ramp, time, np.array(volts), current[keep])
-            check_sense(table, setting.what(item))
-            tables.append(table)
-        if worst <= SETTLED_SHARE:
-            save_tables(path, tables)
-            return tables
-        settle *= 2.0
-    raise DriverError(f"{setting.what(item)}: currents still move {worst:.2%} of their peak over the window's "
-                      f"last tenth after {MAX_DOUBLINGS} doublings of the window")
+        volts = volt_grid(setting.vdd)
+        if windows_s is None:
+            windows = [SETTLE_S] * len(ramps_s)
+            doublings = MAX_DOUBLINGS
+        else:
+            windows = [max(MIN_WINDOW_S, window) for window in windows_s]
+            doublings = WINDOW_DOUBLINGS
+        item = f"driver table {arc.label}"
+        tables: list[DriverTable | None] = [None] * len(ramps_s)
+        pending = list(range(len(ramps_s)))
+        for doubling in range(doublings + 1):
+            folder = Path(setting.build) / "driver" / "runs" / setting.corner / setting.cell / f"table-{key}-{doubling}"
+            deck, files = table_deck(setting, arc, [ramps_s[index] for index in pending],
+                                     [windows[index] for index in pending], folder, held)
+            run = _run(setting, deck, item)
+            if count is not None:
+                count.add(processes=1, transients=len(pending), runs=len(pending) * len(volts),
+                          core_seconds=run.core_seconds)
+            unsettled = []
+            worst = 0.0
+            for index, data in zip(pending, files):
+                wave = _read(setting, folder / data, ["related"], [f"vout{column}" for column in range(len(volts))],
+                             item)
+                current = np.column_stack([wave.current(f"vout{column}") for column in range(len(volts))])
+                keep = wave.time_s >= START_S
+                time = wave.time_s[keep] - START_S
+                name = f"{setting.cell} {arc.label} {setting.corner}"
+                if held is not None:
+                    name += f" first stage into {held.node}"
+                table = DriverTable(name, edge, setting.vdd, slews_s[index], ramps_s[index], time, np.array(volts),
+                                    current[keep])
+                # the sense is judged on a settled table only, as a slow cell may not have turned yet
+                moved = settled(current[keep], time)
+                if moved <= SETTLED_SHARE:
+                    check_sense(table, setting.what(item))
+                    tables[index] = table
+                else:
+                    unsettled.append(index)
+                    worst = max(worst, moved)
+            if not unsettled:
+                save_tables(path, tables)
+                return tables
+            for index in unsettled:
+                windows[index] *= 2.0
+            pending = unsettled
+        raise DriverError(f"{setting.what(item)}: currents still move {worst:.2%} of their peak over the window's "
+                          f"last tenth after {doublings} doublings of the window")
 
 
 def save_tables(path: Path, tables: list[DriverTable]) -> None:
@@ -323,72 +397,80 @@ class Pick:
 
 def simulate_picks(setting: Setting, cases: list[tuple[Arc, float, float, float]],
                    count: spice.RunCount | None = None) -> list[Pick]:
-    """Delay of every (arc, slew, ramp, load) case into a lumped load, all in one transient."""
+    """Delay of every (arc, slew, ramp, load) case into a lumped load, all in one transient; the cases whose
+    output has not settled run again in one more process with the window doubled."""
     parameters = {"cases": [(arc.label, number(slew), number(ramp), number(load)) for arc, slew, ramp, load in cases],
                   "figures": ["delay", "transition", "peak"], "reltol": RELTOL, "start": START_S,
-                  "settle": PICK_SETTLE_S, "step": PICK_STEP_S}
+                  "settle": PICK_SETTLE_S, "step": PICK_STEP_S, "doublings": PICK_DOUBLINGS, "rerun": "late cases"}
     key = cache_key(setting, "pick", PICK_TEMPLATE, parameters)
     path = cache_path(setting, "pick", key, ".json")
-    if path.is_file():
-        stored = json.loads(path.read_text())
-        return [Pick(arc, slew, load, *figures)
-                for (arc, slew, _, load), figures in zip(cases, stored["figures"], strict=True)]
+    with key_lock(path):
+        if path.is_file():
+            stored = json.loads(path.read_text())
+            return [Pick(arc, slew, load, *figures)
+                    for (arc, slew, _, load), figures in zip(cases, stored["figures"], strict=True)]
 
-    item = "side-state picks"
-    settle = PICK_SETTLE_S
-    longest = max(ramp for _, _, ramp, _ in cases)
-    for doubling in range(MAX_DOUBLINGS + 1):
-        copies = []
-        for index, (arc, slew, ramp, load) in enumerate(cases):
-            v_from, v_to = arc.related_levels(setting.vdd)
-            sides = side_nodes(setting, dict(arc.state.levels), (arc.related_pin, arc.pin))
-            copies.append(f"vin{index} in{index} 0 pwl(0 {number(v_from)} {number(START_S)} {number(v_from)} "
-                          f"{number(START_S + ramp)} {number(v_to)})")
-            copies.append(instance(setting, str(index), {**sides, arc.related_pin: f"in{index}", arc.pin: f"out{index}"}))
-            copies.append(f"cload{index} out{index} 0 {number(load)}")
-        stop = START_S + longest + settle
-        # a pick only ranks states, so ngspice's own error control sets the step under a loose cap
-        step = PICK_STEP_S
-        nodes = [f"in{index}" for index in range(len(cases))] + [f"out{index}" for index in range(len(cases))]
-        folder = Path(setting.build) / "driver" / "runs" / setting.corner / setting.cell / f"pick-{key}-{doubling}"
-        folder.mkdir(parents=True, exist_ok=True)
-        deck = folder / "pick.sp"
-        deck.write_text(PICK_TEMPLATE.read_text().format(
-            cell=setting.cell, corner=setting.corner, header=Path(setting.header).resolve(),
-            netlist=Path(setting.netlist).resolve(), vdd=number(setting.vdd), copies="\n".join(copies),
-            reltol=f"{RELTOL:g}", step_s=number(step), stop_s=number(stop), max_step_s=number(step),
-            data="pick.data", vectors=" ".join(f"v({node})" for node in nodes)))
-        run = _run(setting, deck, item)
-        if count is not None:
-            count.add(processes=1, transients=1, runs=len(cases), core_seconds=run.core_seconds)
-        wave = _read(setting, folder / "pick.data", nodes, [], item)
+        item = "side-state picks"
+        settle = PICK_SETTLE_S
+        found: list[tuple | None] = [None] * len(cases)
+        pending = list(range(len(cases)))
+        for doubling in range(PICK_DOUBLINGS + 1):
+            copies = []
+            for index in pending:
+                arc, slew, ramp, load = cases[index]
+                v_from, v_to = arc.related_levels(setting.vdd)
+                sides = side_nodes(setting, dict(arc.state.levels), (arc.related_pin, arc.pin))
+                copies.append(f"vin{index} in{index} 0 pwl(0 {number(v_from)} {number(START_S)} {number(v_from)} "
+                              f"{number(START_S + ramp)} {number(v_to)})")
+                copies.append(instance(setting, str(index), {**sides, arc.related_pin: f"in{index}",
+                                                             arc.pin: f"out{index}"}))
+                copies.append(f"cload{index} out{index} 0 {number(load)}")
+            stop = START_S + max(cases[index][2] for index in pending) + settle
+            # a pick only ranks states, so ngspice's own error control sets the step under a loose cap
+            step = PICK_STEP_S
+            nodes = [f"in{index}" for index in pending] + [f"out{index}" for index in pending]
+            folder = Path(setting.build) / "driver" / "runs" / setting.corner / setting.cell / f"pick-{key}-{doubling}"
+            folder.mkdir(parents=True, exist_ok=True)
+            deck = folder / "pick.sp"
+            deck.write_text(PICK_TEMPLATE.read_text().format(
+                cell=setting.cell, corner=setting.corner, header=Path(setting.header).resolve(),
+                netlist=Path(setting.netlist).resolve(), vdd=number(setting.vdd), copies="\n".join(copies),
+                reltol=f"{RELTOL:g}", step_s=number(step), stop_s=number(stop), max_step_s=number(step),
+                data="pick.data", vectors=" ".join(f"v({node})" for node in nodes)))
+            run = _run(setting, deck, item)
+            if count is not None:
+                count.add(processes=1, transients=1, runs=len(pending), core_seconds=run.core_seconds)
+            wave = _read(setting, folder / "pick.data", nodes, [], item)
 
-        found = []
-        late = []
-        half = 0.5 * setting.vdd
-        for index, (arc, _, _, load) in enumerate(cases):
-            output = wave.voltage(f"out{index}")
-            final = setting.vdd if arc.output_edge == "rise" else 0.0
-            if abs(output[-1] - final) > 0.01 * setting.vdd:
-                late.append(arc.label)
-                continue
-            try:
-                start = crossing_s(wave.time_s, wave.voltage(f"in{index}"), half, arc.input_edge)
-                delay = crossing_s(wave.time_s, output, half, arc.output_edge, after_s=start) - start
-                transition = slew_s(wave, f"out{index}", arc.output_edge, setting.vdd)
-            except MeasureError as error:
-                raise DriverError(f"{setting.what(item)}: {arc.label}: {error} (deck {deck})") from None
-            peak = load * float(np.max(np.abs(np.gradient(output, wave.time_s))))
-            found.append((delay, transition, peak))
-        if not late:
-            path.parent.mkdir(parents=True, exist_ok=True)
-            temporary = path.with_name(path.name + ".part")
-            temporary.write_text(json.dumps({"figures": found}))
-            temporary.replace(path)
-            return [Pick(arc, slew, load, *figures) for (arc, slew, _, load), figures in zip(cases, found)]
-        settle *= 2.0
-    raise DriverError(f"{setting.what(item)}: {', '.join(late)} not settled within 1% of the rail after "
-                      f"{MAX_DOUBLINGS} doublings of the window")
+            late = []
+            half = 0.5 * setting.vdd
+            for index in pending:
+                arc, _, _, load = cases[index]
+                output = wave.voltage(f"out{index}")
+                final = setting.vdd if arc.output_edge == "rise" else 0.0
+                if abs(output[-1] - final) > 0.01 * setting.vdd:
+                    late.append(index)
+                    continue
+                try:
+                    start = crossing_s(wave.time_s, wave.voltage(f"in{index}"), half, arc.input_edge)
+                    # at a large slew a fast cell's output can cross before its input does, so the output's
+                    # crossing is sought from the start of the ramp and the delay may be negative
+                    delay = crossing_s(wave.time_s, output, half, arc.output_edge, after_s=START_S) - start
+                    transition = slew_s(wave, f"out{index}", arc.output_edge, setting.vdd)
+                except MeasureError as error:
+                    raise DriverError(f"{setting.what(item)}: {arc.label}: {error} (deck {deck})") from None
+                peak = load * float(np.max(np.abs(np.gradient(output, wave.time_s))))
+                found[index] = (delay, transition, peak)
+            if not late:
+                path.parent.mkdir(parents=True, exist_ok=True)
+                temporary = path.with_name(path.name + ".part")
+                temporary.write_text(json.dumps({"figures": found}))
+                temporary.replace(path)
+                return [Pick(arc, slew, load, *figures) for (arc, slew, _, load), figures in zip(cases, found)]
+            pending = late
+            settle *= 2.0
+        raise DriverError(f"{setting.what(item)}: {', '.join(cases[index][0].label for index in pending)} not "
+                          f"settled within 1% of the rail after {PICK_DOUBLINGS} doublings of the window")
 
 
 # capacitances
@@ -403,74 +485,75 @@ def simulate_caps(setting: Setting, outputs: list[Arc], inputs: list[tuple[str, 
                   "reltol": RELTOL, "sweep": SWEEP_S, "hold": HOLD_S, "band": CAP_BAND}
     key = cache_key(setting, "caps", CAPS_TEMPLATE, parameters)
     path = cache_path(setting, "caps", key, ".json")
-    if path.is_file():
-        stored = json.loads(path.read_text())
-        return stored["outputs_f"], stored["inputs_f"]
+    with key_lock(path):
+        if path.is_file():
+            stored = json.loads(path.read_text())
+            return stored["outputs_f"], stored["inputs_f"]
 
-    up = START_S + HOLD_S
-    top = up + SWEEP_S
-    down = top + SWEEP_S
-    copies = []
-    for index, arc in enumerate(outputs):
-        levels = arc.final_levels()
-        sides = side_nodes(setting, levels, (arc.pin,))
-        copies.append(instance(setting, f"o{index}", {**sides, arc.pin: f"o{index}"}))
-        copies.append(f"vo{index} o{index} 0 pwl(0 0 {number(up)} 0 {number(top)} {number(vdd)} "
-                      f"{number(down)} 0)")
-    rise_at = START_S
-    fall_at = START_S + SWEEP_S + HOLD_S
-    stop = fall_at + SWEEP_S + HOLD_S
-    for index, (pin, levels) in enumerate(inputs):
-        sides = side_nodes(setting, levels, (pin,))
-        copies.append(instance(setting, f"i{index}", {**sides, pin: f"i{index}", setting.output: f"io{index}"}))
-        copies.append(f"vi{index} i{index} 0 pwl(0 0 {number(rise_at)} 0 {number(rise_at + SWEEP_S)} {number(vdd)} "
-                      f"{number(fall_at)} {number(vdd)} {number(fall_at + SWEEP_S)} 0)")
-    stop = max(stop, down + START_S)
-    step = max_step(SWEEP_S)
-    sources = [f"vo{index}" for index in range(len(outputs))] + [f"vi{index}" for index in range(len(inputs))]
-    folder = Path(setting.build) / "driver" / "runs" / setting.corner / setting.cell / f"caps-{key}"
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "caps.sp"
-    deck.write_text(CAPS_TEMPLATE.read_text().format(
-        cell=setting.cell, corner=setting.corner, header=Path(setting.header).resolve(),
-        netlist=Path(setting.netlist).resolve(), vdd=number(vdd), copies="\n".join(copies), reltol=f"{RELTOL:g}",
-        step_s=number(step), stop_s=number(stop), max_step_s=number(step), data="caps.data",
-        vectors=" ".join(f"i({source})" for source in sources)))
-    item = "capacitances"
-    run = _run(setting, deck, item)
-    if count is not None:
-        count.add(processes=1, transients=1, runs=len(outputs) + 2 * len(inputs), core_seconds=run.core_seconds)
-    wave = _read(setting, folder / "caps.data", [], sources, item)
+        up = START_S + HOLD_S
+        top = up + SWEEP_S
+        down = top + SWEEP_S
+        copies = []
+        for index, arc in enumerate(outputs):
+            levels = arc.final_levels()
+            sides = side_nodes(setting, levels, (arc.pin,))
+            copies.append(instance(setting, f"o{index}", {**sides, arc.pin: f"o{index}"}))
+            copies.append(f"vo{index} o{index} 0 pwl(0 0 {number(up)} 0 {number(top)} {number(vdd)} "
+                          f"{number(down)} 0)")
+        rise_at = START_S
+        fall_at = START_S + SWEEP_S + HOLD_S
+        stop = fall_at + SWEEP_S + HOLD_S
+        for index, (pin, levels) in enumerate(inputs):
+            sides = side_nodes(setting, levels, (pin,))
+            copies.append(instance(setting, f"i{index}", {**sides, pin: f"i{index}", setting.output: f"io{index}"}))
+            copies.append(f"vi{index} i{index} 0 pwl(0 0 {number(rise_at)} 0 {number(rise_at + SWEEP_S)} {number(vdd)} "
+                          f"{number(fall_at)} {number(vdd)} {number(fall_at + SWEEP_S)} 0)")
+        stop = max(stop, down + START_S)
+        step = max_step(SWEEP_S)
+        sources = [f"vo{index}" for index in range(len(outputs))] + [f"vi{index}" for index in range(len(inputs))]
+        folder = Path(setting.build) / "driver" / "runs" / setting.corner / setting.cell / f"caps-{key}"
+        folder.mkdir(parents=True, exist_ok=True)
+        deck = folder / "caps.sp"
+        deck.write_text(CAPS_TEMPLATE.read_text().format(
+            cell=setting.cell, corner=setting.corner, header=Path(setting.header).resolve(),
+            netlist=Path(setting.netlist).resolve(), vdd=number(vdd), copies="\n".join(copies), reltol=f"{RELTOL:g}",
+            step_s=number(step), stop_s=number(stop), max_step_s=number(step), data="caps.data",
+            vectors=" ".join(f"i({source})" for source in sources)))
+        item = "capacitances"
+        run = _run(setting, deck, item)
+        if count is not None:
+            count.add(processes=1, transients=1, runs=len(outputs) + 2 * len(inputs), core_seconds=run.core_seconds)
+        wave = _read(setting, folder / "caps.data", [], sources, item)
 
-    outputs_f = {}
-    rate = vdd / SWEEP_S
-    band = np.linspace(CAP_BAND[0] * vdd, CAP_BAND[1] * vdd, 41)
-    for index, arc in enumerate(outputs):
-        current = wave.current(f"vo{index}")
-        rising = (wave.time_s >= up) & (wave.time_s <= top)
-        falling = (wave.time_s >= top) & (wave.time_s <= down)
-        v_up = (wave.time_s[rising] - up) * rate
-        v_down = vdd - (wave.time_s[falling] - top) * rate
-        up_current = np.interp(band, v_up, current[rising])
-        down_current = np.interp(band, v_down[::-1], current[falling][::-1])
-        capacitance = float(np.mean((down_current - up_current) / (2.0 * rate)))
-        if not (math.isfinite(capacitance) and capacitance > 0):
-            raise DriverError(f"{setting.what(item)}: output capacitance of {arc.label} is {capacitance:.4g} F")
-        outputs_f[arc.label] = capacitance
-
-    inputs_f = {}
-    for index, (pin, _) in enumerate(inputs):
-        current = wave.current(f"vi{index}")
-        for edge, begin, end in (("rise", rise_at, fall_at), ("fall", fall_at, stop)):
-            window = (wave.time_s >= begin) & (wave.time_s <= end)
-            charge = float(np.trapezoid(current[window], wave.time_s[window]))
-            capacitance = abs(charge) / vdd
+        outputs_f = {}
+        rate = vdd / SWEEP_S
+        band = np.linspace(CAP_BAND[0] * vdd, CAP_BAND[1] * vdd, 41)
+        for index, arc in enumerate(outputs):
+            current = wave.current(f"vo{index}")
+            rising = (wave.time_s >= up) & (wave.time_s <= top)
+            falling = (wave.time_s >= top) & (wave.time_s <= down)
+            v_up = (wave.time_s[rising] - up) * rate
+            v_down = vdd - (wave.time_s[falling] - top) * rate
+            up_current = np.interp(band, v_up, current[rising])
+            down_current = np.interp(band, v_down[::-1], current[falling][::-1])
+            capacitance = float(np.mean((down_current - up_current) / (2.0 * rate)))
             if not (math.isfinite(capacitance) and capacitance > 0):
-                raise DriverError(f"{setting.what(item)}: input {pin} {edge} capacitance is {capacitance:.4g} F")
-            inputs_f[f"{pin} {edge}"] = capacitance
+                raise DriverError(f"{setting.what(item)}: output capacitance of {arc.label} is {capacitance:.4g} F")
+            outputs_f[arc.label] = capacitance
 
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(path.name + ".part")
-    temporary.write_text(json.dumps({"outputs_f": outputs_f, "inputs_f": inputs_f}, indent=1))
-    temporary.replace(path)
-    return outputs_f, inputs_f
+        inputs_f = {}
+        for index, (pin, _) in enumerate(inputs):
+            current = wave.current(f"vi{index}")
+            for edge, begin, end in (("rise", rise_at, fall_at), ("fall", fall_at, stop)):
+                window = (wave.time_s >= begin) & (wave.time_s <= end)
+                charge = float(np.trapezoid(current[window], wave.time_s[window]))
+                capacitance = abs(charge) / vdd
+                if not (math.isfinite(capacitance) and capacitance > 0):
+                    raise DriverError(f"{setting.what(item)}: input {pin} {edge} capacitance is {capacitance:.4g} F")
+                inputs_f[f"{pin} {edge}"] = capacitance
+
+        path.parent.mkdir(parents=True, exist_ok=True)
+        temporary = path.with_name(path.name + ".part")
+        temporary.write_text(json.dumps({"outputs_f": outputs_f, "inputs_f": inputs_f}, indent=1))
+        temporary.replace(path)
+        return outputs_f, inputs_f

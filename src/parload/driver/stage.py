@@ -1,13 +1,18 @@
-from dataclasses import dataclass
+import dataclasses
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from parload import kitlib, logic, netlists, spice
-from parload.config import Corner, split_cell
-from parload.driver.runs import Arc, DriverError, Pick, Setting, simulate_picks, simulate_tables, volt_grid
-from parload.driver.table import EDGES, DriverTable
+from parload import devices, kitlib, logic, netlists, spice
+from parload.config import Corner, load_cell_config, split_cell
+from parload.driver import stages, twostage
+from parload.driver.runs import Arc, DriverError, Held, Pick, Setting, simulate_picks, simulate_tables, volt_grid
+from parload.driver.table import EDGES, DriverTable, OutputStage, StageCaps
 
 # the middle point of the kit's seven-point indexes
 MIDDLE = 3
+
+# a table's first window after its ramp, as a multiple of the cell's delay and output time into the middle load
+WINDOW_SHARE = 1.5
 
 
 def setting_for(cell: str, netlist: Path, header: Path, corner: Corner, kit_cell, build: Path) -> Setting:
@@ -97,6 +102,17 @@ class CellDriver:
     slews: dict[str, tuple[float, ...]]
     ramps: dict[str, tuple[float, ...]]
     loads: dict[str, tuple[float, ...]]
+    # per input, the internal node through which it drives the output stage (None: single-stage), and per node
+    # the setting of the cell with that node as a port
+    internal: dict[str, str | None] = field(default_factory=dict)
+    held: dict[str, Setting] = field(default_factory=dict)
+    stage_ports: tuple[str, ...] = ()
+    # internal nets that gate the output stage, in a two-stage cell the internal node and in a single-stage one
+    # a node beside the inputs (xor2_1's nor of A and B)
+    stage_nodes: tuple[str, ...] = ()
+
+    def two_stage(self, related: str) -> bool:
+        return self.internal.get(related) is not None
 
     def picks_at(self, slew_index: int, load_index: int = MIDDLE) -> list[Pick]:
         return [pick for pick in self.picks if pick.slew_s == self.slews[pick.arc.related_pin][slew_index]
@@ -133,7 +149,110 @@ def prepare(cell: str, netlist: Path, header: Path, corner: Corner, build: Path,
     picks = []
     for slot in sorted(by_slot):
         picks += simulate_picks(setting, by_slot[slot], count)
-    return CellDriver(setting, kit, kit_cell, picks, slews, ramps, loads)
+    internal, stage_ports, stage_nodes = stage_count(setting, library, corner.name)
+    driver = CellDriver(setting, kit, kit_cell, picks, slews, ramps, loads, internal, {}, stage_ports, stage_nodes)
+    for node in sorted({node for node in internal.values() if node is not None}):
+        held_setting(driver, node)
+    return driver
+
+
+def stage_count(setting: Setting, library: str, corner: str) -> tuple[dict, tuple, tuple]:
+    """Per input, its internal node from the kit's CDL as found in the extraction; the inputs and the internal
+    nets that gate the output stage."""
+    cdl = load_cell_config().cdl_path(library)
+    try:
+        internal = stages.find(setting.cell, setting.netlist, cdl, setting.output, setting.inputs)
+        netlist = devices.read(Path(setting.netlist), setting.cell, extracted=True)
+        gates = {device.gate for device in stages.output_stage(netlist, setting.output)}
+    except (stages.StageError, devices.DeviceError) as error:
+        raise DriverError(f"{error} (corner {corner})") from None
+    nodes = tuple(sorted(gate for gate in gates if gate not in setting.ports))
+    return internal, tuple(pin for pin in setting.inputs if pin in gates), nodes
+
+
+def held_setting(driver: CellDriver, node: str) -> Setting:
+    """The cell with an internal node's pieces joined into one port, written once a corner."""
+    if node in driver.held:
+        return driver.held[node]
+    setting = driver.setting
+    folder = Path(setting.build) / "driver" / "netlists" / setting.corner
+    target = folder / f"{setting.cell}__{stages.port_name(node)}.spice"
+    try:
+        path, digest = stages.write_held(setting.netlist, setting.cell, node, target)
+    except stages.StageError as error:
+        raise DriverError(f"{error} (corner {setting.corner})") from None
+    driver.held[node] = dataclasses.replace(setting, netlist=path, netlist_digest=digest, ports=setting.ports + (node,))
+    return driver.held[node]
+
+
+def stage_coupling(driver: CellDriver) -> list[dict]:
+    """The extraction's capacitance from each internal node of a two-stage cell, and from its output, to the
+    other signal nets, which the two-stage model leaves out."""
+    setting = driver.setting
+    text = netlists.subckt_text(setting.netlist, setting.cell)
+    found = []
+    for node in sorted({node for node in driver.internal.values() if node is not None}):
+        for net in (node, setting.output):
+            try:
+                coupling = stages.net_coupling(text, setting.cell, net)
+            except stages.StageError as error:
+                raise DriverError(f"{error} (corner {setting.corner})") from None
+            others = {other: value for other, value in coupling.items()
+                      if not stages.is_supply(other) and other not in (node, setting.output)}
+            found.append({"cell": setting.cell, "net": net, "internal": node, "others_f": others,
+                          "total_f": sum(coupling.values())})
+    return found
+
+
+def single_stage_miller(driver: CellDriver, count: spice.RunCount | None = None) -> list[dict]:
+    """The Miller capacitance from each internal node that gates a single-stage cell's output stage beside its
+    inputs, with the node held and the output swept, in both final states of the EM pin and state."""
+    found = []
+    for node in driver.stage_nodes:
+        if node in driver.internal.values():
+            continue
+        related, state = em_pair(driver)
+        finals = [Arc(driver.setting.cell, driver.setting.output, related, state, edge).final_levels()
+                  for edge in EDGES]
+        caps, readings = twostage.simulate_stage_caps(held_setting(driver, node), node, finals, count)
+        found.append({"cell": driver.setting.cell, "corner": driver.setting.corner, "node": node,
+                      "miller_f": caps.miller_f, "readings_f": readings["miller_f"],
+                      "node_swept_f": readings["miller_internal_swept_f"]})
+    return found
+
+
+@dataclass
+class TwoStage:
+    """What the solver needs of a two-stage arc: per output edge the first stage's tables into the internal
+    node, the output stage and the capacitances."""
+    node: str
+    first: dict[str, list[DriverTable]]
+    stage: OutputStage
+    caps: StageCaps
+    readings: dict
+
+
+def two_stage_for(driver: CellDriver, related: str, state: logic.State, slots: list[int],
+                  count: spice.RunCount | None = None, edges: tuple[str, ...] = EDGES) -> TwoStage:
+    setting = driver.setting
+    node = driver.internal[related]
+    held = driver.held[node]
+    finals = [Arc(setting.cell, setting.output, related, state, edge).final_levels() for edge in EDGES]
+    stage = twostage.simulate_stage(held, node, twostage.stage_levels(setting, finals[0], driver.stage_ports),
+                                    count)
+    # the stage's sense was checked when it was simulated
+    inverting = stage.inverting()
+    caps, readings = twostage.simulate_stage_caps(held, node, finals, count)
+    first = {}
+    for edge in edges:
+        arc = Arc(setting.cell, setting.output, related, state, edge)
+        internal_edge = ("fall" if edge == "rise" else "rise") if inverting else edge
+        start_v = 0.0 if edge == "rise" else setting.vdd
+        slews = [driver.slews[related][slot] for slot in slots]
+        ramps = [driver.ramps[related][slot] for slot in slots]
+        first[edge] = simulate_tables(setting, arc, slews, ramps, count, Held(held, node, internal_edge, start_v),
+                                      windows_for(driver, arc, slots))
+    return TwoStage(node, first, stage, caps, readings)
 
 
 def pick_slots(count: int) -> tuple[int, ...]:
@@ -144,6 +263,26 @@ def pick_loads(count: int) -> tuple[int, ...]:
     return (MIDDLE, count - 1)
 
 
+def windows_for(driver: CellDriver, arc: Arc, slots: list[int]) -> list[float]:
+    """The first window after each slew's ramp: the cell's own settling, WINDOW_SHARE times the 50% delay and
+    20-80% output time of the arc's pick into the middle kit load at the nearest picked slew."""
+    middle = driver.loads[arc.related_pin][MIDDLE]
+    picked = {}
+    for pick in driver.picks:
+        if pick.arc == arc and pick.load_f == middle:
+            picked[driver.slews[arc.related_pin].index(pick.slew_s)] = pick
+    if not picked:
+        raise DriverError(f"{driver.setting.what('driver table ' + arc.label)}: no pick into the middle load to "
+                          f"start the window from")
+    windows = []
+    for slot in slots:
+        nearest = min(picked, key=lambda picked_slot: (abs(picked_slot - slot), -picked_slot))
+        pick = picked[nearest]
+        # two digits, so that a pick's last digits do not change a table's cache key
+        windows.append(float(f"{WINDOW_SHARE * (pick.delay_s + pick.transition_s):.2g}"))
+    return windows
+
+
 def tables_for(driver: CellDriver, related: str, state: logic.State, slots: list[int],
                count: spice.RunCount | None = None) -> dict[str, list[DriverTable]]:
     """Tables of both output edges of one related pin and state, at the chosen kit slews."""
@@ -152,8 +291,20 @@ def tables_for(driver: CellDriver, related: str, state: logic.State, slots: list
         arc = Arc(driver.setting.cell, driver.setting.output, related, state, edge)
         slews = [driver.slews[related][slot] for slot in slots]
         ramps = [driver.ramps[related][slot] for slot in slots]
-        found[edge] = simulate_tables(driver.setting, arc, slews, ramps, count)
+        found[edge] = simulate_tables(driver.setting, arc, slews, ramps, count,
+                                      windows_s=windows_for(driver, arc, slots))
     return found
+
+
+def arc_tables(driver: CellDriver, arc: Arc, slots: list[int], count: spice.RunCount | None = None
+               ) -> list[DriverTable]:
+    """The tables of one arc at the chosen kit slews: of the output, or of a two-stage arc's first stage."""
+    if driver.two_stage(arc.related_pin):
+        found = two_stage_for(driver, arc.related_pin, arc.state, slots, count, (arc.output_edge,))
+        return found.first[arc.output_edge]
+    slews = [driver.slews[arc.related_pin][slot] for slot in slots]
+    ramps = [driver.ramps[arc.related_pin][slot] for slot in slots]
+    return simulate_tables(driver.setting, arc, slews, ramps, count, windows_s=windows_for(driver, arc, slots))
 
 
 def product_plan(driver: CellDriver) -> list[tuple[Arc, list[int]]]:
@@ -183,6 +334,12 @@ def budget(drivers: list[CellDriver], plan: dict[str, list[tuple[Arc, list[int]]
     processes = sum(len(entries) for entries in plan.values())
     transients = sum(len(slots) for entries in plan.values() for _, slots in entries)
     runs = sum(len(slots) * len(volt_grid(1.0)) for entries in plan.values() for _, slots in entries)
+    # a two-stage related pin and state adds its output stage's dc sweeps and its capacitances
+    by_cell = {driver.setting.cell: driver for driver in drivers}
+    buffered = {(cell, arc.related_pin, arc.state) for cell, entries in plan.items() for arc, _ in entries
+                if by_cell[cell].two_stage(arc.related_pin)}
+    processes += 2 * len(buffered)
+    runs += (len(twostage.stage_grid(1.0)) + 4 * len(EDGES)) * len(buffered)
     return {"cells": len(drivers), "processes": processes, "transients": transients, "runs": runs}
 
 
@@ -195,10 +352,7 @@ def run_product(drivers: list[CellDriver], count: spice.RunCount, workers: int |
     jobs = []
     for driver in drivers:
         for arc, slots in plan[driver.setting.cell]:
-            slews = [driver.slews[arc.related_pin][slot] for slot in slots]
-            ramps = [driver.ramps[arc.related_pin][slot] for slot in slots]
-            jobs.append(lambda driver=driver, arc=arc, slews=slews, ramps=ramps:
-                        simulate_tables(driver.setting, arc, slews, ramps, count))
+            jobs.append(lambda driver=driver, arc=arc, slots=slots: arc_tables(driver, arc, slots, count))
     spice.run_all(jobs, workers)
     summary = {}
     for driver in drivers:

@@ -63,11 +63,49 @@ class DriverTable:
     def settled(self, volts: float) -> float:
         return self.current(self.time_s[-1], volts)[0]
 
+    def settled_level(self) -> float:
+        """The voltage at which the settled current is zero: where a first-stage table leaves the internal node."""
+        return self.level_at(self.time_s[-1], "after")
+
+    def level_at(self, time_s: float, side: str) -> float:
+        """The voltage at which the current is zero at a time: the level the node rests at before the edge
+        ("before") or after it ("after"); the outermost crossing toward that rail is taken."""
+        currents = np.array([self.current(time_s, v)[0] for v in self.volts])
+        upper = (self.output_edge == "rise") == (side == "after")
+        return zero_crossing(self.volts, currents, upper, self.arc)
+
     def settle_s(self, share: float = SETTLED_SHARE) -> float:
         """Time after which no held voltage's current moves by more than the share of the table's peak."""
         peak = float(np.max(np.abs(self.current_a)))
         moving = np.nonzero(np.any(np.abs(self.current_a - self.current_a[-1]) > share * peak, axis=1))[0]
         return float(self.time_s[moving[-1] + 1]) if len(moving) else float(self.time_s[0])
+
+
+def table_difference(reference: DriverTable, other: DriverTable) -> float:
+    """Largest difference of the other table's current from the reference's at every time of the reference and
+    every held voltage, as a share of the reference's peak; past its last time the other table holds its last
+    row, as the solver reads it."""
+    if reference.output_edge != other.output_edge or not np.array_equal(reference.volts, other.volts):
+        raise TableError(f"{other.arc}: not the edge and held voltages of {reference.arc}")
+    if not math.isclose(reference.ramp_s, other.ramp_s, rel_tol=1e-9):
+        raise TableError(f"{other.arc}: ramp {other.ramp_s:.6g} s, not the {reference.ramp_s:.6g} s of {reference.arc}")
+    peak = float(np.max(np.abs(reference.current_a)))
+    if peak == 0.0:
+        raise TableError(f"{reference.arc}: every current is zero")
+    worst = 0.0
+    for row, time_s in enumerate(reference.time_s):
+        for column, volts in enumerate(reference.volts):
+            worst = max(worst, abs(other.current(time_s, volts)[0] - reference.current_a[row, column]))
+    return worst / peak
+
+
+def zero_crossing(volts: np.ndarray, currents: np.ndarray, upper: bool, what: str) -> float:
+    crossings = np.nonzero(np.diff(np.sign(currents)) != 0)[0]
+    if len(crossings) == 0:
+        raise TableError(f"{what}: the current does not cross zero between {volts[0]:.4g} V and {volts[-1]:.4g} V")
+    index = int(crossings[-1] if upper else crossings[0])
+    low, high = currents[index], currents[index + 1]
+    return float(volts[index] + (0.0 - low) / (high - low) * (volts[index + 1] - volts[index]))
 
 
 @dataclass
@@ -100,6 +138,105 @@ class DriverSource:
             if time_s >= candidate_start:
                 start, table = candidate_start, candidate
         return table.current(time_s - start, volts)
+
+
+@dataclass
+class OutputStage:
+    """DC current from a buffered cell's output stage into its output, against the internal node's voltage
+    (rows) and the output's (columns)."""
+    label: str
+    vdd: float
+    gate_volts: np.ndarray
+    out_volts: np.ndarray
+    current_a: np.ndarray
+
+    def __post_init__(self):
+        self.gate_volts = np.asarray(self.gate_volts, dtype=float)
+        self.out_volts = np.asarray(self.out_volts, dtype=float)
+        self.current_a = np.asarray(self.current_a, dtype=float)
+        for name, values in (("gate", self.gate_volts), ("output", self.out_volts)):
+            if values.ndim != 1 or len(values) < 2 or not np.all(np.diff(values) > 0):
+                raise TableError(f"{self.label}: {name} voltages must be two or more and strictly rising")
+        if self.current_a.shape != (len(self.gate_volts), len(self.out_volts)):
+            raise TableError(f"{self.label}: currents have shape {self.current_a.shape}, not "
+                             f"{len(self.gate_volts)} gate by {len(self.out_volts)} output voltages")
+        if not np.all(np.isfinite(self.current_a)):
+            raise TableError(f"{self.label}: a current is not finite")
+
+    def current(self, gate_v: float, out_v: float) -> tuple[float, float, float]:
+        """Bilinear; the outermost intervals extend their slopes. Returns the current and its derivatives in the
+        gate and the output voltage."""
+        row = int(np.clip(np.searchsorted(self.gate_volts, gate_v, side="right") - 1, 0, len(self.gate_volts) - 2))
+        column = int(np.clip(np.searchsorted(self.out_volts, out_v, side="right") - 1, 0, len(self.out_volts) - 2))
+        g_low, g_high = self.gate_volts[row], self.gate_volts[row + 1]
+        o_low, o_high = self.out_volts[column], self.out_volts[column + 1]
+        u = (gate_v - g_low) / (g_high - g_low)
+        w = (out_v - o_low) / (o_high - o_low)
+        corner = self.current_a[row:row + 2, column:column + 2]
+        low = corner[0, 0] + w * (corner[0, 1] - corner[0, 0])
+        high = corner[1, 0] + w * (corner[1, 1] - corner[1, 0])
+        by_out_low = (corner[0, 1] - corner[0, 0]) / (o_high - o_low)
+        by_out_high = (corner[1, 1] - corner[1, 0]) / (o_high - o_low)
+        current = low + u * (high - low)
+        by_gate = (high - low) / (g_high - g_low)
+        return float(current), float(by_gate), float(by_out_low + u * (by_out_high - by_out_low))
+
+    def inverting(self) -> bool:
+        """A low internal node pulls the output up; an error when the stage follows neither sense."""
+        half = 0.5 * self.vdd
+        low = self.current(0.0, half)[0]
+        high = self.current(self.vdd, half)[0]
+        if low > 0 > high:
+            return True
+        if high > 0 > low:
+            return False
+        raise TableError(f"{self.label}: at half supply the output current is {low:.4g} A with the internal node "
+                         f"low and {high:.4g} A with it high, which is no stage")
+
+
+@dataclass(frozen=True)
+class StageCaps:
+    """Linear capacitances of a two-stage driver: internal node to ground, internal node to output (Miller, as
+    the internal node sees the output move) and output to ground; and the coupling as the output sees the
+    internal node move, which is larger in a MOS output stage."""
+    internal_f: float
+    miller_f: float
+    output_f: float
+    reverse_miller_f: float | None = None
+
+
+@dataclass
+class TwoStageSource:
+    """A buffered cell: the first stage's tables drive the internal node, whose voltage sets the output stage's
+    current into the output. Solved as two nonlinear nodes."""
+    nodes: tuple[str, str]
+    first: DriverSource
+    stage: OutputStage
+    corners_s: list[float] = field(default_factory=list)
+    # the part of the capacitance from the internal node into the output that a capacitor cannot hold, beside
+    # the Miller capacitor of the deck: {(output, internal): farads}
+    transcapacitance_f: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        if len(self.nodes) != 2 or self.nodes[0] == self.nodes[1]:
+            raise TableError(f"a two-stage driver needs two distinct nodes, not {self.nodes}")
+        self.corners_s = list(self.first.corners_s)
+
+    def start_v(self) -> list[float]:
+        """The resting voltages of both nodes before the first table's edge, the operating point's first guess:
+        without it newton can follow a table's outermost slope to a root far outside the rails."""
+        start, table = self.first.tables[0]
+        internal = table.level_at(table.time_s[0], "before")
+        out = self.stage.out_volts
+        currents = np.array([self.stage.current(internal, v)[0] for v in out])
+        # a current that falls as the output rises has its zero where the output rests
+        return [internal, zero_crossing(out, currents, currents[-1] > currents[0], self.stage.label)]
+
+    def currents(self, time_s: float, volts) -> tuple[np.ndarray, np.ndarray]:
+        internal, output = float(volts[0]), float(volts[1])
+        first, first_slope = self.first.current(time_s, internal)
+        second, by_gate, by_output = self.stage.current(internal, output)
+        return np.array([first, second]), np.array([[first_slope, 0.0], [by_gate, by_output]])
 
 
 @dataclass(frozen=True)

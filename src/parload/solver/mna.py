@@ -51,6 +51,15 @@ class Nonlinear(Protocol):
         """Current into the node from ground, and its derivative in volts."""
 
 
+class CoupledNonlinear(Protocol):
+    """Current sources at several nodes whose currents depend on all their voltages, as a buffered cell's
+    internal node and output; corners_s as for Nonlinear."""
+    nodes: tuple[str, ...]
+
+    def currents(self, time_s: float, volts: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+        """Currents into the nodes from ground, and their Jacobian in volts (row: current, column: node)."""
+
+
 @dataclass
 class SolverResult:
     waveform: Waveform
@@ -128,6 +137,21 @@ class Network:
         self.c = sparse.csc_matrix((c_values, (c_rows, c_cols)), shape=shape)
         self.capacitor_nodes = np.flatnonzero(self.c.diagonal()[:count] > 0)
 
+    def add_transcapacitance(self, entries: dict) -> None:
+        """Entries of C that no capacitor stamps, {(row node, column node): farads}: the current into the row
+        node is C dv/dt of the column node. A device's charge at one node need not answer another node's
+        voltage as that node's charge answers the first's, so such entries need not be symmetric."""
+        rows, cols, values = [], [], []
+        for (row, column), value in entries.items():
+            if row not in self.index or column not in self.index or not math.isfinite(value):
+                raise SolverError(f"{self.deck.path}: transcapacitance {value} from {column} to {row} is not "
+                                  f"between nodes of the deck")
+            rows.append(self.index[row])
+            cols.append(self.index[column])
+            values.append(value)
+        self.c = (self.c + sparse.csc_matrix((values, (rows, cols)), shape=self.c.shape)).tocsc()
+        self.capacitor_nodes = np.flatnonzero(self.c.diagonal()[:len(self.nodes)] > 0)
+
     def rhs(self, time_s):
         b = np.zeros(self.size)
         for source in self.sources:
@@ -153,11 +177,13 @@ class Network:
 
 
 class _Factors:
-    """LU factors of G + C/alpha, one per alpha, with the response to a unit current at the driver node."""
+    """LU factors of G + C/alpha, one per alpha, with the response to a unit current at the driver node, or a
+    column of responses for each node of a coupled driver."""
 
-    def __init__(self, network, driver_row):
+    def __init__(self, network, driver_row, driver_rows=None):
         self.network = network
         self.driver_row = driver_row
+        self.driver_rows = driver_rows
         self.cache = {}
         self.count = 0
 
@@ -184,6 +210,10 @@ class _Factors:
         if self.driver_row is not None:
             e = np.zeros(self.network.size)
             e[self.driver_row] = 1.0
+            unit = lu.solve(e)
+        elif self.driver_rows is not None:
+            e = np.zeros((self.network.size, len(self.driver_rows)))
+            e[self.driver_rows, range(len(self.driver_rows))] = 1.0
             unit = lu.solve(e)
         return lu, unit
 
@@ -215,6 +245,9 @@ def simulate(deck, mode="fixed", step_s=None, stop_s=None, max_step_s=None, tole
     if mode not in ("fixed", "adaptive"):
         raise SolverError(f"mode '{mode}' is neither fixed nor adaptive")
     network = Network(deck)
+    coupling = getattr(nonlinear, "transcapacitance_f", None) if nonlinear is not None else None
+    if coupling:
+        network.add_transcapacitance(coupling)
     tran = deck.tran
     if tran is None and (step_s is None or stop_s is None):
         raise SolverError(f"{deck.path}: no .tran card and no step and stop given")
@@ -229,12 +262,64 @@ def simulate(deck, mode="fixed", step_s=None, stop_s=None, max_step_s=None, tole
     step_s = min(step_s, max_step_s)
 
     driver_row = None
-    if nonlinear is not None:
+    driver_rows = None
+    coupled = nonlinear is not None and hasattr(nonlinear, "nodes")
+    if coupled:
+        missing = [node for node in nonlinear.nodes if node not in network.index]
+        if missing or len(set(nonlinear.nodes)) != len(nonlinear.nodes):
+            raise SolverError(f"{deck.path}: the coupled source's nodes {', '.join(nonlinear.nodes)} are not "
+                              f"distinct nodes of the deck")
+        driver_rows = [network.index[node] for node in nonlinear.nodes]
+    elif nonlinear is not None:
         if nonlinear.node not in network.index:
             raise SolverError(f"{deck.path}: the nonlinear source's node '{nonlinear.node}' is not in the deck")
         driver_row = network.index[nonlinear.node]
-    factors = _Factors(network, driver_row)
+    factors = _Factors(network, driver_row, driver_rows)
     newton_total = 0
+
+    def settle_coupled(lu_unit, rhs, time_s, guess):
+        # bordering as for one node: the factored network gives the nodes' open-circuit voltages and their
+        # responses to a unit current at each, and newton on the small system settles the currents
+        nonlocal newton_total
+        lu, unit = lu_unit
+        open_circuit = lu.solve(rhs)
+        impedance = unit[driver_rows, :]
+        base = open_circuit[driver_rows]
+        names = ", ".join(nonlinear.nodes)
+
+        def residual_at(volts):
+            currents, jacobian = nonlinear.currents(time_s, volts)
+            return volts - base - impedance @ currents, np.asarray(currents, float), np.asarray(jacobian, float)
+
+        volts = np.array(guess, dtype=float)
+        residual, currents, jacobian = residual_at(volts)
+        for _ in range(max_newton):
+            newton_total += 1
+            derivative = np.eye(len(volts)) - impedance @ jacobian
+            if not (np.all(np.isfinite(residual)) and np.all(np.isfinite(derivative))):
+                raise SolverError(f"{deck.path}: newton at nodes {names} broke down at {time_s:.6g} s")
+            try:
+                change = np.linalg.solve(derivative, residual)
+            except np.linalg.LinAlgError:
+                raise SolverError(f"{deck.path}: newton at nodes {names} met a singular Jacobian at "
+                                  f"{time_s:.6g} s") from None
+            size = float(np.max(np.abs(residual)))
+            fraction = 1.0
+            for _ in range(MAX_BACKTRACK):
+                trial = volts - fraction * change
+                trial_residual, trial_currents, trial_jacobian = residual_at(trial)
+                small = float(np.max(np.abs(fraction * change))) <= NEWTON_TOLERANCE_V
+                if np.all(np.isfinite(trial_residual)) and (float(np.max(np.abs(trial_residual))) <= size or small):
+                    break
+                fraction /= 2.0
+            else:
+                raise SolverError(f"{deck.path}: newton at nodes {names} found no step that lowers the residual "
+                                  f"at {time_s:.6g} s")
+            volts, residual, currents, jacobian = trial, trial_residual, trial_currents, trial_jacobian
+            if float(np.max(np.abs(fraction * change))) <= NEWTON_TOLERANCE_V:
+                return open_circuit + unit @ currents
+        raise SolverError(f"{deck.path}: newton at nodes {names} did not settle in {max_newton} iterations at "
+                          f"{time_s:.6g} s")
 
     def settle(lu_unit, rhs, time_s, guess):
         # bordering: the factored network gives the driver node's open-circuit voltage and its
@@ -285,7 +370,14 @@ def simulate(deck, mode="fixed", step_s=None, stop_s=None, max_step_s=None, tole
         if node not in network.index:
             raise SolverError(f"{deck.path}: initial voltage on '{node}', which is not in the deck")
         b[network.index[node]] += CLAMP_S * volts
-    x = settle(factors.dc(network.index[node] for node in initial_v), b, 0.0, 0.0)
+    if coupled:
+        settle = settle_coupled
+        start = getattr(nonlinear, "start_v", None)
+        guess = start() if start is not None else [0.0] * len(nonlinear.nodes)
+        x = settle(factors.dc(network.index[node] for node in initial_v), b, 0.0,
+                   [initial_v.get(node, value) for node, value in zip(nonlinear.nodes, guess)])
+    else:
+        x = settle(factors.dc(network.index[node] for node in initial_v), b, 0.0, 0.0)
 
     saved = save if save is not None else network.nodes
     missing = [node for node in saved if node not in network.index and node != "0"]
@@ -328,7 +420,7 @@ def simulate(deck, mode="fixed", step_s=None, stop_s=None, max_step_s=None, tole
         rhs = network.rhs(t + span) + c_x / alpha
         if not backward:
             rhs += f
-        guess = x[driver_row] if driver_row is not None else 0.0
+        guess = x[driver_rows] if coupled else x[driver_row] if driver_row is not None else 0.0
         x_new = settle(lu_unit, rhs, t + span, guess)
 
         # local truncation error of the trapezoidal step
