@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first fifteen cases were found in the plan before design work began. Cases 16 to 19 come from a second reading of the plan and the specification, made without simulation. Cases 20 to 27 come from one reader who was given only the requirements, the plan and the wire model as built (``doc/wire_model.rst``), after the isolated line and the cross-validated split had changed the plan. Cases 28 to 37 come from a second such reader, given the requirements of met2, met3 and the release's proof, the plan and the manual of the three layers. Cases 38 to 47 come from a third, given the requirements of the solver, the plan and the manual of the solver and RC lines (``doc/solver.rst``). Cases 48 to 50 are findings D2, D4 and D5 of the plan's review of the driver and first Liberty issues. Cases 51 to 60 come from a fourth reader, given the requirements of the driver stage, the plan and its review, and the manual of the driver stage (``doc/driver.rst``). Cases 61 to 63 are findings D1, D3 and D4 of the plan's review of the driver and first Liberty issues, as the first Liberty issue meets them. Cases 64 to 73 come from a fifth reader, given the requirements of the first Liberty issue, the plan and the manual of the char stage and the Liberty view (``doc/liberty.rst``). Case 74 was found while reading a figure of that issue's tests. Cases 75 to 83 were found while building xor2_1 into both libraries and its cause study. Cases 84 to 87 are findings E1, E2, E3 and E5 of the plan's review of the limits and buffered-output issues, as the limits issue meets them, cases 88 to 95 were found while building the limits stage, and cases 96 to 105 come from a sixth reader, given the requirements of the limits issue, the plan and the manual of the limits stage (``doc/limits.rst``), case 106 was found in the CI run of the limits issue, case 107 is finding G1 of the plan's fourth review, found by running the sign-off's own decks in the mode its logs name, case 108 was found in the full build that followed its fix, cases 109 to 114 come from one fresh reader, given the requirements of case 108's fix and the plan, case 115 was found while regenerating the grid files, cases 116 to 122 were found while building the two-stage driver of the buffered-output issue (case 116 is the note below finding E5 with finding F2 of the plan's reviews, and row 87 holds E5 itself), and cases 123 to 131 come from one fresh reader, given the requirements of the buffered-output issue and the plan. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
+The first fifteen cases were found in the plan before design work began. Cases 16 to 19 come from a second reading of the plan and the specification, made without simulation. Cases 20 to 27 come from one reader who was given only the requirements, the plan and the wire model as built (``doc/wire_model.rst``), after the isolated line and the cross-validated split had changed the plan. Cases 28 to 37 come from a second such reader, given the requirements of met2, met3 and the release's proof, the plan and the manual of the three layers. Cases 38 to 47 come from a third, given the requirements of the solver, the plan and the manual of the solver and RC lines (``doc/solver.rst``). Cases 48 to 50 are findings D2, D4 and D5 of the plan's review of the driver and first Liberty issues. Cases 51 to 60 come from a fourth reader, given the requirements of the driver stage, the plan and its review, and the manual of the driver stage (``doc/driver.rst``). Cases 61 to 63 are findings D1, D3 and D4 of the plan's review of the driver and first Liberty issues, as the first Liberty issue meets them. Cases 64 to 73 come from a fifth reader, given the requirements of the first Liberty issue, the plan and the manual of the char stage and the Liberty view (``doc/liberty.rst``). Case 74 was found while reading a figure of that issue's tests. Cases 75 to 83 were found while building xor2_1 into both libraries and its cause study. Cases 84 to 87 are findings E1, E2, E3 and E5 of the plan's review of the limits and buffered-output issues, as the limits issue meets them, cases 88 to 95 were found while building the limits stage, and cases 96 to 105 come from a sixth reader, given the requirements of the limits issue, the plan and the manual of the limits stage (``doc/limits.rst``), case 106 was found in the CI run of the limits issue, case 107 is finding G1 of the plan's fourth review, found by running the sign-off's own decks in the mode its logs name, case 108 was found in the full build that followed its fix, cases 109 to 114 come from one fresh reader, given the requirements of case 108's fix and the plan, case 115 was found while regenerating the grid files, cases 116 to 122 were found while building the two-stage driver of the buffered-output issue (case 116 is the note below finding E5 with finding F2 of the plan's reviews, and row 87 holds E5 itself), cases 123 to 131 come from one fresh reader, given the requirements of the buffered-output issue and the plan, and cases 132 and 133 were found in the full build and the CI run that followed. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -445,8 +445,8 @@ The first fifteen cases were found in the plan before design work began. Cases 1
    * - 87
      - CI on two cores has no room for a larger sample once the limits stage and its benches are added.
      - high
-     - The CI sample stays nand2_8 and xor2_1 of both libraries; the limits stage runs its slew bisections as one ngspice process a round for every candidate of a pin and its EM searches in the solver, in worker processes (926 ngspice runs in 205 core-seconds and 628 solver runs in 95 core-seconds for the four sample cells at three corners, by the benchmark of the sample before the kit's ngspice mode, and 926 ngspice runs in 323.9 core-seconds and 615 solver runs in 228.0 core-seconds in the CI run of commit 9281354, in that mode); every long stage prints its progress against its budget by count; the benchmark holds the sample's ngspice runs against the plan's cap and fails over it; ``.ci/run`` prints its time per step.
-     - ``tests/test_progress.py``, ``tests/test_benchmark.py``, the CI time of this issue's landing (closing note); the sample's count over the cap stands on ``signoff/pending`` (``plan:budget:ci_sample_runs``)
+     - The CI sample stays nand2_8 and xor2_1 of both libraries; the limits stage runs its slew bisections as one ngspice process a round for every candidate of a pin and its EM searches in the solver, in worker processes (926 ngspice runs in 205 core-seconds and 628 solver runs in 95 core-seconds for the four sample cells at three corners, by the benchmark of the sample before the kit's ngspice mode, and 926 ngspice runs in 323.9 core-seconds and 615 solver runs in 228.0 core-seconds in the CI run of commit 9281354, in that mode); every long stage prints its progress against its budget by count; the benchmark holds the sample's ngspice runs against the plan's cap and fails over it; ``.ci/run`` prints its time per step. The buffered-output issue adds the bench of hdll mux2_8 at three corners to the sample. Before it, a table's window was cut to start from the cell's own settling and a late pick runs again alone; with it, the CI run of commit caf9073 took 57 min 3 s on two cores (sample build 2,480 s, tests 420 s, sign-off 522 s), 9 min 35 s more than commit 7e9f39d, of which hdll mux2_8's driver runs are about 1,060 s of core time.
+     - ``tests/test_progress.py``, ``tests/test_benchmark.py``, the CI time of each landing (closing notes), ``scripts/benchmark.py --stage window``; the sample's count over the cap stands on ``signoff/pending`` (``plan:budget:ci_sample_runs``)
    * - 88
      - The slew-limited load of hdll nand2_8 at tt (652.8 fF) and of nand2_8 at ss (884.7 and 1193.1 fF as found without the kit's ngspice mode, 775.6 and 1187.8 fF in the full build of the repair) lies past the last load of the kit's index (635.8, 706.1 and 933.1 fF), so the NLDM table has no entry to check it against and the written table would be extrapolated at ``max_capacitance``.
      - medium
@@ -596,7 +596,7 @@ The first fifteen cases were found in the plan before design work began. Cases 1
      - A table taken with the output held leaves out the Miller charge that the output's slope feeds back into a buffered cell's internal node, so hdll and hd mux2_8 missed cell plus line by 17.8% and 15.4% at tt.
      - high
      - A two-stage driver: first-stage tables into the held internal node, a DC table of the output stage, and the capacitances at both nodes, solved as two coupled nodes.
-     - the sign-off bench ``cellwire_hdll_mux2_8`` at three corners (spec row at most 10%), the full build's cellwire comparison of both mux2_8 cells at three corners (``doc/driver.rst``, Figures)
+     - the sign-off bench ``cellwire_hdll_mux2_8`` at three corners (spec row at most 10%; 6.52, 9.48 and 6.04% in the CI run of commit caf9073), the full build's cellwire comparison of both mux2_8 cells at three corners (5.25 to 9.48%, against 12.80 to 37.78% for the single-stage model of the same cases; ``doc/driver.rst``, Figures)
    * - 118
      - The operating point of the two-stage driver started Newton at zero, and from there it followed the first stage's nearly flat pull-up below ground to a root 27 V outside the rails, so hdll mux2_8's output started at the wrong rail and the first edge made no crossing.
      - high
@@ -625,7 +625,7 @@ The first fifteen cases were found in the plan before design work began. Cases 1
    * - 123
      - Constant capacitors at the two nodes cannot follow the charge's dependence on bias, and the issue asks for charge against voltage where a constant misses; hdll mux2_8 misses the 5% aim at tt.
      - high
-     - The one-way coupling of case 122 is built; a charge table Q(internal, output) is not, and stands on ``signoff/pending`` (``plan:0.2:stage_charge_table``) with the measured residuals.
+     - The one-way coupling of case 122 is built; a charge table Q(internal, output) is not, and stands on ``signoff/pending`` (``plan:0.2:stage_charge_table``). The full build measures the other suspects on every two-stage case: the joined mesh accounts for about half of the early falling delay, and the output's coupling to other signal nets is 0.01 fF.
      - the full build's cellwire comparison and suspect table of both mux2_8 cells (``doc/driver.rst``, Figures)
    * - 124
      - In xor2_1, A switching with B low moves X through the nor node, because A's nfet of the output stack is in series with B's off nfet; the per-pin rule keeps the arc single-stage because A gates a device of the stage. ebufn_2's enable arc is the same case through net39.
@@ -635,8 +635,8 @@ The first fifteen cases were found in the plan before design work began. Cases 1
    * - 125
      - With the output fixed in the first-stage tables, the charge that the input ramp and the select's inverted node couple into the output through the extraction's capacitors is in no part of the two-stage model, nor the output's coupling back onto them.
      - medium
-     - Not built: the first-stage runs would record each copy's output current and table what remains after the output stage's current. The row ``plan:0.2:stage_output_coupling`` stands on ``signoff/pending``.
-     - none yet
+     - None needed, by measurement: the extraction couples mux2_8's output to signal nets other than its internal node by 0.0095 fF (hdll) and 0.0096 fF (hd), and the internal node to the select's inverted node by 0.23 and 0.21 fF beside about 20 fF to ground. The input's coupling into the internal node is in the first-stage tables, which hold that node while the input ramps.
+     - the full build's coupling lines (``doc/driver.rst``, Figures), ``tests/test_stages.py`` (``test_net_coupling_sums_every_piece``)
    * - 126
      - A window that follows the output's delay into a load can end before a held output's internal nodes settle, and a slow tail can pass the settle test.
      - medium
@@ -667,3 +667,13 @@ The first fifteen cases were found in the plan before design work began. Cases 1
      - low
      - None needed: the coupled Newton halves a step that would raise the residual, as the single node's does, at most 30 times, then fails with a named error.
      - ``tests/test_solver.py`` (``test_coupled_newton_limit_fails``)
+   * - 132
+     - A pick sought the output's crossing after its input's, so hdll a21oi_4's B1 rise at ff at the largest kit slew, whose output crosses half supply first, ended the full build's driver stage with no crossing found.
+     - high
+     - The output's crossing is sought from the start of the input ramp, and the delay may be negative.
+     - ``tests/test_driver.py`` (``test_pick_of_an_output_that_crosses_before_its_input``, a made-up cell whose delay is known by hand), the full build's driver stage at ff
+   * - 133
+     - A pick process whose slowest copy had not settled ran every copy again with the window doubled, so at ss every bench cell's picks ran twice in full, in windows of 6 and 12 ns.
+     - medium
+     - The pick window starts at 3 ns past the longest ramp, and only the late copies run again, at most four times; the picks' figures are the same as before where the copies are (hdll nand2_8 at tt, every pick equal).
+     - ``tests/test_driver.py`` (``test_late_pick_runs_again_alone``, ``test_pick_that_never_settles``)

@@ -20,7 +20,7 @@ A missing file, a line that liberty-parser cannot read, and a missing attribute 
 Side states and picks
 ---------------------
 
-The side states of an arc are the levels of the other inputs under which the related pin switches the output, found from the pin's function. Each state has its own sense. The kit's ``when`` conditions do not narrow them, but a ``when`` that names no such state is an error. The states that the tables use are chosen by simulation. For each cell and corner, three ngspice processes, one for each of the smallest, the middle and the largest kit input slew (index points 1, 4 and 7 of 7), run every related pin, state and output edge into a lumped load at the middle and at the largest point of the kit's load index. Each copy gives its 50% delay, its 20-80% output time and the peak current into its load (the load times the steepest slope of the output). A copy that does not settle within 1% of its final rail doubles the window, at most three times, and a crossing that is not found is an error that names the cell, the arc and the corner.
+The side states of an arc are the levels of the other inputs under which the related pin switches the output, found from the pin's function. Each state has its own sense. The kit's ``when`` conditions do not narrow them, but a ``when`` that names no such state is an error. The states that the tables use are chosen by simulation. For each cell and corner, three ngspice processes, one for each of the smallest, the middle and the largest kit input slew (index points 1, 4 and 7 of 7), run every related pin, state and output edge into a lumped load at the middle and at the largest point of the kit's load index. Each copy gives its 50% delay, its 20-80% output time and the peak current into its load (the load times the steepest slope of the output). The delay may be negative, because at the largest slew a fast cell's output can cross half supply before its input does (hdll a21oi_4 at ff), so the output's crossing is sought from the start of the ramp. The window runs 3 ns past the longest ramp. The copies that have not settled within 1% of their final rail run again alone in one more process with the window doubled, at most four times, and a crossing that is not found is an error that names the cell, the arc and the corner.
 
 .. list-table::
    :header-rows: 1
@@ -85,7 +85,7 @@ The stage count is decided per arc from the netlist, never by a list of cells. T
 
 A two-stage arc is modelled as two nodes. The internal node's pieces are joined into one node of a copy of the extracted subcircuit, which carries the node as one more port (the resistors and capacitors between its pieces are dropped). The first stage is tabled as a single-stage cell is, but into the held internal node: 15 copies with the node held at the 15 voltages while the related pin ramps, and the output fixed at the rail it starts from. The output stage is one DC table of the current into the output against the internal node's voltage and the output's, 37 by 37 points from a tenth of VDD below ground to a tenth above VDD, from one ngspice process of 37 ``dc`` sweeps (``decks/driver/stage.sp``), with the inputs that reach the stage only through the internal node tied low. The table is interpolated bilinearly and extends its outermost slopes, and its sense (inverting or not) gives the internal node's edge.
 
-Constant capacitances join the two nodes: the internal node to ground, the internal node to the output (the Miller capacitance) and the output to ground. They are measured with the same joined netlist (``decks/driver/stage_caps.sp``), in both final states of the arc's related pin, by the up and down sweeps of 200 ps that the output capacitance uses. The output is swept with the internal node held at either rail, which gives the output's total on its own source and the Miller capacitance on the held node's source, and the internal node is swept with the output held at either rail, which gives the internal node's total on its own source and, on the held output's source, the coupling that the output sees from the internal node. The two couplings differ. A MOS device's channel charge at its drain answers its gate more than its gate's charge answers the drain, and the output devices of mux2_8 pass through their linear region when the internal node sweeps, so the second reads larger (see Figures). The capacitance matrix of the two nodes is therefore not symmetric. The deck carries the Miller capacitance as a capacitor, with each node's capacitance to ground its total less the Miller capacitance, and the source adds the rest of the output's coupling from the internal node as one entry of the solver's capacitance matrix (``transcapacitance_f``). Every figure is the mean over both input states and both rails of the held node, so its dependence on bias is not modelled. For hdll mux2_8 at tt, with the internal node held at ground and the output swept, the Miller capacitance reads 4.05 fF, and the charge into the held node's source while the output ramps once through the same band, less the source's resting current, gives 3.95 fF (``tests/test_stages.py``).
+Constant capacitances join the two nodes: the internal node to ground, the internal node to the output (the Miller capacitance) and the output to ground. They are measured with the same joined netlist (``decks/driver/stage_caps.sp``), in both final states of the arc's related pin, by the up and down sweeps of 200 ps that the output capacitance uses. The output is swept with the internal node held at either rail, which gives the output's total on its own source and the Miller capacitance on the held node's source, and the internal node is swept with the output held at either rail, which gives the internal node's total on its own source and, on the held output's source, the coupling that the output sees from the internal node. The two couplings differ. A MOS device's channel charge at its drain answers its gate more than its gate's charge answers the drain, and the output devices of mux2_8 pass through their linear region when the internal node sweeps, so the second reads larger (see Figures). The capacitance matrix of the two nodes is therefore not symmetric. The deck carries the Miller capacitance as a capacitor, with each node's capacitance to ground its total less the Miller capacitance, and the source adds the rest of the output's coupling from the internal node as one entry of the solver's capacitance matrix (``transcapacitance_f``). Every figure is the mean over both input states and both rails of the held node, so its dependence on bias is not modelled. For hdll mux2_8 at tt, with the internal node held at ground and the output swept, the Miller capacitance reads 4.05 fF, and the charge into the held node's source while the output ramps once through the same band, less the source's resting current, gives 3.95 fF. The other way round, with the output held at ground, the sweep reads 5.96 fF and one ramp of the internal node 6.08 fF, once the output stage's DC current at each voltage of the node is taken off the held output's current (``tests/test_stages.py``).
 
 In the solver the first stage's tables drive the internal node as ``DriverSource`` drives an output, the output stage's table drives the output from both node voltages, and the one-way coupling joins the capacitance matrix (``TwoStageSource``). The two nodes are solved together by bordering: the factored network gives both nodes' open-circuit voltages and their responses to a unit current at each, and Newton on the two currents, with the 2 by 2 Jacobian of the tables, settles them, with the iteration limit, the step halving and the errors of the single node. The operating point starts Newton at the levels where the tables' currents are zero before the first edge, because from zero it followed the first stage's nearly flat pull-up below ground to a root 27 V outside the rails (``tests/test_solver.py``).
 
@@ -127,7 +127,7 @@ Builds
 Figures
 -------
 
-The sign-off of the repair's work tree (``signoff run signoff/parload.toml`` after ``parload run --sample``, every ngspice run in the kit's ngspice mode) gives the following worst errors of the solver with the driver tables against ngspice of the extracted cell, over every case, line and edge:
+The sign-off in the CI run of commit caf9073 (``signoff run signoff/parload.toml`` after ``parload run --sample`` on a fresh clone, two cores) gives the following worst errors of the solver with the driver tables against ngspice of the extracted cell, over every case, line and edge:
 
 .. list-table::
    :header-rows: 1
@@ -150,10 +150,10 @@ The sign-off of the repair's work tree (``signoff run signoff/parload.toml`` aft
    * - hdll xor2_1
      - ss
      - -1.23%
-     - -4.21%
+     - -4.22%
      - +1.71%
      - +3.52%
-     - 4.21
+     - 4.22
    * - hdll xor2_1
      - ff
      - -0.86%
@@ -164,8 +164,8 @@ The sign-off of the repair's work tree (``signoff run signoff/parload.toml`` aft
    * - hdll nand2_8
      - tt
      - -3.39%
-     - -2.31%
-     - +0.25%
+     - -2.30%
+     - +0.24%
      - -2.87%
      - 3.39
    * - hdll nand2_8
@@ -173,20 +173,20 @@ The sign-off of the repair's work tree (``signoff run signoff/parload.toml`` aft
      - -4.71%
      - -2.00%
      - +0.45%
-     - +2.94%
+     - +2.95%
      - 4.71
    * - hdll nand2_8
      - ff
-     - -2.67%
+     - -2.66%
      - -2.47%
-     - +0.21%
+     - +0.20%
      - -2.99%
      - 2.99
    * - hd nand2_8
      - tt
-     - -3.02%
+     - -3.01%
      - -1.91%
-     - +0.17%
+     - -0.17%
      - +3.78%
      - 3.78
    * - hd nand2_8
@@ -194,8 +194,217 @@ The sign-off of the repair's work tree (``signoff run signoff/parload.toml`` aft
      - -4.13%
      - +2.31%
      - +0.29%
-     - +5.35%
-     - 5.35
+     - +5.30%
+     - 5.30
+   * - hd nand2_8
+     - ff
+     - -3.05%
+     - -2.01%
+     - -0.19%
+     - +3.18%
+     - 3.18
+   * - hdll mux2_8
+     - tt
+     - -6.52%
+     - +6.24%
+     - -1.40%
+     - -6.32%
+     - 6.52
+   * - hdll mux2_8
+     - ss
+     - -6.76%
+     - +9.48%
+     - -1.84%
+     - -9.01%
+     - 9.48
+   * - hdll mux2_8
+     - ff
+     - -6.04%
+     - +1.79%
+     - +1.21%
+     - +4.19%
+     - 6.04
+
+hdll mux2_8 is the two-stage driver. Its worst figure is the falling edge of the em case into 200 um of met2 at every corner: the far end falls early (delay -6.52%, -6.76% and -6.04%) and, at ss, more slowly than ngspice's (slew +9.48%), within the bound of 10% and outside the aim of 5%. Its capacitances, the mean of the readings in both states and at both rails, are 20.87, 17.70 and 22.51 fF from the internal node to ground, 3.68, 3.16 and 3.97 fF of Miller capacitance, 4.99, 5.93 and 4.35 fF from the output to ground, and 6.29, 4.96 and 7.03 fF of coupling from the internal node into the output, at tt, ss and ff. The single-stage cells read as in the CI run of commit 7e9f39d, whose tables used the fixed window of 1.5 ns: no error of any case, line and figure moved by more than 0.14 percentage points (hdll xor2_1's rising delay into 1 mm of met1 at ff, +0.17% then +0.03%), and ``worst_pct`` by 0.045 at most (hd nand2_8 at ss). Every line converged at 8 segments except hdll nand2_8's em case into 1 mm of met1 at ss, which took 16.
+
+In the CI run of commit caf9073 the CI sample's driver stage, with hdll mux2_8 among the bench cells, took 958 runs in 79 ngspice processes and 569.1 core-s at tt, 985 runs in 92 processes and 942.5 core-s at ss, and 986 runs in 83 processes and 621.3 core-s at ff, picks, tables and capacitances together. Of these, the run folders of hdll mux2_8 account for about 240, 511 and 306 s (the time from each deck to its last output, summed over its folders). The CI run of commit 7e9f39d, whose tables used the fixed window and whose late picks ran again with all the others, took 336.3, 527.1 and 430.0 core-s for the three single-stage bench cells. That CI run took 57 min 3 s on two cores: 2,480 s for the sample build, 420 s for the tests and 522 s for the sign-off, against 47 min 28 s (2,022, 442 and 384 s) for commit 7e9f39d.
+
+On hdll xor2_1 at tt (``tests/test_cellwire.py``), the average current into 1 mm of met1 is 14.377 uA in the solver and 14.369 uA in ngspice against 14.341 uA for 2 C V over the 51.47 ns window (C = 205.04 fF), +0.25% and +0.20%. The same case with each edge's table replaced by the other edge's, mirrored, reads -68.7% on the rising far-end slew. The settled table current at half supply agrees with an operating point of the cell within 0.01% on both edges (``tests/test_driver.py``).
+
+The full build's driver stage on the work tree of commit caf9073 with the comparison's suspects (``parload run --stage driver`` in a fresh build folder, six cores; the comparisons ran again in the same folder once the single-stage suspect was given a pulse of its own) gives, worst over every case, line and edge, with the single-stage model of the same cases beside mux2_8's figure:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 12 12 12 12 22
+
+   * - Cell
+     - Corner
+     - Delay
+     - Slew
+     - RMS
+     - Peak
+     - ``worst_pct``
+   * - hdll a21oi_4
+     - tt
+     - +4.37%
+     - -1.19%
+     - +0.88%
+     - +5.83%
+     - 5.83
+   * - hdll a21oi_4
+     - ss
+     - +3.44%
+     - +2.28%
+     - +1.28%
+     - -3.76%
+     - 3.76
+   * - hdll a21oi_4
+     - ff
+     - -4.14%
+     - -0.99%
+     - +0.72%
+     - +5.39%
+     - 5.39
+   * - hdll mux2_8
+     - tt
+     - -6.52%
+     - +6.24%
+     - -1.40%
+     - -6.32%
+     - 6.52 (one stage 17.80)
+   * - hdll mux2_8
+     - ss
+     - -6.76%
+     - +9.48%
+     - -1.84%
+     - -9.01%
+     - 9.48 (one stage 37.78)
+   * - hdll mux2_8
+     - ff
+     - -6.04%
+     - +1.79%
+     - +1.21%
+     - +4.19%
+     - 6.04 (one stage 15.44)
+   * - hdll xor2_1
+     - tt
+     - -0.87%
+     - -1.41%
+     - +0.60%
+     - +3.27%
+     - 3.27
+   * - hdll xor2_1
+     - ss
+     - -1.23%
+     - -4.22%
+     - +1.71%
+     - +3.52%
+     - 4.22
+   * - hdll xor2_1
+     - ff
+     - -0.86%
+     - -1.00%
+     - +0.37%
+     - +2.70%
+     - 2.70
+   * - hdll nand2_8
+     - tt
+     - -3.39%
+     - -2.30%
+     - +0.24%
+     - -2.87%
+     - 3.39
+   * - hdll nand2_8
+     - ss
+     - -4.71%
+     - -2.00%
+     - +0.45%
+     - +2.95%
+     - 4.71
+   * - hdll nand2_8
+     - ff
+     - -2.66%
+     - -2.47%
+     - +0.20%
+     - -2.99%
+     - 2.99
+   * - hd a21oi_4
+     - tt
+     - -3.73%
+     - +0.83%
+     - +0.61%
+     - +5.37%
+     - 5.37
+   * - hd a21oi_4
+     - ss
+     - +3.58%
+     - +2.44%
+     - +1.00%
+     - -3.76%
+     - 3.76
+   * - hd a21oi_4
+     - ff
+     - -3.17%
+     - +1.21%
+     - +0.56%
+     - +4.07%
+     - 4.07
+   * - hd mux2_8
+     - tt
+     - -5.91%
+     - +6.34%
+     - -1.63%
+     - -6.31%
+     - 6.34 (one stage 15.44)
+   * - hd mux2_8
+     - ss
+     - -5.71%
+     - +8.20%
+     - -2.06%
+     - -7.43%
+     - 8.20 (one stage 32.67)
+   * - hd mux2_8
+     - ff
+     - -5.25%
+     - +2.45%
+     - +1.03%
+     - +4.08%
+     - 5.25 (one stage 12.80)
+   * - hd xor2_1
+     - tt
+     - -0.92%
+     - -1.66%
+     - +0.59%
+     - +2.68%
+     - 2.68
+   * - hd xor2_1
+     - ss
+     - -1.06%
+     - -4.07%
+     - +1.64%
+     - +3.64%
+     - 4.07
+   * - hd xor2_1
+     - ff
+     - -0.82%
+     - +0.82%
+     - -0.31%
+     - +2.21%
+     - 2.21
+   * - hd nand2_8
+     - tt
+     - -3.01%
+     - -1.91%
+     - -0.17%
+     - +3.78%
+     - 3.78
+   * - hd nand2_8
+     - ss
+     - -4.13%
+     - +2.31%
+     - +0.29%
+     - +5.30%
+     - 5.30
    * - hd nand2_8
      - ff
      - -3.05%
@@ -204,74 +413,59 @@ The sign-off of the repair's work tree (``signoff run signoff/parload.toml`` aft
      - +3.18%
      - 3.18
 
-The tt rows are the same as in the CI runs made before the kit's ngspice mode. At ss and ff the largest change of ``worst_pct`` is that of hdll xor2_1 at ss, which read 3.51 in the CI run of commit 60a3755 without the kit's init. Every line converged at 8 segments except hdll nand2_8's em case into 1 mm of met1 at ss, which took 16. The driver tables were in the build's cache, so each bench ran only its reference runs (12 processes for xor2_1, whose slow cases split by edge, and 6 for each nand2_8).
+Both mux2_8 cells pass at every corner, and none is left out. The single-stage model reads 15.44% to 37.78% on the same cases, its far end falling faster and with a higher peak current, as before. The two-stage model's largest errors lie on the falling output into 200 um of met2: the far end falls early (delay -5.25% to -6.76%), and at ss more slowly than ngspice's (slew +8.20% and +9.48%) with a lower peak (-7.43% and -9.01%). The a21oi_4 cells, single-stage, read 3.76% to 5.83%.
 
-In the CI run of commit 9281354, every ngspice run in the kit's mode, the CI sample's driver stage took 484 runs in 40 ngspice processes and 437.6 core-s at tt, 580 runs in 49 processes and 668.7 core-s at ss, and 488 runs in 41 processes and 459.8 core-s at ff, picks, tables and capacitances together. The driver stage of the full build of the repair is counted at the end of this section.
-
-On hdll xor2_1 at tt (``tests/test_cellwire.py``), the average current into 1 mm of met1 is 14.377 uA in the solver and 14.369 uA in ngspice against 14.341 uA for 2 C V over the 51.47 ns window (C = 205.04 fF), +0.25% and +0.20%. The same case with each edge's table replaced by the other edge's, mirrored, reads -68.7% on the rising far-end slew. The settled table current at half supply agrees with an operating point of the cell within 0.01% on both edges (``tests/test_driver.py``).
-
-The full build (``scripts/benchmark.py --stage driver`` on commit de943a2, a fresh build folder, six cores) gives at tt, worst over every case, line and edge:
+Each named suspect was measured on every two-stage case, as its own error against the same ngspice reference (``build/driver/cellwire_suspects.md``), worst per figure over cases and lines:
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 14 14 14 14 20
+   :widths: 18 8 20 18 18 18
 
    * - Cell
-     - Delay
-     - Slew
-     - RMS
-     - Peak
-     - ``worst_pct``
-   * - hdll a21oi_4
-     - +4.37%
-     - -1.20%
-     - +0.89%
-     - +5.83%
-     - 5.83
+     - Corner
+     - Two-stage model
+     - Mesh joined in ngspice
+     - One reciprocal Miller capacitor
+     - One stage
    * - hdll mux2_8
-     - -3.84%
-     - -14.69%
-     - +3.65%
-     - +17.80%
-     - 17.80, left out
-   * - hdll xor2_1
-     - -0.87%
-     - -1.41%
-     - +0.60%
-     - +3.27%
-     - 3.27
-   * - hdll nand2_8
-     - -3.39%
-     - -2.31%
-     - +0.25%
-     - -2.87%
-     - 3.39
-   * - hd a21oi_4
-     - -3.73%
-     - +0.83%
-     - +0.62%
-     - +5.37%
-     - 5.37
+     - tt
+     - delay -6.52%, slew +6.24%, peak -6.32%
+     - delay -3.00%, slew -3.17%, peak +3.83%
+     - delay -6.92%, slew +6.85%, peak -6.58%
+     - delay -3.84%, slew -14.69%, peak +17.80%
+   * - hdll mux2_8
+     - ss
+     - delay -6.76%, slew +9.48%, peak -9.01%
+     - delay -2.39%, slew -1.56%, peak +1.42%
+     - delay -6.91%, slew +10.82%, peak -9.50%
+     - delay -4.29%, slew -26.10%, peak +37.78%
+   * - hdll mux2_8
+     - ff
+     - delay -6.04%, slew +1.79%, peak +4.19%
+     - delay -3.05%, slew -4.10%, peak +4.76%
+     - delay -6.49%, slew +2.06%, peak +4.08%
+     - delay -4.33%, slew -12.29%, peak +15.44%
    * - hd mux2_8
-     - -3.36%
-     - -12.63%
-     - +2.92%
-     - +15.42%
-     - 15.42, left out
-   * - hd xor2_1
-     - -0.92%
-     - -1.67%
-     - +0.59%
-     - +2.68%
-     - 2.68
-   * - hd nand2_8
-     - -3.02%
-     - -1.91%
-     - +0.17%
-     - +3.78%
-     - 3.78
+     - tt
+     - delay -5.91%, slew +6.34%, peak -6.31%
+     - delay -2.65%, slew -3.43%, peak +4.06%
+     - delay -6.34%, slew +6.87%, peak -6.52%
+     - delay -3.36%, slew -12.64%, peak +15.44%
+   * - hd mux2_8
+     - ss
+     - delay -5.71%, slew +8.20%, peak -7.43%
+     - delay -2.31%, slew -1.66%, peak +1.53%
+     - delay -5.87%, slew +9.27%, peak -7.88%
+     - delay -3.85%, slew -23.00%, peak +32.67%
+   * - hd mux2_8
+     - ff
+     - delay -5.25%, slew +2.45%, peak +4.08%
+     - delay -2.52%, slew -4.13%, peak +4.86%
+     - delay -5.74%, slew +2.70%, peak +4.01%
+     - delay -3.85%, slew -10.46%, peak +12.80%
 
-The full build of the repair, every ngspice run in the kit's ngspice mode, gives the same tt rows, and its bench cells at ss and ff read as in the sign-off table above. Both mux2_8 cells miss into 200 um of met2, on the peak current of the window and on the falling far-end slew (-14.69% and -12.63%), where the solver's far end falls faster than ngspice's. Both are left out at tt and stand on ``signoff/pending`` with their figures. ``simulate_caps`` run on hdll mux2_8's slow case with the sweep set to 200, 50 and 20 ps, outside the build, gives an output capacitance of 13.1 fF (rising) and 17.2 fF (falling), 8.8 and 8.6 fF, and 6.8 and 6.5 fF, so its output stage answers the slope of its own output, which a table taken at held voltages does not hold. The cause is not settled.
+Joining the internal node's mesh, as the model does, moves ngspice's own far-end delay by -2.3% to -3.1% and its peak current by +1.4% to +4.9%, so about half of the model's early falling delay is the joined mesh, while the model's peak current errs the other way. Against one reciprocal Miller capacitor, the one-way coupling from the internal node into the output takes 0.1 to 1.3 points off every worst figure but the ff peak, which it moves by 0.1 points the other way. The extraction couples the output to signal nets other than the internal node by 0.0095 fF in hdll and 0.0096 fF in hd, of 1.79 and 1.70 fF of its coupling capacitors, and the internal node to the select's inverted node (sb, a_1259_199 in hd) by 0.23 and 0.21 fF, of 1.77 and 1.65 fF to all other signal nets, beside about 20 fF to ground; the coupling that the model leaves out is that small. What remains is the capacitances' dependence on bias, which constant capacitors do not follow and which no run here measures (``plan:0.2:stage_charge_table``).
 
-The driver stage of the full build of the repair (``parload run`` on six cores) took 8,028 runs in 612 transients and 252 ngspice processes, 8,220 core-s, at tt (eight cells, with the cellwire comparison of each), 2,308 runs in 185 transients and 89 processes, 1,931 core-s, at ss and 2,212 runs in 176 transients and 80 processes, 1,622 core-s, at ff (three bench cells). The product plan at tt was 6,345 runs in 423 transients and 63 processes, against the plan's estimate of about 2,200 runs a corner: the two voltages past the rails, every state that is slowest somewhere, and the EM tables add to it. The cellwire comparison simulates its own single-slew tables beside the product's seven-slew ones.
+xor2_1's output stage is gated by its nor node beside A and B, so it keeps the single-stage model. With the nor node held and the output swept, in both final states of its EM pin and state, the Miller capacitance from that node to the output reads 0.58, 0.48 and 0.64 fF in hdll (inor) and 0.55, 0.45 and 0.59 fF in hd (a_35_297) at tt, ss and ff, and with the node swept and the output held the coupling reads up to 1.28 fF (hdll, ff). Its cellwire figures are within 4.22% at every corner.
 
+``scripts/benchmark.py --stage window --corner tt`` (on the work tree of commit caf9073, two cores) built the product tables of hdll nand2_8 and hdll xor2_1 at tt in 678.3 core-s with the fixed window and in 523.8 core-s with the window from the cell's settling (77%). nand2_8 fell from 503.5 to 329.1 core-s, and xor2_1 rose from 174.8 to 194.7, because the window that its output's delay gives is shorter than its nor node's settling and 240 of its 1,080 runs ran again. The largest difference of any table from its fixed-window twin was 0.239% of its peak (xor2_1, B rise to X fall with A high, at the fourth kit slew), within the aim of 0.5%. The aim of half the core-seconds is not met.

@@ -275,9 +275,9 @@ def test_two_stage_budgets_add_the_stage_and_the_suspects(monkeypatch):
     assert cellwire.prepare_budget(driver, CASES) == (8 + 4, 98 + 2 * 45)
     monkeypatch.setattr(cellwire, "cases", lambda driver: CASES)
     assert cellwire.compare_budget(driver) == (12 + 6, 188 + 12)
-    # and each case a reference of the joined netlist on each line, and each state and slew its single-stage
-    # tables of both edges
-    assert cellwire.compare_budget(driver, suspects=True) == (12 + 12 + 6, 188 + 24 + 90)
+    # and each case a reference of the joined netlist and one of the single-stage model on each line, and each
+    # state and slew its single-stage tables of both edges
+    assert cellwire.compare_budget(driver, suspects=True) == (12 + 18 + 6, 188 + 36 + 90)
 
 
 @pytest.mark.parametrize("cell, expected", [("sky130_fd_sc_hdll__xor2_1", (3, 48)),

@@ -252,9 +252,9 @@ def converge(folder: Path, layer, spec: dict, width: float, spacing: float, driv
         segments *= 2
 
 
-def suspect_errors(folder: Path, driver: CellDriver, case: Case, two_stage: TwoStage, cout_f: float, load_f: float,
-                   points, stop_s: float, step_s: float, max_step_s: float, reference: dict,
-                   count: spice.RunCount | None, swept_cout_f: float) -> dict:
+def suspect_errors(folder: Path, driver: CellDriver, case: Case, spec: dict, build: Path, two_stage: TwoStage,
+                   cout_f: float, load_f: float, points, stop_s: float, step_s: float, max_step_s: float,
+                   reference: dict, count: spice.RunCount | None) -> dict:
     """Named causes of a two-stage residual, each as its own error against the reference: ngspice of the cell
     with its internal node's pieces joined (the model's joined mesh), the solver with one reciprocal Miller
     capacitor, without the larger coupling that the output sees from the internal node, and the single-stage
@@ -280,25 +280,23 @@ def suspect_errors(folder: Path, driver: CellDriver, case: Case, two_stage: TwoS
         found["miller_reciprocal"] = error_pct(figures(wave, vdd, case, derate), reference, judged(case))
 
     # the single-stage model of the same case, its tables taken with the output held and its output
-    # capacitance from the free sweep
-    tables = tables_for(driver, case.related_pin, case.state, [case.slot], count)
-    single = folder / "one_stage"
-    single.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(folder / "line.sp", single / "line.sp")
-    wave = run_solver(single, single / "line.sp", driver, case, solver_tables(tables, case, points[3][0]), swept_cout_f,
-                      load_f, points, stop_s, step_s, max_step_s)
-    found["one_stage"] = error_pct(figures(wave, vdd, case, derate), reference, judged(case))
+    # capacitance from the free sweep; its tables settle later, so it runs as a comparison of its own
+    single = compare_case(driver, case, spec, build, folder / "one_stage", count, single=True)
+    found["one_stage"] = single["error_pct"]
     return found
 
 
 def compare_case(driver: CellDriver, case: Case, spec: dict, build: Path, folder: Path,
-                 count: spice.RunCount | None = None, tables: dict | None = None, suspects: bool = False) -> dict:
+                 count: spice.RunCount | None = None, tables: dict | None = None, suspects: bool = False,
+                 single: bool = False) -> dict:
+    """The solver with the case's driver against ngspice of the cell on one line; single takes a two-stage
+    case's single-stage tables."""
     setting = driver.setting
     vdd = setting.vdd
     derate = driver.kit.slew_derate
     related_levels = dict(case.state.levels)
     two_stage = None
-    if driver.two_stage(case.related_pin):
+    if driver.two_stage(case.related_pin) and not single:
         two_stage = two_stage_for(driver, case.related_pin, case.state, [case.slot], count)
         tables = two_stage.first
     else:
@@ -348,8 +346,8 @@ def compare_case(driver: CellDriver, case: Case, spec: dict, build: Path, folder
     name, value = worst(errors)
     found = {}
     if suspects and two_stage is not None:
-        found = suspect_errors(folder, driver, case, two_stage, cout, load_f, points, stop_s, step, max_step,
-                               reference_figures, count, swept_cout)
+        found = suspect_errors(folder, driver, case, spec, build, two_stage, cout, load_f, points, stop_s, step,
+                               max_step, reference_figures, count)
     return {
         "suspects_pct": found,
         "case": case.name, "line": spec["name"], "arc": arcs[0].label, "slew_s": driver.slews[case.related_pin][case.slot],
@@ -482,12 +480,13 @@ def prepare_budget(driver: CellDriver, chosen: list[Case]) -> tuple[int, int]:
 
 def compare_budget(driver: CellDriver, suspects: bool = False) -> tuple[int, int]:
     """Processes and runs of compare_cell with nothing in the cache and no hold doubled; each reference is one
-    process of both edges, and a two-stage case with its suspects has a second one and single-stage tables."""
+    process of both edges, and a two-stage case with its suspects has two more and single-stage tables."""
     chosen = cases(driver)
     processes, runs = prepare_budget(driver, chosen)
     references = len(chosen) * len(LINES)
     if suspects:
-        references += sum(len(LINES) for case in chosen if driver.two_stage(case.related_pin))
+        # the joined netlist's reference and the single-stage model's own
+        references += 2 * sum(len(LINES) for case in chosen if driver.two_stage(case.related_pin))
         # and the single-stage tables of each two-stage state and slew
         single = {(case.related_pin, case.state, case.slot) for case in chosen if driver.two_stage(case.related_pin)}
         processes += len(EDGES) * len(single)

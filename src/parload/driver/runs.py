@@ -475,6 +475,20 @@ def simulate_picks(setting: Setting, cases: list[tuple[Arc, float, float, float]
 
 # capacitances
 
+def band_capacitance(time_s: np.ndarray, current: np.ndarray, up_s: float, vdd: float, sign: float) -> float:
+    """From one up and down sweep of SWEEP_S each starting at up_s: the swept node's own capacitance with sign
+    -1 (the source charges it), a held neighbour's coupling with sign +1."""
+    rate = vdd / SWEEP_S
+    top, down = up_s + SWEEP_S, up_s + 2 * SWEEP_S
+    rising = (time_s >= up_s) & (time_s <= top)
+    falling = (time_s >= top) & (time_s <= down)
+    band = np.linspace(CAP_BAND[0] * vdd, CAP_BAND[1] * vdd, 41)
+    up_current = np.interp(band, (time_s[rising] - up_s) * rate, current[rising])
+    v_down = vdd - (time_s[falling] - top) * rate
+    down_current = np.interp(band, v_down[::-1], current[falling][::-1])
+    return float(np.mean(sign * (up_current - down_current) / (2.0 * rate)))
+
+
 def simulate_caps(setting: Setting, outputs: list[Arc], inputs: list[tuple[str, dict[str, int]]],
                   count: spice.RunCount | None = None) -> tuple[dict[str, float], dict[str, float]]:
     """Output capacitance in the final state of each arc, by an up and down sweep of the held output; input
@@ -526,17 +540,8 @@ def simulate_caps(setting: Setting, outputs: list[Arc], inputs: list[tuple[str, 
         wave = _read(setting, folder / "caps.data", [], sources, item)
 
         outputs_f = {}
-        rate = vdd / SWEEP_S
-        band = np.linspace(CAP_BAND[0] * vdd, CAP_BAND[1] * vdd, 41)
         for index, arc in enumerate(outputs):
-            current = wave.current(f"vo{index}")
-            rising = (wave.time_s >= up) & (wave.time_s <= top)
-            falling = (wave.time_s >= top) & (wave.time_s <= down)
-            v_up = (wave.time_s[rising] - up) * rate
-            v_down = vdd - (wave.time_s[falling] - top) * rate
-            up_current = np.interp(band, v_up, current[rising])
-            down_current = np.interp(band, v_down[::-1], current[falling][::-1])
-            capacitance = float(np.mean((down_current - up_current) / (2.0 * rate)))
+            capacitance = band_capacitance(wave.time_s, wave.current(f"vo{index}"), up, vdd, -1.0)
             if not (math.isfinite(capacitance) and capacitance > 0):
                 raise DriverError(f"{setting.what(item)}: output capacitance of {arc.label} is {capacitance:.4g} F")
             outputs_f[arc.label] = capacitance

@@ -7,7 +7,8 @@ import numpy as np
 
 from parload import spice
 from parload.driver.runs import (CAP_BAND, DECKS, HOLD_S, RELTOL, START_S, SWEEP_S, DriverError, Setting, _run,
-                                 cache_key, cache_path, instance, key_lock, max_step, number, side_nodes)
+                                 band_capacitance, cache_key, cache_path, instance, key_lock, max_step, number,
+                                 side_nodes)
 from parload.driver.table import OutputStage, StageCaps, TableError
 
 STAGE_TEMPLATE = DECKS / "stage.sp"
@@ -99,20 +100,6 @@ def simulate_stage(held: Setting, node: str, levels: dict[str, int], count: spic
         np.savez(temporary, gate=stage.gate_volts, out=stage.out_volts, current=stage.current_a)
         temporary.replace(path)
         return stage
-
-
-def band_capacitance(time_s: np.ndarray, current: np.ndarray, up_s: float, vdd: float, sign: float) -> float:
-    """From one up and down sweep of SWEEP_S each starting at up_s: the swept node's own capacitance with sign
-    -1 (the source charges it), a held neighbour's coupling with sign +1."""
-    rate = vdd / SWEEP_S
-    top, down = up_s + SWEEP_S, up_s + 2 * SWEEP_S
-    rising = (time_s >= up_s) & (time_s <= top)
-    falling = (time_s >= top) & (time_s <= down)
-    band = np.linspace(CAP_BAND[0] * vdd, CAP_BAND[1] * vdd, 41)
-    up_current = np.interp(band, (time_s[rising] - up_s) * rate, current[rising])
-    v_down = vdd - (time_s[falling] - top) * rate
-    down_current = np.interp(band, v_down[::-1], current[falling][::-1])
-    return float(np.mean(sign * (up_current - down_current) / (2.0 * rate)))
 
 
 def simulate_stage_caps(held: Setting, node: str, level_sets: list[dict[str, int]],
