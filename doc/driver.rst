@@ -468,4 +468,4 @@ Joining the internal node's mesh, as the model does, moves ngspice's own far-end
 
 xor2_1's output stage is gated by its nor node beside A and B, so it keeps the single-stage model. With the nor node held and the output swept, in both final states of its EM pin and state, the Miller capacitance from that node to the output reads 0.58, 0.48 and 0.64 fF in hdll (inor) and 0.55, 0.45 and 0.59 fF in hd (a_35_297) at tt, ss and ff, and with the node swept and the output held the coupling reads up to 1.28 fF (hdll, ff). Its cellwire figures are within 4.22% at every corner.
 
-``scripts/benchmark.py --stage window --corner tt`` (on the work tree of commit caf9073, two cores) built the product tables of hdll nand2_8 and hdll xor2_1 at tt in 678.3 core-s with the fixed window and in 523.8 core-s with the window from the cell's settling (77%). nand2_8 fell from 503.5 to 329.1 core-s, and xor2_1 rose from 174.8 to 194.7, because the window that its output's delay gives is shorter than its nor node's settling and 240 of its 1,080 runs ran again. The largest difference of any table from its fixed-window twin was 0.239% of its peak (xor2_1, B rise to X fall with A high, at the fourth kit slew), within the aim of 0.5%. The aim of half the core-seconds is not met.
+``scripts/benchmark.py --stage window --corner tt`` (on the work tree of commit caf9073, two cores) built the product tables of hdll nand2_8 and hdll xor2_1 at tt in 678.3 core-s with the fixed window and in 523.8 core-s with the window from the cell's settling (77%). nand2_8 fell from 503.5 to 329.1 core-s, and xor2_1 rose from 174.8 to 194.7, because the window that its output's delay gives is shorter than its nor node's settling and 240 of its 1,080 runs ran again. The largest difference of any table from its fixed-window twin was 0.239% of its peak (xor2_1, B rise to X fall with A high, at the fourth kit slew), within the aim of 0.5%. At ss (``--corner ss``, the same tree and cores) the two cells took 905.9 core-s with the fixed window and 765.1 core-s from the settling (84%): nand2_8 587.4 and 434.0, xor2_1 318.5 and 331.1. The largest difference there was 0.272% (the same arc at the first kit slew). The aim of half the core-seconds is not met. The window that a pick gives follows the output into a load, and xor2_1's held current follows its nor node, which settles later.
