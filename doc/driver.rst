@@ -225,7 +225,7 @@ The sign-off in the CI run of commit caf9073 (``signoff run signoff/parload.toml
      - +4.19%
      - 6.04
 
-hdll mux2_8 is the two-stage driver. Its worst figure is the falling edge of the em case into 200 um of met2 at every corner: the far end falls early (delay -6.52%, -6.76% and -6.04%) and, at ss, more slowly than ngspice's (slew +9.48%), within the bound of 10% and outside the aim of 5%. Its capacitances, the mean of the readings in both states and at both rails, are 20.87, 17.70 and 22.51 fF from the internal node to ground, 3.68, 3.16 and 3.97 fF of Miller capacitance, 4.99, 5.93 and 4.35 fF from the output to ground, and 6.29, 4.96 and 7.03 fF of coupling from the internal node into the output, at tt, ss and ff. The single-stage cells read as in the CI run of commit 7e9f39d, whose tables used the fixed window of 1.5 ns: no error of any case, line and figure moved by more than 0.14 percentage points (hdll xor2_1's rising delay into 1 mm of met1 at ff, +0.17% then +0.03%), and ``worst_pct`` by 0.045 at most (hd nand2_8 at ss). Every line converged at 8 segments except hdll nand2_8's em case into 1 mm of met1 at ss, which took 16.
+hdll mux2_8 is the two-stage driver. Its worst figure is the falling edge of the em case into 200 um of met2 at every corner: the far end falls early (delay -6.52%, -6.76% and -6.04%) and, at ss, more slowly than ngspice's (slew +9.48%), within the bound of 10% and outside the aim of 5%. Its capacitances in the state of its slow case, each the mean of the readings in both final input states and at both rails, are 20.87, 17.70 and 22.51 fF from the internal node to ground, 3.68, 3.16 and 3.97 fF of Miller capacitance, 4.99, 5.93 and 4.35 fF from the output to ground, and 6.29, 4.96 and 7.03 fF of coupling from the internal node into the output, at tt, ss and ff. In the full build, over every two-stage state, the Miller capacitance reads 3.63 to 3.68, 3.12 to 3.16 and 3.92 to 3.97 fF in hdll, and 3.41 to 3.46, 2.97 to 3.01 and 3.59 to 3.64 fF in hd, at tt, ss and ff. The single-stage cells read as in the CI run of commit 7e9f39d, whose tables used the fixed window of 1.5 ns: no error of any case, line and figure moved by more than 0.14 percentage points (hdll xor2_1's rising delay into 1 mm of met1 at ff, +0.17% then +0.03%), and ``worst_pct`` by 0.045 at most (hd nand2_8 at ss). Every line converged at 8 segments except hdll nand2_8's em case into 1 mm of met1 at ss, which took 16.
 
 In the CI run of commit caf9073 the CI sample's driver stage, with hdll mux2_8 among the bench cells, took 958 runs in 79 ngspice processes and 569.1 core-s at tt, 985 runs in 92 processes and 942.5 core-s at ss, and 986 runs in 83 processes and 621.3 core-s at ff, picks, tables and capacitances together. Of these, the run folders of hdll mux2_8 account for about 240, 511 and 306 s (the time from each deck to its last output, summed over its folders). The CI run of commit 7e9f39d, whose tables used the fixed window and whose late picks ran again with all the others, took 336.3, 527.1 and 430.0 core-s for the three single-stage bench cells. That CI run took 57 min 3 s on two cores: 2,480 s for the sample build, 420 s for the tests and 522 s for the sign-off, against 47 min 28 s (2,022, 442 and 384 s) for commit 7e9f39d.
 
@@ -469,3 +469,5 @@ Joining the internal node's mesh, as the model does, moves ngspice's own far-end
 xor2_1's output stage is gated by its nor node beside A and B, so it keeps the single-stage model. With the nor node held and the output swept, in both final states of its EM pin and state, the Miller capacitance from that node to the output reads 0.58, 0.48 and 0.64 fF in hdll (inor) and 0.55, 0.45 and 0.59 fF in hd (a_35_297) at tt, ss and ff, and with the node swept and the output held the coupling reads up to 1.28 fF (hdll, ff). Its cellwire figures are within 4.22% at every corner.
 
 ``scripts/benchmark.py --stage window --corner tt`` (on the work tree of commit caf9073, two cores) built the product tables of hdll nand2_8 and hdll xor2_1 at tt in 678.3 core-s with the fixed window and in 523.8 core-s with the window from the cell's settling (77%). nand2_8 fell from 503.5 to 329.1 core-s, and xor2_1 rose from 174.8 to 194.7, because the window that its output's delay gives is shorter than its nor node's settling and 240 of its 1,080 runs ran again. The largest difference of any table from its fixed-window twin was 0.239% of its peak (xor2_1, B rise to X fall with A high, at the fourth kit slew), within the aim of 0.5%. At ss (``--corner ss``, the same tree and cores) the two cells took 905.9 core-s with the fixed window and 765.1 core-s from the settling (84%): nand2_8 587.4 and 434.0, xor2_1 318.5 and 331.1. The largest difference there was 0.272% (the same arc at the first kit slew). The aim of half the core-seconds is not met. The window that a pick gives follows the output into a load, and xor2_1's held current follows its nor node, which settles later.
+
+``scripts/benchmark.py --stage driver`` on the work tree of commit 4ebe542 (a fresh build folder, six cores) ran the full build's driver stage, picks, product tables of all eight cells at three corners, the cellwire comparisons and their suspects, in 10,373 runs, 818 transients and 400 ngspice processes, 5,538.0 core-s, at tt, 9,824 runs, 802 transients and 409 processes, 9,154.3 core-s, at ss, and 10,396 runs, 820 transients and 402 processes, 4,730.1 core-s, at ff, 20,260.2 core-s in all with the kit parse. The full build of the repair had taken 8,220 core-s at tt for the same eight cells with their comparisons, and its ss and ff runs covered the three single-stage bench cells alone.
