@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first fifteen cases were found in the plan before design work began. Cases 16 to 19 come from a second reading of the plan and the specification, made without simulation. Cases 20 to 27 come from one reader who was given only the requirements, the plan and the wire model as built (``doc/wire_model.rst``), after the isolated line and the cross-validated split had changed the plan. Cases 28 to 37 come from a second such reader, given the requirements of met2, met3 and the release's proof, the plan and the manual of the three layers. Cases 38 to 47 come from a third, given the requirements of the solver, the plan and the manual of the solver and RC lines (``doc/solver.rst``). Cases 48 to 50 are findings D2, D4 and D5 of the plan's review of the driver and first Liberty issues. Cases 51 to 60 come from a fourth reader, given the requirements of the driver stage, the plan and its review, and the manual of the driver stage (``doc/driver.rst``). Cases 61 to 63 are findings D1, D3 and D4 of the plan's review of the driver and first Liberty issues, as the first Liberty issue meets them. Cases 64 to 73 come from a fifth reader, given the requirements of the first Liberty issue, the plan and the manual of the char stage and the Liberty view (``doc/liberty.rst``). Case 74 was found while reading a figure of that issue's tests. Cases 75 to 83 were found while building xor2_1 into both libraries and its cause study. Cases 84 to 87 are findings E1, E2, E3 and E5 of the plan's review of the limits and buffered-output issues, as the limits issue meets them, cases 88 to 95 were found while building the limits stage, and cases 96 to 105 come from a sixth reader, given the requirements of the limits issue, the plan and the manual of the limits stage (``doc/limits.rst``), case 106 was found in the CI run of the limits issue, case 107 is finding G1 of the plan's fourth review, found by running the sign-off's own decks in the mode its logs name, case 108 was found in the full build that followed its fix, cases 109 to 114 come from one fresh reader, given the requirements of case 108's fix and the plan, case 115 was found while regenerating the grid files, cases 116 to 122 were found while building the two-stage driver of the buffered-output issue (case 116 is the note below finding E5 with finding F2 of the plan's reviews, and row 87 holds E5 itself), cases 123 to 131 come from one fresh reader, given the requirements of the buffered-output issue and the plan, and cases 132 and 133 were found in the full build and the CI run that followed. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
+The first fifteen cases were found in the plan before design work began. Cases 16 to 19 come from a second reading of the plan and the specification, made without simulation. Cases 20 to 27 come from one reader who was given only the requirements, the plan and the wire model as built (``doc/wire_model.rst``), after the isolated line and the cross-validated split had changed the plan. Cases 28 to 37 come from a second such reader, given the requirements of met2, met3 and the release's proof, the plan and the manual of the three layers. Cases 38 to 47 come from a third, given the requirements of the solver, the plan and the manual of the solver and RC lines (``doc/solver.rst``). Cases 48 to 50 are findings D2, D4 and D5 of the plan's review of the driver and first Liberty issues. Cases 51 to 60 come from a fourth reader, given the requirements of the driver stage, the plan and its review, and the manual of the driver stage (``doc/driver.rst``). Cases 61 to 63 are findings D1, D3 and D4 of the plan's review of the driver and first Liberty issues, as the first Liberty issue meets them. Cases 64 to 73 come from a fifth reader, given the requirements of the first Liberty issue, the plan and the manual of the char stage and the Liberty view (``doc/liberty.rst``). Case 74 was found while reading a figure of that issue's tests. Cases 75 to 83 were found while building xor2_1 into both libraries and its cause study. Cases 84 to 87 are findings E1, E2, E3 and E5 of the plan's review of the limits and buffered-output issues, as the limits issue meets them, cases 88 to 95 were found while building the limits stage, and cases 96 to 105 come from a sixth reader, given the requirements of the limits issue, the plan and the manual of the limits stage (``doc/limits.rst``), case 106 was found in the CI run of the limits issue, case 107 is finding G1 of the plan's fourth review, found by running the sign-off's own decks in the mode its logs name, case 108 was found in the full build that followed its fix, cases 109 to 114 come from one fresh reader, given the requirements of case 108's fix and the plan, case 115 was found while regenerating the grid files, cases 116 to 122 were found while building the two-stage driver of the buffered-output issue (case 116 is the note below finding E5 with finding F2 of the plan's reviews, and row 87 holds E5 itself), cases 123 to 131 come from one fresh reader, given the requirements of the buffered-output issue and the plan, cases 132 and 133 were found in the full build and the CI run that followed, and case 134 comes from an issue that timed paths through the sample Liberty in OpenSTA. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -677,3 +677,8 @@ The first fifteen cases were found in the plan before design work began. Cases 1
      - medium
      - The pick window starts at 3 ns past the longest ramp, and only the late copies run again, at most four times; the picks' figures are the same as before where the copies are (hdll nand2_8 at tt, every pick equal).
      - ``tests/test_driver.py`` (``test_late_pick_runs_again_alone``, ``test_pick_that_never_settles``)
+   * - 134
+     - OpenSTA times a falling edge into nand2_8 pins too slow, and takes hd xor2_1's X slew from both A groups with B held low.
+     - medium
+     - None in the product. The manual states both misses.
+     - not built yet (``plan:0.3:views``)

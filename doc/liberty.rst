@@ -245,7 +245,7 @@ The other xor2_1 groups added no point, and their worst midpoint on the kit's gr
 Pin capacitance
 ---------------
 
-Each input's rise and fall capacitance is the charge that a 200 ps ramp of the pin draws, over the swing, with the output unloaded, taken in every state in which the pin switches the output and the largest kept (the capacitance deck of the driver stage). The Liberty ``capacitance`` is the mean of the two. At hdll nand2_8 pin A at tt, with B high, charge over swing gives 20.395 fF rising and 20.392 fF falling. A second simulation of another kind, a 1 ps step up and later down through 10 kohm into the pin, timed from 10% to 90% of the swing (C = t / (R ln 9)), gives 20.027 fF rising and 23.082 fF falling (``tests/test_char.py``, bound 15%). A time to half supply counts only the charge that has moved by then, and gives 20.1 fF rising and 15.8 fF falling.
+Each input's rise and fall capacitance is the charge that a 200 ps ramp of the pin draws, over the swing, with the output unloaded, taken in every state in which the pin switches the output and the largest kept (the capacitance deck of the driver stage). The Liberty ``capacitance`` is the mean of the two. At hdll nand2_8 pin A at tt, with B high, charge over swing gives 20.395 fF rising and 20.392 fF falling. A second simulation of another kind, a 1 ps step up and later down through 10 kohm into the pin, timed from 10% to 90% of the swing (C = t / (R ln 9)), gives 20.027 fF rising and 23.082 fF falling (``tests/test_char.py``, bound 15%). A time to half supply counts only the charge that has moved by then, and gives 20.1 fF rising and 15.8 fF falling. Because the written figure counts the charge of the whole swing, OpenSTA times a falling edge into nand2_8 pins too slow. A one-stage timed path of hdll nand2_8 at tt into nand2_8 pins therefore misses the specification's 10% for whole timed paths, and the timed-path check is not built yet.
 
 Liberty view
 ------------
@@ -270,6 +270,8 @@ Each file is a whole library named ``parload_CELL_CORNER`` with the kit's header
      - direction, function, max_transition of the kit's pin, related power and ground pins, one timing group per kit group with related_pin, timing_sense, timing_type, ``when`` where the kit has it, cell_rise, cell_fall, rise_transition and fall_transition
    * - not written
      - max_capacitance (the limits stage), power and leakage groups
+
+OpenSTA takes the slew at X of xor2_1 from both A to X groups, even where B is held by a constant. Its max analysis of a timed path through hd xor2_1 at ss with B held low therefore misses the specification's 10% for whole timed paths, and the timed-path check is not built yet.
 
 A library's name, corner or pins that differ from the kit's, an arc list that is empty, and a value that is not finite are errors.
 

@@ -9,4 +9,4 @@ and commit the result.
 | File | View |
 |------|------|
 | lib/tt/sky130_fd_sc_hdll__nand2_8.lib | Liberty of sky130_fd_sc_hdll__nand2_8 at tt, as the char stage writes it to build/lib/tt/ |
-| lib/ss/sky130_fd_sc_hdll__xor2_1.lib | Liberty of sky130_fd_sc_hdll__xor2_1 at ss, with a timing group for each `when` of the kit, as the char stage writes it to build/lib/ss/ |
+| lib/ss/sky130_fd_sc_hd__xor2_1.lib | Liberty of sky130_fd_sc_hd__xor2_1 at ss, as the char stage writes it to build/lib/ss/ |
